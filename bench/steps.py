@@ -1,0 +1,187 @@
+#!/usr/bin/env python3
+"""Step figures from the held output levels that a staircase deck writes."""
+
+import os
+import sys
+
+# ADC-side window of a good step, in uV
+STEP_MIN_UV = 150.0
+STEP_MAX_UV = 400.0
+
+# levels each deck must leave: segment name and count
+EXPECTED = {
+    "window": {"run": 65},
+    "top": {"up": 33, "down": 33},
+}
+PSR_LEVELS = 17
+
+# startup schedule: common modes sampled at (k + 0.99) us for cycles 0 to 46,
+# held levels from cycle 43, where the first step is taken
+STARTUP_CYCLES = 47
+STARTUP_FIRST_STEP = 43
+STARTUP_STEPS = 3
+SAMPLE_US = 0.99
+CM_SETTLED_UV = 2000.0
+
+
+class LevelError(Exception):
+    pass
+
+
+def read_levels(path):
+    """Return {segment: [levels in uV]} from lines 'segment index value'."""
+    if not os.path.isfile(path):
+        raise LevelError(f"no level file {path}")
+    segments = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            text = line.strip()
+            if not text or text.startswith("#"):
+                continue
+            fields = text.split()
+            if len(fields) != 3:
+                raise LevelError(f"{path}:{number}: expected 'segment index value'")
+            name, index, value = fields
+            try:
+                index = int(float(index))
+                value = float(value)
+            except ValueError:
+                raise LevelError(f"{path}:{number}: not a number")
+            if value != value or abs(value) > 1e7:
+                raise LevelError(f"{path}:{number}: level out of range")
+            levels = segments.setdefault(name, [])
+            if index != len(levels):
+                raise LevelError(f"{path}:{number}: index {index} out of order")
+            levels.append(value)
+    if not segments:
+        raise LevelError(f"{path}: no levels")
+    return segments
+
+
+def steps_of(levels):
+    return [b - a for a, b in zip(levels, levels[1:])]
+
+
+def mean(values):
+    return sum(values) / len(values)
+
+
+def check_counts(segments, expected):
+    for name, count in expected.items():
+        got = len(segments.get(name, []))
+        if got != count:
+            raise LevelError(f"segment {name}: {got} levels, expected {count}")
+
+
+def window_figures(segments):
+    check_counts(segments, EXPECTED["window"])
+    steps = steps_of(segments["run"])
+    step_mean = mean(steps)
+    if step_mean <= 0:
+        raise LevelError("mean step is not positive, so its deviation has no meaning")
+    deviation = max(abs(step - step_mean) for step in steps) / step_mean * 100.0
+    return {"step_mean_uv": step_mean, "step_dev_pct": deviation}
+
+
+def psr_figures(segments):
+    if "quiet" not in segments:
+        raise LevelError("no quiet segment")
+    rippled = sorted(name for name in segments if name.startswith("ripple"))
+    if not rippled:
+        raise LevelError("no ripple segment")
+    for name in ["quiet"] + rippled:
+        if len(segments[name]) != PSR_LEVELS:
+            raise LevelError(f"segment {name}: {len(segments[name])} levels, expected {PSR_LEVELS}")
+    quiet_mean = mean(steps_of(segments["quiet"]))
+    if quiet_mean <= 0:
+        raise LevelError("quiet mean step is not positive")
+    shift = 0.0
+    reversals = 0
+    for name in rippled:
+        steps = steps_of(segments[name])
+        shift = max(shift, abs(mean(steps) - quiet_mean) / quiet_mean * 100.0)
+        reversals += sum(1 for step in steps if step < 0)
+    return {"shift_pct": shift, "reversals": reversals}
+
+
+def top_figures(segments):
+    check_counts(segments, EXPECTED["top"])
+    up = segments["up"]
+    down = segments["down"]
+    bad = 0
+    for step in steps_of(up):
+        if not STEP_MIN_UV <= step <= STEP_MAX_UV:
+            bad += 1
+    for step in steps_of(down):
+        if not STEP_MIN_UV <= -step <= STEP_MAX_UV:
+            bad += 1
+    up_mean = mean(steps_of(up))
+    if abs(down[0] - up[-1]) > abs(up_mean):
+        bad += 1
+    return {"bad_steps": bad}
+
+
+def settled_index(values, tolerance):
+    """First index from which every later value stays within tolerance of the last."""
+    final = values[-1]
+    index = len(values) - 1
+    while index > 0 and abs(values[index - 1] - final) <= tolerance:
+        index -= 1
+    return index
+
+
+def startup_figures(segments):
+    check_counts(segments, {"cm1": STARTUP_CYCLES, "cm2": STARTUP_CYCLES,
+                            "run": STARTUP_STEPS + 1})
+    cm_cycle = max(settled_index(segments["cm1"], CM_SETTLED_UV),
+                   settled_index(segments["cm2"], CM_SETTLED_UV))
+    if cm_cycle >= STARTUP_FIRST_STEP:
+        raise LevelError("common modes still moving when the steps start")
+    steps = steps_of(segments["run"])
+    good = [STEP_MIN_UV <= step <= STEP_MAX_UV for step in steps]
+    if not good[0]:
+        raise LevelError(f"first step of {steps[0]:.1f} uV is not a correct step")
+    # the step of cycle 43 is held from cycle 44 on
+    step_cycle = STARTUP_FIRST_STEP + 1
+    return {"settle_us": max(cm_cycle, step_cycle) + SAMPLE_US}
+
+
+FIGURES = {"window": window_figures, "psr": psr_figures, "top": top_figures,
+           "startup": startup_figures}
+
+
+def show(segments):
+    for name, levels in segments.items():
+        print(f"{name:>8} {'level':>6} {'held uV':>12} {'step uV':>10}")
+        for index, level in enumerate(levels):
+            step = f"{level - levels[index - 1]:10.1f}" if index else ""
+            print(f"{name:>8} {index:6d} {level:12.1f} {step}")
+
+
+def main(argv):
+    if len(argv) == 3 and argv[1] == "show":
+        try:
+            show(read_levels(argv[2]))
+        except LevelError as error:
+            print(f"steps.py: {error}", file=sys.stderr)
+            return 1
+        return 0
+    if len(argv) not in (2, 3) or argv[1] not in FIGURES:
+        print("usage: steps.py window|psr|top|startup [levels file]", file=sys.stderr)
+        return 2
+    if len(argv) == 3:
+        path = argv[2]
+    else:
+        path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "levels.txt")
+    try:
+        figures = FIGURES[argv[1]](read_levels(path))
+    except LevelError as error:
+        print(f"steps.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,39 @@
+* Shared bench sources around ramp_top
+
+* supply ramp (start = 1 for a supply already up) in series with an optional square ripple
+.param start=1 ramp=10u ripple=0 ripple_delay=0.5u
+VDD vdd vdd_ramp pulse(0 {ripple} {ripple_delay} 1n 1n 499n 1u)
+VDDRAMP vdd_ramp 0 pwl(0 {vdd*start} {ramp} {vdd})
+VSS vss 0 0
+VDDB vddb 0 {vdd}
+
+* references through 200 ohm
+.param vstart=0
+VREFPS refp_s 0 pwl(0 {1.4*start} {ramp} 1.4)
+RREFP refp_s refp 200
+VREFNS refn_s 0 pwl(0 {0.4*start} {ramp} 0.4)
+RREFN refn_s refn 200
+VCMS vcm_s 0 pwl(0 {0.9*start} {ramp} 0.9)
+RVCM vcm_s vcm 200
+VPREPS prep_s 0 pwl(0 {(0.9+vstart/2)*start} {ramp} {0.9+vstart/2})
+RPREP prep_s prep 200
+VPRENS pren_s 0 pwl(0 {(0.9-vstart/2)*start} {ramp} {0.9-vstart/2})
+RPREN pren_s pren 200
+
+* bias current into the pin, ramped with the supply
+IBIAS vdd ibias pwl(0 {10u*start} {ramp} 10u)
+
+* clock: rises at 0.5 us + k us, so cycle k starts there
+VCLKS clk_s 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
+
+* digital inputs through kit buffers on the bench supply
+XBCLK clk_s vss vss vddb vddb clk sky130_fd_sc_hd__buf_2
+XBRST rst_s vss vss vddb vddb rst sky130_fd_sc_hd__buf_2
+XBAZ az_s vss vss vddb vddb az sky130_fd_sc_hd__buf_2
+XBSTEP step_s vss vss vddb vddb step sky130_fd_sc_hd__buf_2
+XBUP up_s vss vss vddb vddb up sky130_fd_sc_hd__buf_2
+
+* the device, with 2 pF of column ADC on each output
+XDUT vdd vss refp refn vcm prep pren ibias clk rst az step up outp outn ramp_top
+COUTP outp vss 2p
+COUTN outn vss 2p

@@ -1,0 +1,30 @@
+* ramp window: reset and auto-zero, one hold cycle, 64 steps up from vstart
+.include ../netlist/ramp_top.spice
+.include stimulus.inc
+.include initial.inc
+
+* controls launched at CLK falling edges: reset cycles 0 to 2, hold 3, steps 4 to 67, hold 68
+VRST rst_s 0 pwl(0 {vdd} 3u {vdd} 3.001u 0)
+VAZ az_s 0 pwl(0 {vdd} 3u {vdd} 3.001u 0)
+VSTEP step_s 0 pwl(0 0 4u 0 4.001u {vdd} 68u {vdd} 68.001u 0)
+VUP up_s 0 {vdd}
+
+.control
+save v(outp) v(outn)
+tran 1n 69u 0 100n
+let vd = v(outp) - v(outn)
+
+* held level late in phi1 of cycles 4 to 68, in uV from the first
+meas tran first find vd at=4.99u
+echo "# held differential output in uV relative to cycle 4" > levels.txt
+let k = 4
+while k <= 68
+  let tk = (k + 0.99)*1u
+  meas tran level find vd at=$&tk
+  let rel = (level - first)*1e6
+  let index = k - 4
+  echo "run $&index $&rel" >> levels.txt
+  let k = k + 1
+end
+.endc
+.end

@@ -1,0 +1,55 @@
+* ramp_inswitch: input capacitor switches with dummies
+.subckt ramp_inswitch B1P B2P B1N B2N TP TN SP SN VREFP VREFN VCM BA BAB BB BBB TV TVB TS TSB VDD VSS
+
+* bottom plates, P side
+* 1.26 kohm at ss with Vsg 1.4 V, so tau with 155 fF and the 200 ohm reference is about 0.23 ns
+XMP1 B2P BAB VREFP VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMP2 B1P BBB VREFP VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 0.46 kohm at ss with Vgs 1.3 V
+XMN1 B1P BA VREFN VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMN2 B2P BB VREFN VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* bottom plates, N side
+XMP3 B1N BAB VREFP VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMP4 B2N BBB VREFP VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMN3 B2N BA VREFN VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMN4 B1N BB VREFN VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* The top-plate gates pass mid-rail, where standard-Vt devices are nearly off at ss and 0 C,
+* so they use low-Vt devices. The shared inner diffusion faces TP or TN on TV and SP or SN on TS.
+
+* top plate to VCM, P side
+* 1.6 kohm at ss, 0.46 ns with 281 fF, kept narrow for less injection
+XMTV1 TP TV VCM VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XMTV2 TP TVB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+* half-width dummies on TP
+XMTV3 TP TVB TP VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMTV4 TP TV TP VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* top plate to VCM, N side
+XMTV5 TN TV VCM VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XMTV6 TN TVB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XMTV7 TN TVB TN VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMTV8 TN TV TN VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* The summing node supplies the whole channel charge when TS closes, and the part that leaves
+* toward the top plate at opening is lost to VCM, so TS carries dummies on both sides.
+
+* top plate to summing node, P side
+XMTS1 SP TS TP VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XMTS2 SP TSB TP VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+* half-width dummies on SP and TP
+XMTS3 SP TSB SP VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMTS4 SP TS SP VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMTS5 TP TSB TP VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMTS6 TP TS TP VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* top plate to summing node, N side
+XMTS7 SN TS TN VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XMTS8 SN TSB TN VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XMTS9 SN TSB SN VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMTS10 SN TS SN VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMTS11 TN TSB TN VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMTS12 TN TS TN VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+.ends ramp_inswitch

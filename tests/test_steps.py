@@ -1,0 +1,213 @@
+"""Known answers for the step figures of bench/steps.py."""
+
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "bench"))
+import steps  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+SCRIPT = os.path.join(ROOT, "bench", "steps.py")
+
+
+def write_levels(path, segments):
+    with open(path, "w") as handle:
+        handle.write("# levels in uV\n")
+        for name, levels in segments.items():
+            for index, value in enumerate(levels):
+                handle.write(f"{name} {index} {value:.6f}\n")
+
+
+def staircase(steps_uv, start=0.0):
+    levels = [start]
+    for step in steps_uv:
+        levels.append(levels[-1] + step)
+    return levels
+
+
+def run_script(mode, path):
+    return subprocess.run([sys.executable, SCRIPT, mode, path], capture_output=True, text=True)
+
+
+def figures_of(output):
+    result = {}
+    for line in output.splitlines():
+        name, value = line.split(" = ")
+        result[name] = float(value)
+    return result
+
+
+# window
+
+def test_window_even_staircase():
+    figures = steps.window_figures({"run": staircase([260.0] * 64, start=-400000.0)})
+    assert figures["step_mean_uv"] == pytest.approx(260.0, abs=1e-9)
+    assert figures["step_dev_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_window_worst_deviation_either_order():
+    high_first = [260.0] * 64
+    high_first[10] = 312.0
+    high_first[40] = 182.0
+    low_first = [260.0] * 64
+    low_first[10] = 182.0
+    low_first[40] = 312.0
+    mean = (64 * 260.0 - 26.0) / 64
+    expected = (mean - 182.0) / mean * 100.0
+    for steps_uv in (high_first, low_first):
+        figures = steps.window_figures({"run": staircase(steps_uv)})
+        assert figures["step_mean_uv"] == pytest.approx(mean, rel=1e-9)
+        assert figures["step_dev_pct"] == pytest.approx(expected, rel=1e-9)
+
+
+def test_window_falling_staircase_is_refused():
+    # an up window that falls has the wrong sign, and must not read as a small deviation
+    with pytest.raises(steps.LevelError):
+        steps.window_figures({"run": staircase([-260.0] * 64)})
+
+
+def test_window_counts_levels():
+    with pytest.raises(steps.LevelError):
+        steps.window_figures({"run": staircase([260.0] * 63)})
+
+
+def test_window_script_prints_figures(tmp_path):
+    path = tmp_path / "levels.txt"
+    write_levels(path, {"run": staircase([130.0, 390.0] * 32)})
+    result = run_script("window", str(path))
+    assert result.returncode == 0
+    figures = figures_of(result.stdout)
+    assert figures["step_mean_uv"] == pytest.approx(260.0, rel=1e-5)
+    assert figures["step_dev_pct"] == pytest.approx(50.0, rel=1e-5)
+
+
+# psr
+
+def test_psr_shift_and_reversals():
+    quiet = staircase([260.0] * 16)
+    slower = staircase([247.0] * 16)
+    reversed_once = [260.0] * 16
+    reversed_once[5] = -20.0
+    reversed_once[6] = 540.0
+    figures = steps.psr_figures({
+        "quiet": quiet,
+        "ripple1": slower,
+        "ripple2": staircase(reversed_once),
+    })
+    assert figures["shift_pct"] == pytest.approx(5.0, rel=1e-9)
+    assert figures["reversals"] == 1
+
+
+def test_psr_worst_shift_either_order():
+    quiet = staircase([260.0] * 16)
+    low = staircase([247.0] * 16)
+    high = staircase([280.8] * 16)
+    for first, second in ((low, high), (high, low)):
+        figures = steps.psr_figures({"quiet": quiet, "ripple1": first, "ripple2": second})
+        assert figures["shift_pct"] == pytest.approx(8.0, rel=1e-9)
+
+
+def test_psr_needs_both_runs():
+    with pytest.raises(steps.LevelError):
+        steps.psr_figures({"quiet": staircase([260.0] * 16)})
+    with pytest.raises(steps.LevelError):
+        steps.psr_figures({"ripple1": staircase([260.0] * 16)})
+
+
+# top
+
+def test_top_clean_run():
+    up = staircase([260.0] * 32)
+    down = staircase([-260.0] * 32, start=up[-1] + 100.0)
+    assert steps.top_figures({"up": up, "down": down})["bad_steps"] == 0
+
+
+def test_top_counts_each_fault():
+    up_steps = [260.0] * 32
+    up_steps[3] = 140.0
+    up_steps[7] = -260.0
+    up_steps[9] = 410.0
+    down_steps = [-260.0] * 32
+    down_steps[0] = 260.0
+    down_steps[30] = -120.0
+    up = staircase(up_steps)
+    down = staircase(down_steps, start=up[-1])
+    assert steps.top_figures({"up": up, "down": down})["bad_steps"] == 5
+
+
+def test_top_refresh_jump():
+    up = staircase([260.0] * 32)
+    for jump in (300.0, -300.0):
+        down = staircase([-260.0] * 32, start=up[-1] + jump)
+        assert steps.top_figures({"up": up, "down": down})["bad_steps"] == 1
+
+
+def test_top_edges_of_the_step_window():
+    up = staircase([150.0, 400.0] * 16)
+    down = staircase([-150.0, -400.0] * 16, start=up[-1])
+    assert steps.top_figures({"up": up, "down": down})["bad_steps"] == 0
+
+
+# bad input
+
+@pytest.mark.parametrize("name", [
+    "garbled_value.txt", "skipped_index.txt", "extra_field.txt", "empty.txt", "nan_level.txt",
+])
+def test_bad_file_fails_without_figures(name):
+    result = run_script("window", os.path.join(CASES, name))
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+
+
+def test_missing_file_fails(tmp_path):
+    result = run_script("top", str(tmp_path / "absent.txt"))
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_unknown_mode_fails(tmp_path):
+    path = tmp_path / "levels.txt"
+    write_levels(path, {"run": staircase([260.0] * 64)})
+    result = run_script("stairs", str(path))
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+# startup
+
+def startup_segments(cm1_settle, cm2_settle, first_step=260.0):
+    cm1 = [600000.0 + (50000.0 if k < cm1_settle else 500.0 * (k % 2)) for k in range(47)]
+    cm2 = [900000.0 - (30000.0 if k < cm2_settle else 0.0) for k in range(47)]
+    run = staircase([first_step, 260.0, 260.0])
+    return {"cm1": cm1, "cm2": cm2, "run": run}
+
+
+def test_startup_step_sets_the_time():
+    figures = steps.startup_figures(startup_segments(20, 12))
+    assert figures["settle_us"] == pytest.approx(44.99, abs=1e-9)
+
+
+def test_startup_late_common_mode_fails_either_order():
+    for cm1_settle, cm2_settle in ((30, 40), (40, 30)):
+        figures = steps.startup_figures(startup_segments(cm1_settle, cm2_settle))
+        assert figures["settle_us"] == pytest.approx(44.99, abs=1e-9)
+    with pytest.raises(steps.LevelError):
+        steps.startup_figures(startup_segments(45, 10))
+    with pytest.raises(steps.LevelError):
+        steps.startup_figures(startup_segments(10, 45))
+
+
+def test_startup_settled_index():
+    assert steps.settled_index([5.0, 3.0, 1.0, 1.0, 1.0], 0.5) == 2
+    assert steps.settled_index([1.0, 1.0, 1.0], 0.5) == 0
+    assert steps.settled_index([1.0, 9.0, 1.0], 0.5) == 2
+
+
+def test_startup_wrong_first_step():
+    for step in (-260.0, 100.0, 520.0):
+        with pytest.raises(steps.LevelError):
+            steps.startup_figures(startup_segments(10, 10, first_step=step))
