@@ -16,7 +16,7 @@ XMN3 B2N BA VREFN VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58
 XMN4 B1N BB VREFN VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * The top-plate gates pass mid-rail, where standard-Vt devices are nearly off at ss and 0 C,
-* so they use low-Vt devices. The shared inner diffusion faces TP or TN on TV and SP or SN on TS.
+* so they use low-Vt devices. The shared inner diffusion of TV faces TP or TN.
 
 * top plate to VCM, P side
 * 1.6 kohm at ss, 0.46 ns with 281 fF, kept narrow for less injection
@@ -32,24 +32,14 @@ XMTV6 TN TVB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=1.74
 XMTV7 TN TVB TN VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMTV8 TN TV TN VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* The summing node supplies the whole channel charge when TS closes, and the part that leaves
-* toward the top plate at opening is lost to VCM, so TS carries dummies on both sides.
+* TS is a minimum transmission gate with no dummies. While it opens, the amplifier answers its
+* channel charge differently on the two sides, and the difference follows the output level. At
+* 6 um a side this added 28 uV to each step at +0.4 V of output, at minimum size 0.3 uV. It only
+* has to settle 0.3 pF within phi2 (about 23 kohm at ss, scaled from the 6 um gate).
 
-* top plate to summing node, P side
-XMTS1 SP TS TP VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-XMTS2 SP TSB TP VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-* half-width dummies on SP and TP
-XMTS3 SP TSB SP VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMTS4 SP TS SP VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMTS5 TP TSB TP VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMTS6 TP TS TP VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-
-* top plate to summing node, N side
-XMTS7 SN TS TN VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-XMTS8 SN TSB TN VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-XMTS9 SN TSB SN VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMTS10 SN TS SN VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMTS11 TN TSB TN VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMTS12 TN TS TN VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-
+* top plate to summing node
+XMTS1 SP TS TP VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTS2 SP TSB TP VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTS3 SN TS TN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTS4 SN TSB TN VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends ramp_inswitch
