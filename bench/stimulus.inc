@@ -23,8 +23,11 @@ RPREN pren_s pren 200
 * bias current into the pin, ramped with the supply
 IBIAS vdd ibias pwl(0 {10u*start} {ramp} 10u)
 
-* clock: rises at 0.5 us + k us, so cycle k starts there
-VCLKS clk_s 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
+* clock: rises at 0.5 us + k us, so cycle k starts there; clock_pulses = 0 runs it on, any other
+* count stops it high at clock_stop
+.param clock_pulses=0 clock_stop=1
+VCLKS clk_s clk_hold pulse(0 {vdd} 0.5u 1n 1n 499n 1u {clock_pulses})
+VCLKHOLD clk_hold 0 pwl(0 0 {clock_stop} 0 {clock_stop+1n} {vdd})
 
 * digital inputs through kit buffers on the bench supply
 XBCLK clk_s vss vss vddb vddb clk sky130_fd_sc_hd__buf_2
