@@ -33,5 +33,17 @@ staircase:
 bench:
 	signoff sim signoff/ramp.toml $(BENCH) --corner $(CORNER)
 
+# the window at tt from 0 V again, with every tolerance ten times tighter, and the largest step change
+WINDOW_RUN := build/signoff/ramp.sim.window/spec/window/tt_vstart_0.0
+TIGHT := build/tolerance
+tolerance:
+	@test -f $(WINDOW_RUN)/levels.txt || { echo "run 'make bench BENCH=window' first"; exit 1; }
+	rm -rf $(TIGHT) && mkdir -p $(TIGHT)
+	cp $(WINDOW_RUN)/run.sp $(WINDOW_RUN)/cells.spice build/signoff/ramp.sim.window/spice/.spiceinit $(TIGHT)/
+	sed -i 's/reltol=1e-4 vntol=1e-6 abstol=1e-12 chgtol=1e-15/reltol=1e-5 vntol=1e-7 abstol=1e-13 chgtol=1e-16/' $(TIGHT)/run.sp
+	grep -q 'reltol=1e-5 vntol=1e-7 abstol=1e-13 chgtol=1e-16' $(TIGHT)/run.sp
+	cd $(TIGHT) && ngspice -b run.sp > run.log
+	$(PYTHON) bench/steps.py compare $(WINDOW_RUN)/levels.txt $(TIGHT)/levels.txt
+
 clean:
 	rm -rf build

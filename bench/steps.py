@@ -150,6 +150,19 @@ FIGURES = {"window": window_figures, "psr": psr_figures, "top": top_figures,
            "startup": startup_figures}
 
 
+def step_change(first, second):
+    """Largest change of any step between two runs of the same deck, in uV."""
+    if sorted(first) != sorted(second):
+        raise LevelError("the two runs hold different segments")
+    change = 0.0
+    for name in first:
+        if len(first[name]) != len(second[name]):
+            raise LevelError(f"segment {name}: the runs hold different counts")
+        for a, b in zip(steps_of(first[name]), steps_of(second[name])):
+            change = max(change, abs(a - b))
+    return {"step_change_uv": change}
+
+
 def show(segments):
     for name, levels in segments.items():
         print(f"{name:>8} {'level':>6} {'held uV':>12} {'step uV':>10}")
@@ -159,6 +172,14 @@ def show(segments):
 
 
 def main(argv):
+    if len(argv) == 4 and argv[1] == "compare":
+        try:
+            figures = step_change(read_levels(argv[2]), read_levels(argv[3]))
+        except LevelError as error:
+            print(f"steps.py: {error}", file=sys.stderr)
+            return 1
+        print(f"step_change_uv = {figures['step_change_uv']:.6g}")
+        return 0
     if len(argv) == 3 and argv[1] == "show":
         try:
             show(read_levels(argv[2]))
@@ -167,7 +188,7 @@ def main(argv):
             return 1
         return 0
     if len(argv) not in (2, 3) or argv[1] not in FIGURES:
-        print("usage: steps.py window|psr|top|startup [levels file]", file=sys.stderr)
+        print("usage: steps.py window|psr|top|startup [levels file], or compare FILE FILE, or show FILE", file=sys.stderr)
         return 2
     if len(argv) == 3:
         path = argv[2]

@@ -211,3 +211,34 @@ def test_startup_wrong_first_step():
     for step in (-260.0, 100.0, 520.0):
         with pytest.raises(steps.LevelError):
             steps.startup_figures(startup_segments(10, 10, first_step=step))
+
+
+# tolerance comparison
+
+def test_step_change_largest_either_order():
+    base = staircase([260.0] * 64)
+    moved = [260.0] * 64
+    moved[3] = 260.4
+    moved[50] = 259.1
+    for first, second in ((base, staircase(moved)), (staircase(moved), base)):
+        figures = steps.step_change({"run": first}, {"run": second})
+        assert figures["step_change_uv"] == pytest.approx(0.9, abs=1e-9)
+
+
+def test_step_change_ignores_a_common_offset():
+    base = staircase([260.0] * 64)
+    shifted = [level + 35.0 for level in base]
+    assert steps.step_change({"run": base}, {"run": shifted})["step_change_uv"] == pytest.approx(0.0)
+
+
+def test_step_change_needs_matching_runs(tmp_path):
+    with pytest.raises(steps.LevelError):
+        steps.step_change({"run": staircase([260.0] * 64)}, {"run": staircase([260.0] * 63)})
+    with pytest.raises(steps.LevelError):
+        steps.step_change({"run": staircase([260.0] * 64)}, {"up": staircase([260.0] * 64)})
+    path = tmp_path / "levels.txt"
+    write_levels(path, {"run": staircase([260.0] * 64)})
+    result = subprocess.run([sys.executable, SCRIPT, "compare", str(path),
+                             os.path.join(CASES, "garbled_value.txt")], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert result.stdout == ""
