@@ -28,7 +28,9 @@ Findings on the plan
    * - 2
      - Auto-zero phase margin was budgeted on 2.7 pF, but each output also carries C_AZ through its switch.
      - misses a row
-     - Auto-zero state budgeted at 4.7 pF with the real ramp_azsw switches in the loop.
+     - The loop bench takes the auto-zero margin with the real ramp_azsw switches and C_AZ on each output.
+       Their series resistance times C_AZ came to 0.8 ns at tt and 2.3 ns at ss_cold, not the planned
+       0.3 ns, which costs a few degrees at the 9 MHz crossover. pm_az_deg is 75 to 79 degrees.
      - ``loop`` bench, row phase_margin_autozero at every corner.
    * - 3
      - Controls latched at the CLK rise changed UP while phi2a was still closed, and entering auto-zero
