@@ -1,4 +1,4 @@
-* ramp hold: RST with AZ low and STEP high, four steps, then the clock stops high for 20 us
+* ramp hold: RST with AZ low and STEP high, four steps, then the clock stops high for 100 us
 .include ../netlist/ramp_top.spice
 .include stimulus.inc
 .include initial.inc
@@ -15,7 +15,7 @@ VUP up_s 0 {vdd}
 
 .control
 save v(outp) v(outn) v(prep_s) v(pren_s)
-tran 1n 28u 0 100n
+tran 1n 108u 0 100n
 let vd = v(outp) - v(outn)
 
 * RST must have preset the output to vstart whatever AZ and STEP said
@@ -29,8 +29,8 @@ echo "preset_error_uv = $&preset_error_uv"
 meas tran last find vd at=7.99u
 let steps_uv = (last - start)*1e6
 echo "steps_uv = $&steps_uv"
-meas tran late find vd at=27.99u
-let droop_uv_per_ms = (late - last)*1e6/20e-3
+meas tran late find vd at=107.99u
+let droop_uv_per_ms = (late - last)*1e6/100e-3
 echo "droop_uv_per_ms = $&droop_uv_per_ms"
 .endc
 .end
