@@ -63,7 +63,73 @@ power-up RST and AZ must stay high for 32 cycles.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the CI sign-off run of this commit (`signoff run signoff/ramp.toml`, 16 min
+on 8 cores), on the schematic with estimated wire loads, since the core is not drawn yet. The corners are
+tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C) and ff_hot (1.89 V, 85 C). The mismatch run is six fixed-seed
+samples at tt. The run ends in SIGNOFF OPEN: every transistor row is met, and the rows of the model and the
+controller, which are not built yet, stand in signoff/pending.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Mean step from -0.4, 0, +0.4 V (uV) | 150 to 400 | 270.8, 272.0, 273.3 | 268.5, 271.9, 275.2 | 271.0, 272.2, 273.4 |
+| Mean step across mismatch (uV) | 150 to 400 | 223.4 to 311.2 | | |
+| Largest step deviation in a window (%) | 10, stretch 3 | 0.033 | 0.035 | 0.035 |
+| Amplifier gain, integrating load (dB) | at least 85 | 99.8 | 100.5 | 96.9 |
+| Phase margin, integrating (deg) | at least 60 | 84.6 | 88.3 | 81.3 |
+| Phase margin, auto-zero (deg) | at least 60 | 78.1 | 79.5 | 75.2 |
+| Common-mode phase margin (deg) | at least 45 | 104.9 | 105.5 | 104.2 |
+| Step shift under 30 mV supply ripple (%) | at most 5 | 0.012 | 0.009 | 0.009 |
+| Step shift under ripple across mismatch (%) | at most 5 | 0.41 to 2.25 | | |
+| Reversed steps under ripple, also across mismatch | 0 | 0 | 0 | 0 |
+| Noise stored by each step at 85 C (uV rms), an estimate | at most 30 | 13.2 | 11.6 | 14.2 |
+| Supply power while stepping (mW) | at most 1.0 at tt | 0.516 | 0.481 | 0.555 |
+| Bad steps of 32 up, refresh, 32 down | 0 | 0 | 0 | 0 |
+| Start-up to settled common modes and a correct first step (us) | at most 50 | 44.99 | 44.99 | 44.99 |
+| Ramp INL from the model (mV) | at most 1.5 | not built | | |
+| Model against transistors (%) | at most 3 | not built | | |
+
+The top and startup decks drive RST, AZ, STEP and UP from bench sources, because the controller is not
+built yet. The power at ss_cold and ff_hot is printed by the same top bench but judged at tt only. The
+start-up figure is set by the schedule: RST and AZ stay high for 32 cycles after the 10 us supply ramp, and
+both common modes were within 2 mV of their final values from 20 to 24 us on, depending on the corner.
+
+The step noise is an estimate, since ngspice has no periodic noise analysis. The noise bench integrates .noise of the charge left on the input capacitors, from 10 kHz to 100 GHz, in
+the phi1 and the phi2 state, and scales it by the measured charge gain of 0.0377. The amplifier noise on
+the held output, which no step stores, is 296 uV rms at tt and 85 C (308 uV at ff_hot), about one step.
+
+The step grows slightly with the output level, by 0.9 % across the 0.8 V span at tt and ff_hot and by 2.5 %
+at ss_cold. A ramp whose step changes linearly like this bends by about 0.9 mV (tt) and 2.5 mV (ss_cold)
+against an endpoint line. That estimate is worked out from the three windows, not from the model, which is
+not built. At ss_cold it is above the INL limit of 1.5 mV.
+
+More figures, each from `signoff sim signoff/ramp.toml BENCH --corner CORNER` on the schematic:
+
+| Figure | Value | Run |
+|---|---|---|
+| Output after 3 cycles of RST alone, with AZ low and STEP high, against vstart = 0.4 V | 93 uV off | hold, ff_hot |
+| Droop of the held output with the clock stopped high | no change resolved in 100 us (under 10 uV/ms) | hold, ff_hot |
+| Held level across the 2-cycle auto-zero refresh | -12.5 uV | top, tt |
+
+### Tolerances and CPU time
+
+Transient runs use reltol 1e-4, vntol 1 uV, abstol 1 pA and chgtol 1e-15 C ([spice] in signoff/ramp.toml).
+These are the loosest decade that resolves 1 uV. With every tolerance ten times tighter, no step of the
+window from 0 V at tt or from +0.4 V at ff_hot moved by more than 0.1 uV, which is the resolution of the
+printed levels (`make tolerance` repeats the first). With reltol 1e-2 a step moved by 1.3 uV against the run
+with 1e-3, and with 1e-3 the mean step of the window from +0.4 V at ff_hot moved by 20 uV (doc/failures.md).
+
+| Bench | Runs in CI | CPU time at tt, each run |
+|---|---|---|
+| window | 3 starts at 3 corners, and 18 mismatch runs | 169 s |
+| loop | 3 | 3 s |
+| psr | 3, and 6 mismatch runs | 198 s |
+| noise | 3 | 2 s |
+| top | 3 | 241 s |
+| startup | 3 | 161 s |
+| hold | not in CI, no row uses it | 29 s |
+
+The window run is inside its 3-minute budget. top (73 us of clock) and psr (three runs of 21 us) are 10 to
+35 % over theirs. The whole CI run took 15 min 55 s of wall time and 118 CPU minutes on 8 cores.
 
 ## Running it
 

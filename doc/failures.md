@@ -20,3 +20,27 @@ the CPU time of reltol 1e-4. The whole sign-off with reltol 1e-3 then moved the 
 one startup run unsettled. One comparison at one level does not show that a tolerance resolves 1 uV.
 The benches stay at reltol 1e-4, vntol 1 uV, abstol 1 pA and chgtol 1e-15 C, and the tighter comparison was
 made from 0 V at tt and from +0.4 V at ff_hot.
+
+## Control latch did not write at ss
+
+In the first cut of ramp_clkgen at ss, 1.71 V and 0 C, the stage-1 latch of AZ OR RST kept its old value.
+AZS stayed high, RUN never closed and the supply drew 21 uA. The feedback inverter of each transmission-gate
+latch, at 1 um, was as strong as the pass gate that writes it. The feedback inverters now have 4 um channels,
+and every latch writes at all three corners.
+
+## Common-mode feedback that could not recover from a rail
+
+A power-up run of the amplifier with ideal phases showed two faults in the first ramp_cmfb: the switches had
+gate and source pins exchanged, and NMOS-only switches could not pass the first-stage output once it started
+near VDD. All CMFB switches are transmission gates now, and Cs/Ch went from 1/4 to 1/2 so that the common
+modes settle in fewer cycles.
+
+## Window that started from a railed amplifier
+
+The first whole-circuit window at tt spent its 3 reset cycles with both outputs at a rail. At the operating
+point the latches had not yet been written, so the amplifier inputs floated and the outputs railed. When
+auto-zero closed, the input common mode followed the output to a rail, the input pair turned off, and the
+switched-capacitor CMFB needed many cycles to pull the first stage back. The window, psr and top decks now
+start from bench/initial.inc, which puts the outputs, the first-stage outputs, both CMFB hold nodes and the
+floating input and summing nodes on their targets. Each hold capacitor then starts with its settled charge.
+The startup deck starts everything from zero and shows the recovery, which takes about 20 cycles.
