@@ -97,10 +97,13 @@ The step noise is an estimate, since ngspice has no periodic noise analysis. The
 the phi1 and the phi2 state, and scales it by the measured charge gain of 0.0377. The amplifier noise on
 the held output, which no step stores, is 296 uV rms at tt and 85 C (308 uV at ff_hot), about one step.
 
-The step grows slightly with the output level, by 0.9 % across the 0.8 V span at tt and ff_hot and by 2.5 %
-at ss_cold. A ramp whose step changes linearly like this bends by about 0.9 mV (tt) and 2.5 mV (ss_cold)
-against an endpoint line. That estimate is worked out from the three windows, not from the model, which is
-not built. At ss_cold it is above the INL limit of 1.5 mV.
+The mean step differs between the windows from -0.4 V and +0.4 V, by 0.9 % at tt and ff_hot and by 2.5 % at
+ss_cold, while inside each window no step is more than 0.035 % from its mean. The difference follows the
+offset that auto-zero leaves on the summing nodes. In scratch runs at ss_cold it was +70 uV differential after
+a preset to +0.4 V and -70 uV after a preset to -0.4 V, constant through each window, and each cycle the top
+plates carry it into the step through their 0.3 pF. So it sets the step of a whole ramp from its preset and
+does not bend it. The simulated windows span only 17 mV, so they cannot show how the step changes along one
+ramp over 0.8 V. The INL of that ramp is left to the model.
 
 More figures, each from `signoff sim signoff/ramp.toml BENCH --corner CORNER` on the schematic:
 

@@ -44,3 +44,13 @@ switched-capacitor CMFB needed many cycles to pull the first stage back. The win
 start from bench/initial.inc, which puts the outputs, the first-stage outputs, both CMFB hold nodes and the
 floating input and summing nodes on their targets. Each hold capacitor then starts with its settled charge.
 The startup deck starts everything from zero and shows the recovery, which takes about 20 cycles.
+
+## Window step set by the preset level
+
+At ss_cold the mean step was 268.5 uV in the window from -0.4 V and 275.2 uV in the one from +0.4 V. This is
+not yet fixed. In scratch runs the summing nodes sat 70 uV apart (differential) through the window from +0.4 V
+and -70 uV apart through the one from -0.4 V, while the amplifier inputs stayed within 4 uV. The offset stored
+on C_AZ at the end of auto-zero therefore depends on the preset level, and each cycle the 0.3 pF of top plate
+that is reset to VCM in phi1 and joined to the summing node in phi2 turns it into about 0.02 fC of step charge, one way or the other.
+It is constant through a window, so it moves the step of a whole ramp but does not bend it. The release
+sequence of the preset, auto-zero and run switches is where to look next.
