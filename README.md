@@ -63,7 +63,7 @@ power-up RST and AZ must stay high for 32 cycles.
 
 ## Results
 
-The figures below come from the CI sign-off run of this commit (`signoff run signoff/ramp.toml`, 16 min
+The figures below come from the CI sign-off run of this commit (`signoff run signoff/ramp.toml`, about 16 min
 on 8 cores), on the schematic with estimated wire loads, since the core is not drawn yet. The corners are
 tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C) and ff_hot (1.89 V, 85 C). The mismatch run is six fixed-seed
 samples at tt. The run ends in SIGNOFF OPEN: every transistor row is met, and the rows of the model and the
@@ -132,7 +132,8 @@ with 1e-3, and with 1e-3 the mean step of the window from +0.4 V at ff_hot moved
 | hold | not in CI, no row uses it | 29 s |
 
 The window run is inside its 3-minute budget. top (73 us of clock) and psr (three runs of 21 us) are 10 to
-35 % over theirs. The whole CI run took 15 min 55 s of wall time and 118 CPU minutes on 8 cores.
+35 % over theirs. Two runs of .ci/run on a clean clone took 15 min 55 s and 16 min 50 s of wall time, 118 and 124 CPU
+minutes, on 8 cores, with the same figures.
 
 ## Running it
 
