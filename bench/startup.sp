@@ -10,7 +10,7 @@ VSTEP step_s 0 pwl(0 0 43u 0 43.001u {vdd} 46u {vdd} 46.001u 0)
 VUP up_s 0 {vdd}
 
 .control
-save v(outp) v(outn) v(xdut.o1p) v(xdut.o1n)
+save v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.ap) v(xdut.an)
 tran 1n 47u 0 100n uic
 let vd = v(outp) - v(outn)
 let cm1 = (v(xdut.o1p) + v(xdut.o1n))/2
@@ -29,6 +29,11 @@ while k <= 46
   echo "cm2 $&k $&uv2" >> levels.txt
   let k = k + 1
 end
+
+* amplifier input common mode in the hold cycle after release, against VCM
+let incm = (v(xdut.ap) + v(xdut.an))/2
+meas tran input_cm_v find incm at=42.99u
+echo "input_cm_v = $&input_cm_v"
 
 * held differential level of cycles 43 to 46, in uV from cycle 43
 meas tran first find vd at=43.99u

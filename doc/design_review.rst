@@ -72,7 +72,8 @@ Findings on the plan
        saturation at ss_cold.
      - misses a row
      - RST and AZ stay high for 32 cycles after the supply is up.
-     - ``startup`` bench, row startup at every corner.
+     - ``startup`` bench, row startup at every corner. It also prints input_cm_v, the amplifier input
+       common mode in the hold cycle after release (0.909 V at ss_cold, against VCM of 0.90 V).
    * - 10
      - Two budget lines used a smaller ratio than 0.039.
      - degrades margin

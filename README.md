@@ -99,7 +99,7 @@ the held output, which no step stores, is 296 uV rms at tt and 85 C (308 uV at f
 
 The mean step differs between the windows from -0.4 V and +0.4 V, by 0.9 % at tt and ff_hot and by 2.5 % at
 ss_cold, while inside each window no step is more than 0.035 % from its mean. The difference follows the
-offset that auto-zero leaves on the summing nodes. In scratch runs at ss_cold it was +70 uV differential after
+offset that auto-zero leaves on the summing nodes. In scratch runs of the schematic at ss_cold it was +70 uV differential after
 a preset to +0.4 V and -70 uV after a preset to -0.4 V, constant through each window, and each cycle the top
 plates carry it into the step through their 0.3 pF. So it sets the step of a whole ramp from its preset and
 does not bend it. The simulated windows span only 17 mV, so they cannot show how the step changes along one
@@ -112,6 +112,7 @@ More figures, each from `signoff sim signoff/ramp.toml BENCH --corner CORNER` on
 | Output after 3 cycles of RST alone, with AZ low and STEP high, against vstart = 0.4 V | 93 uV off | hold, ff_hot |
 | Droop of the held output with the clock stopped high | no change resolved in 100 us (under 10 uV/ms) | hold, ff_hot |
 | Held level across the 2-cycle auto-zero refresh | -12.5 uV | top, tt |
+| Amplifier input common mode in the hold cycle after start-up | 0.909 V | startup, ss_cold |
 
 ### Tolerances and CPU time
 
@@ -120,6 +121,9 @@ These are the loosest decade that resolves 1 uV. With every tolerance ten times 
 window from 0 V at tt or from +0.4 V at ff_hot moved by more than 0.1 uV, which is the resolution of the
 printed levels (`make tolerance` repeats the first). With reltol 1e-2 a step moved by 1.3 uV against the run
 with 1e-3, and with 1e-3 the mean step of the window from +0.4 V at ff_hot moved by 20 uV (doc/failures.md).
+
+The CPU times are user time from /usr/bin/time around `signoff sim signoff/ramp.toml BENCH --corner tt`
+(psr divided by its seven runs), and for the window around ngspice on the deck of that run from 0 V.
 
 | Bench | Runs in CI | CPU time at tt, each run |
 |---|---|---|
