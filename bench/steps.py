@@ -143,7 +143,8 @@ def startup_figures(segments):
         raise LevelError(f"first step of {steps[0]:.1f} uV is not a correct step")
     # the step of cycle 43 is held from cycle 44 on
     step_cycle = STARTUP_FIRST_STEP + 1
-    return {"settle_us": max(cm_cycle, step_cycle) + SAMPLE_US}
+    return {"settle_us": max(cm_cycle, step_cycle) + SAMPLE_US,
+            "cm_settle_us": cm_cycle + SAMPLE_US}
 
 
 FIGURES = {"window": window_figures, "psr": psr_figures, "top": top_figures,

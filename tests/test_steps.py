@@ -191,6 +191,12 @@ def test_startup_step_sets_the_time():
     assert figures["settle_us"] == pytest.approx(44.99, abs=1e-9)
 
 
+def test_startup_common_mode_settling_either_order():
+    for cm1_settle, cm2_settle in ((20, 12), (12, 20)):
+        figures = steps.startup_figures(startup_segments(cm1_settle, cm2_settle))
+        assert figures["cm_settle_us"] == pytest.approx(20.99, abs=1e-9)
+
+
 def test_startup_late_common_mode_fails_either_order():
     for cm1_settle, cm2_settle in ((30, 40), (40, 30)):
         figures = steps.startup_figures(startup_segments(cm1_settle, cm2_settle))

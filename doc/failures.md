@@ -5,7 +5,8 @@ Each entry is a failure met while designing, with its cause and the fix that was
 ## Step followed the output level
 
 The first whole-circuit window at tt gave a mean step of 238 uV from -0.4 V, 273 uV from 0 V and 307 uV from
-+0.4 V, which would bend the 0.8 V ramp by about 12 mV. The extra charge arrived when the top-plate switch TS
++0.4 V. A step that changes by 69 uV (25 %) linearly across the span bows the 0.8 V ramp by about
+0.25 x 0.8 V / 8 = 25 mV, endpoint fit. The extra charge arrived when the top-plate switch TS
 opened: with the switch replaced by an ideal one the step was 272.5 uV at every level. The 6 um transmission
 gate with dummies on both sides released enough channel charge that the amplifier's answer, which differs
 between an output at 1.1 V and one at 0.7 V, left about 0.23 fC more on one side than on the other.
