@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all test unit pending signoff staircase bench tolerance clean
+.PHONY: all test unit pending signoff staircase bench tolerance crossings clean
 
 all: unit
 
@@ -44,6 +44,14 @@ tolerance:
 	grep -q 'reltol=1e-5 vntol=1e-7 abstol=1e-13 chgtol=1e-16' $(TIGHT)/run.sp
 	cd $(TIGHT) && ngspice -b run.sp > run.log
 	$(PYTHON) bench/steps.py compare $(WINDOW_RUN)/levels.txt $(TIGHT)/levels.txt
+
+# shortest bench of each block at the crossings of the supply, temperature and passive ranges, outside CI
+CROSSINGS := ss_cold,ff_hot_low,ss_cold_rc_low,ff_hot_rc_high
+crossings:
+	signoff sim sweeps/crossings.toml loop --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings/loop
+	signoff sim sweeps/crossings.toml window --corner $(CROSSINGS) --at vstart=-0.4,0.4 --samples 0 -j 4 \
+	  --out build/crossings/window
+	@cat build/crossings/loop/spec/values.csv build/crossings/window/spec/values.csv
 
 clean:
 	rm -rf build
