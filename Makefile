@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all test unit pending signoff staircase bench tolerance crossings clean
+.PHONY: all test unit pending signoff layout picture staircase bench tolerance crossings clean
 
 all: unit
 
@@ -18,11 +18,23 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-signoff:
+signoff: layout
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# the drawn core, from the Magic script, and its picture
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
+layout:
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ramp_core.tcl \
+	  > build/layout/ramp_core.log 2>&1 || { tail -20 build/layout/ramp_core.log; exit 1; }
+	@test -s build/layout/ramp_core.gds
+
+picture: layout
+	$(PYTHON_EXE) layout/render.py build/layout/ramp_core.gds doc/ramp_core.png
 
 # main job: the whole circuit's staircase at typical, with its steps
 staircase:
@@ -47,7 +59,7 @@ tolerance:
 
 # shortest bench of each block at the crossings of the supply, temperature and passive ranges, outside CI
 CROSSINGS := ss_cold,ff_hot_low,ss_cold_rc_low,ff_hot_rc_high
-crossings:
+crossings: layout
 	signoff sim sweeps/crossings.toml loop --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings/loop
 	signoff sim sweeps/crossings.toml window --corner $(CROSSINGS) --at vstart=-0.4,0.4 --samples 0 -j 4 \
 	  --out build/crossings/window

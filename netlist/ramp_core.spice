@@ -109,17 +109,25 @@ XM8N14 ON CMC2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 XM8N15 ON CMC2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM8N16 ON CMC2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Miller compensation, 2.1 pF for about 9 MHz, with a 2 kohm nulling resistor (about twice 1/gm of the drivers)
-XRZP O1P ZP VSS sky130_fd_pr__res_high_po w=1 l=5
-XRZN O1N ZN VSS sky130_fd_pr__res_high_po w=1 l=5
-XCCP ZP OP sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-XCCN ZN ON sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* Miller compensation, 4 units of the CF size a side (2.0 pF) for about 9 MHz, with a
+* 2 kohm nulling resistor (about twice 1/gm of the drivers) on the 1.41 um poly the generator draws
+XRZP O1P ZP VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=7.36
+XRZN O1N ZN VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=7.36
+XCCP1 ZP OP sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCCP2 ZP OP sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCCP3 ZP OP sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCCP4 ZP OP sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCCN1 ZN ON sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCCN2 ZN ON sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCCN3 ZN ON sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCCN4 ZN ON sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
-* input capacitors, Ci2 is 13 grid steps longer (1.09 fF)
-XCI1P TP B1P sky130_fd_pr__cap_mim_m3_1 w=8.22 l=8.22
-XCI2P TP B2P sky130_fd_pr__cap_mim_m3_1 w=8.22 l=8.285
-XCI1N TN B1N sky130_fd_pr__cap_mim_m3_1 w=8.22 l=8.22
-XCI2N TN B2N sky130_fd_pr__cap_mim_m3_1 w=8.22 l=8.285
+* input capacitors, 140 fF, Ci2 is 7 grid steps of 10 nm longer (1.09 fF), so the
+* centred generator cells keep every edge on the 5 nm grid
+XCI1P TP B1P sky130_fd_pr__cap_mim_m3_1 w=7.64 l=8.84
+XCI2P TP B2P sky130_fd_pr__cap_mim_m3_1 w=7.64 l=8.91
+XCI1N TN B1N sky130_fd_pr__cap_mim_m3_1 w=7.64 l=8.84
+XCI2N TN B2N sky130_fd_pr__cap_mim_m3_1 w=7.64 l=8.91
 
 * feedback capacitors, 16 units of 0.5 pF a side
 XCFP1 SP FP sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
@@ -155,9 +163,4 @@ XCFN14 SN FN sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCFN15 SN FN sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCFN16 SN FN sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
-* wire estimates
-CWTP TP VSS 20f
-CWTN TN VSS 20f
-CWSP SP VSS 20f
-CWSN SN VSS 20f
 .ends ramp_core

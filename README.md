@@ -63,8 +63,9 @@ power-up RST and AZ must stay high for 32 cycles.
 
 ## Results
 
-The figures below come from the CI sign-off run of this commit (`signoff run signoff/ramp.toml`, about 16 min
-on 8 cores), on the schematic with estimated wire loads, since the core is not drawn yet. The corners are
+The figures below come from the CI sign-off run made before the core was drawn (`signoff run signoff/ramp.toml`,
+about 16 min on 8 cores), on the schematic with estimated wire loads. The figures of the drawn core are under
+Layout of the core. The corners are
 tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C) and ff_hot (1.89 V, 85 C). The mismatch run is six fixed-seed
 samples at tt. The run ends in SIGNOFF OPEN: every transistor row is met, and the rows of the model and the
 controller, which are not built yet, stand in signoff/pending.
@@ -139,6 +140,51 @@ The window run is inside its 3-minute budget. top (73 us of clock) and psr (thre
 35 % over theirs. Two runs of .ci/run on a clean clone took 15 min 55 s and 16 min 50 s of wall time, 118 and 124 CPU
 minutes, on 8 cores, with the same figures.
 
+## Layout of the core
+
+ramp_core is drawn by layout/ramp_core.tcl, one Magic script that places the kit's generator cells and joins
+them with straight metal. `make layout` writes build/layout/ramp_core.gds, and every row of signoff/ramp.toml
+then runs on its extraction. `make picture` renders the picture below with layout/render.py.
+
+![ramp_core](doc/ramp_core.png)
+
+The transistors sit in rows of single-finger units whose guard rings merge. Each current-source group repeats
+P N N P, and the input pair is drawn as a dummy, P N N P and a dummy. Sources, gates and drains rise on metal2
+to metal3 buses above each row, which run to metal4 trunks on the right. CMC1 has its own trunk on the left,
+because 0.6 fF from CMC1 to OP and ON, where buses crossed the trunks, turned the measured first-stage
+common-mode loop positive in the loop bench.
+
+CF is a checkerboard of 16 units a side inside a ring of 28 dummy units, whose plates are joined and tied to
+VSS. Top plates go up to metal5 lines and bottom plates down to metal2 lines between the rows, and the P lines
+leave on the left (SP, FP) and the N lines on the right (SN, FN). The Miller capacitors are 4 units of the same
+size a side, below the rows beside their nulling resistors.
+
+Ci1P and Ci2P form the upper pair of a quad left of the array, and Ci2N and Ci1N the lower pair, so Ci1 and
+Ci2 share a centroid. Each pair is mirrored about the quad's vertical axis. The top plates meet on the axis and
+leave along it, and B1 and B2 leave from the outer corners, upwards for P and downwards for N. Ci2 is 70 nm
+longer than Ci1 (7.64 um wide, 8.84 and 8.91 um long), so every edge of the centred generator cells stays on
+the 5 nm grid.
+
+| Figure | Value | Run |
+|---|---|---|
+| Area, ramp_core.area_um2 | 81,303 um² | `signoff run signoff/ramp_core.toml`, SIGNOFF PASS |
+| Wiring capacitance, ramp_core.wiring_fF | 2,546 fF | same |
+| Ci1P, Ci1N | 140.06 fF MIM and 6.740 fF from B1 to T outside it, 146.80 fF | `signoff extract signoff/ramp_core.toml ramp_core` |
+| Ci2P, Ci2N | 141.16 fF and 6.792 fF, 147.95 fF | same |
+| Drawn dC, each side | 1.091 fF in the MIM, 1.143 fF with the outer coupling | same |
+| B2 to T less B1 to T, each side | 0.052 fF, all from Ci2's longer edge | same, and a scratch extraction with Ci2 drawn at Ci1's size, where both were 6.740 fF |
+| Wiring on TP and TN | 15.6 fF each, 13.5 fF of it to their B nets | same |
+| Wiring on SP and SN | 523 and 539 fF: 368 and 374 fF to FP and FN, 68 and 74 fF to VSS, 74 fF between SP and SN | same |
+| Amplifier gain with its own CF and Ci, core_gain | 96.6 dB (ff_hot) to 99.7 dB (ss_cold) | same signoff run |
+| Phase margin, integrating and auto-zero | 80.8 and 75.3 deg (tt), 84.5 and 77.1 (ss_cold), 77.3 and 72.0 (ff_hot) | `signoff sim signoff/ramp.toml loop`, extracted core |
+| Common-mode phase margin | 106.1 to 106.7 deg | same |
+| Mean step and largest deviation from 0 V | 273.5 uV, 0.042 % | `signoff sim signoff/ramp.toml window --corner tt --at vstart=0.0`, extracted core |
+| Mean step across the six mismatch samples from 0 V | 241.4 to 307.6 uV, deviation up to 0.59 % | same |
+
+The outer coupling from B to T grows with the edge of each unit, and that from F to S adds 4.6 % to CF, so
+the ratio of dC to CF, which sets the step, is 0.2 % above the schematic's. The planted layout fault
+(tests/faults/cf_unit_to_sn.patch) tabs one P unit of CF to the SN line, and LVS catches it.
+
 ## Running it
 
 The main job, the whole-circuit staircase at typical (32 steps up, a 2-cycle auto-zero refresh, 32 down),
@@ -151,9 +197,11 @@ configuration in signoff/:
 
     make test
 
-One bench at one corner while designing: `make bench BENCH=window CORNER=tt`.
+One bench at one corner while designing: `make bench BENCH=window CORNER=tt`. The core's GDS alone:
+`make layout` (the sign-off target builds it first), and its picture: `make picture`.
 
-The project needs ngspice 45, the SKY130 PDK under $PDK_ROOT, Python 3 with pytest, and `signoff`, the
+The project needs ngspice 45, Magic 8.3, the SKY130 PDK under $PDK_ROOT, Python 3 with pytest (and KLayout's
+module in $PYTHON_EXE for the picture), and `signoff`, the
 sign-off tool installed on this machine. Only a `signoff run` that ends in SIGNOFF PASS is signed off. Until
 every item of signoff/pending is closed, the run ends in SIGNOFF OPEN.
 
@@ -165,4 +213,5 @@ every item of signoff/pending is closed, the run ends in SIGNOFF OPEN.
 | bench/ | ngspice decks, their shared stimulus, and steps.py, which turns held levels into step figures |
 | signoff/ | ramp.toml, the locked ramp.limits.toml, and pending, the open items |
 | tests/ | Unit tests, their input cases, and the planted faults |
-| doc/ | design_review.rst and failures.md |
+| layout/ | ramp_core.tcl, the Magic script of the core, and render.py, which draws its picture |
+| doc/ | design_review.rst, failures.md and the picture of the core |
