@@ -25,7 +25,7 @@ ib_i vdd ibias_i dc 10u
 xbias_i ibias_i vbp_i vbnc_i vbpc_i vcm1_i vdd 0 ramp_bias
 xcore_i ap_i an_i opd_i ond_i o1p_i o1n_i c1l_i c2l_i sp_i sn_i fp_i fn_i tp_i tn_i b1p_i b2p_i b1n_i b2n_i ibias_i vbp_i vbnc_i vbpc_i vdd 0 ramp_core
 xcmfb_i o1p_i o1n_i c1d_i vcm1_i op_i on_i c2d_i vcm_i ibias_i vbp_i lo hi hi lo vdd 0 ramp_cmfb
-xazsw_i sp_i sn_i ap_i an_i op_i on_i fp_i fn_i vcm_i vprep_i vpren_i lo hi hi lo lo hi vdd 0 ramp_azsw
+xazsw_i sp_i sn_i ap_i an_i op_i on_i fp_i fn_i vcm_i vprep_i vpren_i lo hi lo hi hi lo lo hi vdd 0 ramp_azsw
 xinsw_i b1p_i b2p_i b1n_i b2n_i tp_i tn_i sp_i sn_i vrefp_i vrefn_i vcm_i hi lo lo hi lo hi hi lo vdd 0 ramp_inswitch
 
 * column ADC load
@@ -79,7 +79,7 @@ ib_a vdd ibias_a dc 10u
 xbias_a ibias_a vbp_a vbnc_a vbpc_a vcm1_a vdd 0 ramp_bias
 xcore_a ap_a an_a opd_a ond_a o1p_a o1n_a c1l_a c2l_a sp_a sn_a fp_a fn_a tp_a tn_a b1p_a b2p_a b1n_a b2n_a ibias_a vbp_a vbnc_a vbpc_a vdd 0 ramp_core
 xcmfb_a o1p_a o1n_a c1d_a vcm1_a op_a on_a c2d_a vcm_a ibias_a vbp_a lo hi hi lo vdd 0 ramp_cmfb
-xazsw_a sp_a sn_a ap_a an_a op_a on_a fp_a fn_a vcm_a vprep_a vpren_a hi lo lo hi hi lo vdd 0 ramp_azsw
+xazsw_a sp_a sn_a ap_a an_a op_a on_a fp_a fn_a vcm_a vprep_a vpren_a hi lo hi lo lo hi hi lo vdd 0 ramp_azsw
 xinsw_a b1p_a b2p_a b1n_a b2n_a tp_a tn_a sp_a sn_a vrefp_a vrefn_a vcm_a hi lo lo hi hi lo lo hi vdd 0 ramp_inswitch
 
 * column ADC load
@@ -126,7 +126,7 @@ ib_f vdd ibias_f dc 10u
 xbias_f ibias_f vbp_f vbnc_f vbpc_f vcm1_f vdd 0 ramp_bias
 xcore_f ap_f an_f opd_f ond_f o1p_f o1n_f c1l_f c2l_f sp_f sn_f fp_f fn_f tp_f tn_f b1p_f b2p_f b1n_f b2n_f ibias_f vbp_f vbnc_f vbpc_f vdd 0 ramp_core
 xcmfb_f o1p_f o1n_f c1d_f vcm1_f op_f on_f c2d_f vcm_f ibias_f vbp_f lo hi hi lo vdd 0 ramp_cmfb
-xazsw_f sp_f sn_f ap_f an_f op_f on_f fp_f fn_f vcm_f vprep_f vpren_f lo hi hi lo lo hi vdd 0 ramp_azsw
+xazsw_f sp_f sn_f ap_f an_f op_f on_f fp_f fn_f vcm_f vprep_f vpren_f lo hi lo hi hi lo lo hi vdd 0 ramp_azsw
 xinsw_f b1p_f b2p_f b1n_f b2n_f tp_f tn_f sp_f sn_f vrefp_f vrefn_f vcm_f hi lo lo hi lo hi hi lo vdd 0 ramp_inswitch
 
 * column ADC load

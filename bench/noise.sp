@@ -26,7 +26,7 @@ xbias_2 ibias_2 vbp_2 vbnc_2 vbpc_2 vcm1_2 vdd 0 ramp_bias
 xcore_2 ap_2 an_2 op_2 on_2 o1p_2 o1n_2 c1_2 c2_2 sp_2 sn_2 fp_2 fn_2 tpc_2 tnc_2
 + b1p_2 b2p_2 b1n_2 b2n_2 ibias_2 vbp_2 vbnc_2 vbpc_2 vdd 0 ramp_core
 xcmfb_2 o1p_2 o1n_2 c1_2 vcm1_2 op_2 on_2 c2_2 vcm_2 ibias_2 vbp_2 lo hi hi lo vdd 0 ramp_cmfb
-xazsw_2 sp_2 sn_2 ap_2 an_2 op_2 on_2 fp_2 fn_2 vcm_2 vprep_2 vpren_2 lo hi hi lo lo hi vdd 0 ramp_azsw
+xazsw_2 sp_2 sn_2 ap_2 an_2 op_2 on_2 fp_2 fn_2 vcm_2 vprep_2 vpren_2 lo hi lo hi hi lo lo hi vdd 0 ramp_azsw
 xinsw_2 b1p_2 b2p_2 b1n_2 b2n_2 tps_2 tns_2 sp_2 sn_2 vrefp_2 vrefn_2 vcm_2
 + lo hi hi lo lo hi hi lo vdd 0 ramp_inswitch
 cadcp_2 op_2 0 2p
@@ -72,7 +72,7 @@ xbias_1 ibias_1 vbp_1 vbnc_1 vbpc_1 vcm1_1 vdd 0 ramp_bias
 xcore_1 ap_1 an_1 op_1 on_1 o1p_1 o1n_1 c1_1 c2_1 sp_1 sn_1 fp_1 fn_1 tpc_1 tnc_1
 + b1p_1 b2p_1 b1n_1 b2n_1 ibias_1 vbp_1 vbnc_1 vbpc_1 vdd 0 ramp_core
 xcmfb_1 o1p_1 o1n_1 c1_1 vcm1_1 op_1 on_1 c2_1 vcm_1 ibias_1 vbp_1 lo hi hi lo vdd 0 ramp_cmfb
-xazsw_1 sp_1 sn_1 ap_1 an_1 op_1 on_1 fp_1 fn_1 vcm_1 vprep_1 vpren_1 lo hi hi lo lo hi vdd 0 ramp_azsw
+xazsw_1 sp_1 sn_1 ap_1 an_1 op_1 on_1 fp_1 fn_1 vcm_1 vprep_1 vpren_1 lo hi lo hi hi lo lo hi vdd 0 ramp_azsw
 xinsw_1 b1p_1 b2p_1 b1n_1 b2n_1 tps_1 tns_1 sp_1 sn_1 vrefp_1 vrefn_1 vcm_1
 + hi lo lo hi hi lo lo hi vdd 0 ramp_inswitch
 cadcp_1 op_1 0 2p

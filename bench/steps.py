@@ -8,9 +8,14 @@ import sys
 STEP_MIN_UV = 150.0
 STEP_MAX_UV = 400.0
 
+# Share of the summing-node offset that each step carries, the charge_gain printed by the
+# noise bench at tt. It takes the release offset out of the window's mean step.
+CHARGE_GAIN = 0.0377
+
 # levels each deck must leave: segment name and count
 EXPECTED = {
-    "window": {"run": 65},
+    "window": {"run": 65, "offset": 1},
+    "refresh": {"after": 9},
     "top": {"up": 33, "down": 33},
 }
 PSR_LEVELS = 17
@@ -80,7 +85,16 @@ def window_figures(segments):
     if step_mean <= 0:
         raise LevelError("mean step is not positive, so its deviation has no meaning")
     deviation = max(abs(step - step_mean) for step in steps) / step_mean * 100.0
-    return {"step_mean_uv": step_mean, "step_dev_pct": deviation}
+    level_part = step_mean - CHARGE_GAIN * segments["offset"][0]
+    return {"step_mean_uv": step_mean, "step_dev_pct": deviation, "step_level_uv": level_part}
+
+
+def refresh_figures(segments):
+    check_counts(segments, EXPECTED["refresh"])
+    step_mean = mean(steps_of(segments["after"]))
+    if step_mean <= 0:
+        raise LevelError("mean step after the refresh is not positive")
+    return {"step_mean_uv": step_mean}
 
 
 def psr_figures(segments):
@@ -146,8 +160,8 @@ def startup_figures(segments):
     return {"settle_us": max(cm_cycle, step_cycle) + SAMPLE_US}
 
 
-FIGURES = {"window": window_figures, "psr": psr_figures, "top": top_figures,
-           "startup": startup_figures}
+FIGURES = {"window": window_figures, "refresh": refresh_figures, "psr": psr_figures,
+           "top": top_figures, "startup": startup_figures}
 
 
 def step_change(first, second):
@@ -188,7 +202,7 @@ def main(argv):
             return 1
         return 0
     if len(argv) not in (2, 3) or argv[1] not in FIGURES:
-        print("usage: steps.py window|psr|top|startup [levels file], or compare FILE FILE, or show FILE", file=sys.stderr)
+        print("usage: steps.py window|refresh|psr|top|startup [levels file], or compare FILE FILE, or show FILE", file=sys.stderr)
         return 2
     if len(argv) == 3:
         path = argv[2]

@@ -1,5 +1,5 @@
 * ramp_azsw: auto-zero capacitors, auto-zero, run and preset switches
-.subckt ramp_azsw SP SN AP AN OP ON FP FN VCM VPREP VPREN AZS AZSB RUN RUNB PRE PREB VDD VSS
+.subckt ramp_azsw SP SN AP AN OP ON FP FN VCM VPREP VPREN AZA AZAB AZS AZSB RUN RUNB PRE PREB VDD VSS
 
 * auto-zero capacitors, top plate on the amplifier gate
 * 2.0 pF
@@ -10,32 +10,33 @@ XCAZN AN SN sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * so they use low-Vt devices. The shared inner diffusion faces the node that keeps the charge.
 
 * amplifier input to output, P side
-* 0.37 kohm at ss, the widest that keeps AZS and AZSB under 100 fF
-XMAO1 AP AZS OP VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XMAO2 AP AZSB OP VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* 0.37 kohm at ss, the widest that keeps AZA and AZAB under 100 fF
+XMAO1 AP AZA OP VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMAO2 AP AZAB OP VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 * half-width dummies on AP
-XMAO3 AP AZSB AP VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XMAO4 AP AZS AP VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMAO3 AP AZAB AP VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMAO4 AP AZA AP VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * amplifier input to output, N side
-XMAO5 AN AZS ON VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XMAO6 AN AZSB ON VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XMAO7 AN AZSB AN VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XMAO8 AN AZS AN VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMAO5 AN AZA ON VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMAO6 AN AZAB ON VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMAO7 AN AZAB AN VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMAO8 AN AZA AN VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * summing node to VCM, P side
-* 0.75 kohm at ss. The loop phase depends mostly on the amplifier-side switch, so this one is half as wide.
-XMSV1 SP AZS VCM VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XMSV2 SP AZSB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* 0.19 kohm at ss. The summing node is the far end of C_AZ while the amplifier-side switch opens,
+* and any impedance it shows there through CF depends on the preset level, so this switch is wide.
+XMSV1 SP AZS VCM VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XMSV2 SP AZSB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 * half-width dummies on SP
-XMSV3 SP AZSB SP VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMSV4 SP AZS SP VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMSV3 SP AZSB SP VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMSV4 SP AZS SP VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * summing node to VCM, N side
-XMSV5 SN AZS VCM VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XMSV6 SN AZSB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XMSV7 SN AZSB SN VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMSV8 SN AZS SN VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMSV5 SN AZS VCM VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XMSV6 SN AZSB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XMSV7 SN AZSB SN VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMSV8 SN AZS SN VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * run switches
 * under 300 ohm at ss across VCM +/- 0.25 V

@@ -43,8 +43,12 @@ def figures_of(output):
 
 # window
 
+def window_run(steps_uv, start=0.0, offset=0.0):
+    return {"run": staircase(steps_uv, start=start), "offset": [offset]}
+
+
 def test_window_even_staircase():
-    figures = steps.window_figures({"run": staircase([260.0] * 64, start=-400000.0)})
+    figures = steps.window_figures(window_run([260.0] * 64, start=-400000.0))
     assert figures["step_mean_uv"] == pytest.approx(260.0, abs=1e-9)
     assert figures["step_dev_pct"] == pytest.approx(0.0, abs=1e-9)
 
@@ -59,7 +63,7 @@ def test_window_worst_deviation_either_order():
     mean = (64 * 260.0 - 26.0) / 64
     expected = (mean - 182.0) / mean * 100.0
     for steps_uv in (high_first, low_first):
-        figures = steps.window_figures({"run": staircase(steps_uv)})
+        figures = steps.window_figures(window_run(steps_uv))
         assert figures["step_mean_uv"] == pytest.approx(mean, rel=1e-9)
         assert figures["step_dev_pct"] == pytest.approx(expected, rel=1e-9)
 
@@ -67,22 +71,65 @@ def test_window_worst_deviation_either_order():
 def test_window_falling_staircase_is_refused():
     # an up window that falls has the wrong sign, and must not read as a small deviation
     with pytest.raises(steps.LevelError):
-        steps.window_figures({"run": staircase([-260.0] * 64)})
+        steps.window_figures(window_run([-260.0] * 64))
 
 
 def test_window_counts_levels():
     with pytest.raises(steps.LevelError):
-        steps.window_figures({"run": staircase([260.0] * 63)})
+        steps.window_figures(window_run([260.0] * 63))
+
+
+def test_window_level_part_takes_out_the_release_offset():
+    # 0.0377 of +100 uV is 3.77 uV of each up step
+    for offset, expected in ((100.0, 256.23), (-100.0, 263.77), (0.0, 260.0)):
+        figures = steps.window_figures(window_run([260.0] * 64, offset=offset))
+        assert figures["step_mean_uv"] == pytest.approx(260.0, abs=1e-9)
+        assert figures["step_level_uv"] == pytest.approx(expected, abs=1e-6)
+
+
+def test_window_needs_the_offset():
+    with pytest.raises(steps.LevelError):
+        steps.window_figures({"run": staircase([260.0] * 64)})
+    with pytest.raises(steps.LevelError):
+        steps.window_figures({"run": staircase([260.0] * 64), "offset": [5.0, 6.0]})
 
 
 def test_window_script_prints_figures(tmp_path):
     path = tmp_path / "levels.txt"
-    write_levels(path, {"run": staircase([130.0, 390.0] * 32)})
+    write_levels(path, window_run([130.0, 390.0] * 32, offset=-50.0))
     result = run_script("window", str(path))
     assert result.returncode == 0
     figures = figures_of(result.stdout)
     assert figures["step_mean_uv"] == pytest.approx(260.0, rel=1e-5)
     assert figures["step_dev_pct"] == pytest.approx(50.0, rel=1e-5)
+    assert figures["step_level_uv"] == pytest.approx(261.885, rel=1e-5)
+
+
+# refresh
+
+def test_refresh_mean_step():
+    figures = steps.refresh_figures({"after": staircase([250.0, 270.0] * 4, start=-3000.0)})
+    assert figures == {"step_mean_uv": pytest.approx(260.0, abs=1e-9)}
+
+
+def test_refresh_refuses_bad_segments():
+    with pytest.raises(steps.LevelError):
+        steps.refresh_figures({"after": staircase([-260.0] * 8)})
+    with pytest.raises(steps.LevelError):
+        steps.refresh_figures({"after": staircase([260.0] * 7)})
+    with pytest.raises(steps.LevelError):
+        steps.refresh_figures({"run": staircase([260.0] * 8)})
+
+
+def test_refresh_script_prints_figures(tmp_path):
+    path = tmp_path / "levels.txt"
+    write_levels(path, {"after": staircase([271.5] * 8)})
+    result = run_script("refresh", str(path))
+    assert result.returncode == 0
+    assert figures_of(result.stdout) == {"step_mean_uv": pytest.approx(271.5, rel=1e-5)}
+    garbled = run_script("refresh", os.path.join(CASES, "garbled_value.txt"))
+    assert garbled.returncode != 0
+    assert garbled.stdout == ""
 
 
 # psr
