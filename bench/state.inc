@@ -24,7 +24,8 @@ xbias ibias vbp vbnc vbpc vcm1 VDD 0 ramp_bias
 xcore AP AN OPD OND o1p o1n C1L C2L SP SN fp fn TPC TNC b1p b2p b1n b2n ibias vbp vbnc vbpc VDD 0
 + ramp_core
 xcmfb o1p o1n C1D vcm1 OP ON C2D vcm ibias vbp P1 P1B P2 P2B VDD 0 ramp_cmfb
-xazsw SP SN AP AN OP ON fp fn vcm vprep vpren AZS AZSB RUN RUNB PRE PREB VDD 0 ramp_azsw
+* the amplifier-side auto-zero switches take the same static level as the summing-node ones
+xazsw SP SN AP AN OP ON fp fn vcm vprep vpren AZS AZSB AZS AZSB RUN RUNB PRE PREB VDD 0 ramp_azsw
 xinsw b1p b2p b1n b2n TPS TNS SP SN vrefp vrefn vcm BA BAB BB BBB TV TVB TS TSB VDD 0 ramp_inswitch
 
 * column ADC load
