@@ -46,12 +46,28 @@ start from bench/initial.inc, which puts the outputs, the first-stage outputs, b
 floating input and summing nodes on their targets. Each hold capacitor then starts with its settled charge.
 The startup deck starts everything from zero and shows the recovery, which takes about 20 cycles.
 
-## Window step set by the preset level
+## Step set by the level at which auto-zero ended
 
-At ss_cold the mean step was 268.5 uV in the window from -0.4 V and 275.2 uV in the one from +0.4 V. This is
-not yet fixed. In scratch runs the summing nodes sat 70 uV apart (differential) through the window from +0.4 V
-and -70 uV apart through the one from -0.4 V, while the amplifier inputs stayed within 4 uV. The offset stored
-on C_AZ at the end of auto-zero therefore depends on the preset level, and each cycle the 0.3 pF of top plate
-that is reset to VCM in phi1 and joined to the summing node in phi2 turns it into about 0.02 fC of step charge, one way or the other.
-It is constant through a window, so it moves the step of a whole ramp but does not bend it. The release
-sequence of the preset, auto-zero and run switches is where to look next.
+At ss_cold the mean step was 268.5 uV in the window from -0.4 V and 275.2 uV in the one from +0.4 V. The
+summing nodes kept -83 and +81 uV differential after the release, and about 54 uV either way after a refresh,
+and each step carries 0.0377 of that offset. The offset was set while the switch from AP to OP opened. Part of
+its charge went through C_AZ into the summing node, which was not held at that moment, because the switch to
+VCM opened on the same edge. Through CF the node then showed the junctions of F, which differ between VPREP
+and VPREN. The large swing when RUN closes moves no charge off the A island, as scratch runs that tracked its
+charge before and after RUN showed.
+
+Opening AP-OP first was not enough on its own. With the 10 um summing-node switch the node still moved by
+millivolts during the 0.3 ns gate edge, which left -100 uV with F held by PRE and +86 uV with F floating.
+AP-OP now has its own gate pair (AZA, AZAB) with edges slowed to about 1 ns, AZS opens about 2 ns later at
+ss, and the summing-node switch is 40 um wide. The offset is within 5.7 uV for windows and refreshes at the
+three corners on the schematic (bench refresh and window.sum_offset_uv).
+
+## First steps of a mismatch sample that had not settled
+
+In the CI mismatch run of the window from 0 V at tt, sample 5 stepped 309.2 uV first and settled to 306.8 uV
+over about five cycles, a deviation of 0.76 % against 0.02 % at nominal. bench/initial.inc starts every
+sample from the nominal common-mode levels, and in this sample the output common mode started 25 mV below its
+settled level and rose for about seven cycles, while mismatch turned part of that drift into a differential
+one. With the reset held for 10 cycles in a scratch run of the same sample, the first step was 306.7 uV and
+the steps stayed within 0.1 uV. The window now holds RST and AZ for 12 cycles and prints the common-mode
+movement over its last reset cycle (window.cm_move_uv).
