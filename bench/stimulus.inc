@@ -8,16 +8,19 @@ VSS vss 0 0
 VDDB vddb 0 {vdd}
 
 * references through 200 ohm
-.param vstart=0
+* The preset moves from vstart to vstart_late at preset_move, which a deck sets to compare two starts.
+.param vstart=0 vstart_late=0 preset_move=1
 VREFPS refp_s 0 pwl(0 {1.4*start} {ramp} 1.4)
 RREFP refp_s refp 200
 VREFNS refn_s 0 pwl(0 {0.4*start} {ramp} 0.4)
 RREFN refn_s refn 200
 VCMS vcm_s 0 pwl(0 {0.9*start} {ramp} 0.9)
 RVCM vcm_s vcm 200
-VPREPS prep_s 0 pwl(0 {(0.9+vstart/2)*start} {ramp} {0.9+vstart/2})
+VPREPS prep_s 0 pwl(0 {(0.9+vstart/2)*start} {ramp} {0.9+vstart/2} {preset_move} {0.9+vstart/2}
++ {preset_move+1n} {0.9+vstart_late/2})
 RPREP prep_s prep 200
-VPRENS pren_s 0 pwl(0 {(0.9-vstart/2)*start} {ramp} {0.9-vstart/2})
+VPRENS pren_s 0 pwl(0 {(0.9-vstart/2)*start} {ramp} {0.9-vstart/2} {preset_move} {0.9-vstart/2}
++ {preset_move+1n} {0.9-vstart_late/2})
 RPREN pren_s pren 200
 
 * bias current into the pin, ramped with the supply
