@@ -42,7 +42,7 @@ eq Q 0 vol='v(TPC)-(v(b1p)+v(b2p))/2-v(TNC)+(v(b1n)+v(b2n))/2'
 * impedance of the nodes they hold.
 ecm1 cm1 0 vol='v(ibias)+10*((v(o1p)+v(o1n))/2-v(vcm1))'
 lcm1 cm1 C1L 1e15
-ecm2 cm2 0 vol='v(vbp)+10*((v(OP)+v(ON))/2-v(vcm))'
+ecm2 cm2 0 vol='v(ibias)+10*((v(OP)+v(ON))/2-v(vcm))'
 lcm2 cm2 C2L 1e15
 lap OP AP 1e15
 lan ON AN 1e15
@@ -52,6 +52,6 @@ lsn SN vcm 1e15
 * starting point for the operating point
 .nodeset v(AP)=0.9 v(AN)=0.9 v(OPD)=0.9 v(OND)=0.9 v(OP)=0.9 v(ON)=0.9 v(SP)=0.9 v(SN)=0.9
 + v(TPC)=0.9 v(TNC)=0.9 v(fp)=0.9 v(fn)=0.9 v(o1p)=0.75 v(o1n)=0.75 v(C1L)=0.77 v(C1D)=0.77
-+ v(cm1)=0.77 v(C2L)=0.56 v(C2D)=0.56 v(cm2)=0.56 v(ibias)=0.78 v(vbp)=0.56 v(vbnc)=1.18
++ v(cm1)=0.77 v(C2L)=0.77 v(C2D)=0.77 v(cm2)=0.77 v(ibias)=0.78 v(vbp)=0.56 v(vbnc)=1.18
 + v(vbpc)=0.64 v(vcm1)=0.74
 .ends ramp_state

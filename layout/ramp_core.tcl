@@ -186,13 +186,15 @@ set y [mos_row ncasc sky130_fd_pr__nfet_01v8 6 1 0 $y \
     [interleave 1 {O1P VBNC YP} {O1N VBNC YN}] {VSS YP YN O1P O1N VBNC}]
 set y [mos_row driver sky130_fd_pr__nfet_01v8 2.5 0.5 0 $y \
     [interleave 4 {OP O1P VSS} {ON O1N VSS}] {VSS OP ON O1P O1N}]
+set y [mos_row cmctl sky130_fd_pr__nfet_01v8 4 2 0 $y \
+    [interleave 2 {OP CMC2 VSS} {ON CMC2 VSS}] {VSS OP ON CMC2}]
 set y [expr {$y + 1.0}]
 set y [mos_row source sky130_fd_pr__pfet_01v8 2 1 0 $y \
     [interleave 5 {XP VBP VDD} {XN VBP VDD}] {VDD XP XN VBP}]
 set y [mos_row pcasc sky130_fd_pr__pfet_01v8_lvt 6 1 0 $y \
     [interleave 2 {O1P VBPC XP} {O1N VBPC XN}] {VDD XP XN O1P O1N VBPC}]
 set y [mos_row load sky130_fd_pr__pfet_01v8 2 1 0 $y \
-    [interleave 8 {OP CMC2 VDD} {ON CMC2 VDD}] {OP ON VDD CMC2}]
+    [interleave 12 {OP VBP VDD} {ON VBP VDD}] {OP ON VDD VBP}]
 set transistor_top $y
 
 # MIM rows
