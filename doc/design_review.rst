@@ -65,8 +65,14 @@ Findings on the plan
    * - 8
      - Delta C is 1.04 fF, so wiring near the input capacitors moves the step.
      - misses a row
-     - Not built yet. The core layout is to keep B1 and B2 as mirrored pairs away from T and S.
-     - Listed in signoff/pending (drawn_core). Covered later by step_mean on the extracted core.
+     - layout/ramp_core.tcl places Ci1 and Ci2 of each side as a mirrored pair in a common-centroid quad at the
+       edge of the CF array, with B1 and B2 leaving from the outer corners, away from T and S. The extracted
+       coupling from B to T is 6.740 fF for Ci1 and 6.792 fF for Ci2 on each side. The 0.052 fF difference
+       comes from Ci2's 70 nm longer edge, since a scratch extraction with Ci2 drawn at Ci1's size gave
+       6.740 fF for both, so the wiring adds no imbalance that the extraction resolves. Read against the
+       0.03 fF of the plan, the pair differs by more, and all of it adds to the intended dC.
+     - Every staircase row of ``signoff/ramp.toml`` runs on the extracted core. The coupling figures are
+       from ``signoff extract signoff/ramp_core.toml ramp_core`` (README, Layout of the core).
    * - 9
      - CMFB hold capacitors start empty after power-up, and 3 reset cycles leave the input pair out of
        saturation at ss_cold.
@@ -105,3 +111,91 @@ Cases from the second reading
      - Not built yet. The controller's step limit is to restart at each reversal, so it bounds one
        traverse of the span.
      - Listed in signoff/pending (controller_step_limit), with a logic case at 150 uV near the far end.
+
+Findings on the first landing and the remaining plan
+----------------------------------------------------
+
+The first landing was read with its waveforms around the auto-zero release, and the two remaining pieces of
+work were read against it. Findings 15, 16 and 19 concern the controller and the model, which are not built
+yet, and stand in signoff/pending until they are.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 11
+     - The summing nodes kept +81 uV differential after a release from +0.4 V at ss_cold and -83 uV from
+       -0.4 V, so the step moved by 2.5 % with the window start, and a refresh halfway along a ramp would
+       bend it by about 5 mV.
+     - misses a row (INL)
+     - The offset was set while the AP-OP switch opened, because part of its charge went through C_AZ into a
+       summing node that was not held and that showed the level-dependent junctions of F through CF. AP-OP
+       now opens first on its own gate pair (AZA, AZAB) with edges of about 1 ns, the summing-node switch
+       opens about 2 ns later and is 40 um wide (doc/failures.md).
+     - ``refresh`` bench: releases after a reset and after a refresh at -0.4 and +0.4 V in one run, and the
+       row release_offset_spread bounds the largest difference at 18 uV at every corner. ``window`` prints
+       sum_offset_uv at each start.
+   * - 12
+     - bench/initial.inc picks the second-stage hold level by the supply and starts every mismatch sample
+       from nominal levels, so the first steps of one sample drifted by 0.8 %.
+     - degrades margin
+     - The window holds RST and AZ for 12 cycles (a running part needs 3) and prints cm_move_uv, the
+       movement of both common modes over the last reset cycle. A scratch run of that sample with 10 cycles
+       gave a first step within 0.1 uV of the rest (doc/failures.md).
+     - ``window`` at every corner and sample (step_deviation, cm_move_uv), and ``make crossings``.
+   * - 13
+     - startup.settle_us is the schedule, 44.99 us at every corner, and cannot show a slower start-up.
+     - degrades margin
+     - The startup bench also prints cm_settle_us, the time from which both common modes stay within 2 mV.
+     - ``startup`` bench, printed at every corner, no row.
+   * - 14
+     - The MIM generator refuses sides over 30 um and goes on drawing, while the Miller capacitors were
+       32 um square.
+     - blocks the layout
+     - The Miller capacitors are 4 units of 15.66 um a side (2.00 pF against 2.07 pF). layout/ramp_core.tcl
+       stops with a non-zero exit on any message a generator prints and on any Magic DRC error.
+     - ``make layout``; ``signoff run signoff/ramp_core.toml`` (drc, lvs); the planted fault
+       miller_one_unit.patch fails phase_margin.
+   * - 15
+     - Samples taken while AZ is applied read the auto-zero level, so a controller would reverse on them.
+     - blocks the controller
+     - Not built yet. The controller is to ignore those samples and the model to drive its output to the
+       auto-zero level while AZ is applied.
+     - Listed in signoff/pending (controller, model).
+   * - 16
+     - The release offset makes down steps smaller than up steps, so a 5,400-step limit stops a slow part.
+     - misses a row
+     - Not built yet. The limit is to be sized on the slower direction, 6,320 steps a traverse.
+     - Listed in signoff/pending (controller_step_limit).
+   * - 17
+     - The ripple sweep without mismatch barely resolves a shift, while the mismatch samples were judged at
+       two phases never shown to be their worst.
+     - misses a row
+     - The sweep also runs the worst mismatch sample, and CI's psr deck runs the union of the worst phases.
+     - ``make ripple-sweep`` (tables and plot in doc/ripple/), ``psr`` bench in CI.
+   * - 18
+     - The window spread mixes the release offset with the step's own dependence on the output level.
+     - degrades margin
+     - The release part is bounded alone (finding 11). The window post script prints step_level_uv, the mean
+       step less 0.0377 times the summing-node offset, whose spread over the three starts is the level part.
+     - ``window`` at every corner, figures in README.
+   * - 19
+     - With the controller in the decks one step is always in flight, so fixed cycle windows would take a
+       hold cycle as a step.
+     - misses a row
+     - Not built yet.
+     - Listed in signoff/pending (controller_in_decks).
+   * - 20
+     - With the ripple edge 5 ns before a CLK edge, the worst of six mismatch samples shifted the step by
+       4.8 %, and a 30-sample run at those phases read up to 8.4 %.
+     - misses a row
+     - The second-stage loads took their gate from CMC2, which sat on the CMFB hold capacitors to the outputs
+       and followed only half of a supply edge. The loads now take VBP, which follows VDD, and the output
+       common mode is set by an NMOS pair on CMC2 (doc/failures.md).
+     - ``make ripple-mismatch`` (30 samples at the worst phases) and ``make ripple-sweep``, recorded in the
+       README. ``psr`` in CI, rows ripple_step_shift and ripple_step_shift_mismatch.
