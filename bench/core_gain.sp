@@ -38,11 +38,11 @@ cinn inn an 1
 * control nodes there for the operating point, through inductors that are open in AC.
 ecm1 cm1 0 vol='v(ibias)+10*((v(o1p)+v(o1n))/2-v(vcm1))'
 lcm1 cm1 cmc1 1e15
-ecm2 cm2 0 vol='v(vbp)+10*((v(op)+v(on))/2-v(vcm))'
+ecm2 cm2 0 vol='v(ibias)+10*((v(op)+v(on))/2-v(vcm))'
 lcm2 cm2 cmc2 1e15
 
 .nodeset v(ap)=0.9 v(an)=0.9 v(op)=0.9 v(on)=0.9 v(sp)=0.9 v(sn)=0.9
-.nodeset v(o1p)=0.75 v(o1n)=0.75 v(cmc1)=0.77 v(cm1)=0.77 v(cmc2)=0.56 v(cm2)=0.56 v(ibias)=0.78 v(vbp)=0.56 v(vbnc)=1.18 v(vbpc)=0.64 v(vcm1)=0.74
+.nodeset v(o1p)=0.75 v(o1n)=0.75 v(cmc1)=0.77 v(cm1)=0.77 v(cmc2)=0.77 v(cm2)=0.77 v(ibias)=0.78 v(vbp)=0.56 v(vbnc)=1.18 v(vbpc)=0.64 v(vcm1)=0.74
 
 .control
 set noaskquit
