@@ -63,7 +63,8 @@ crossings: layout
 	signoff sim sweeps/crossings.toml loop --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings/loop
 	signoff sim sweeps/crossings.toml window --corner $(CROSSINGS) --at vstart=-0.4,0.4 --samples 0 -j 4 \
 	  --out build/crossings/window
-	@cat build/crossings/loop/spec/values.csv build/crossings/window/spec/values.csv
+	signoff sim sweeps/crossings.toml refresh --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings/refresh
+	@cat build/crossings/loop/spec/values.csv build/crossings/window/spec/values.csv build/crossings/refresh/spec/values.csv
 
 clean:
 	rm -rf build

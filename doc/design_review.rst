@@ -144,7 +144,7 @@ yet, and stand in signoff/pending until they are.
      - bench/initial.inc picks the second-stage hold level by the supply and starts every mismatch sample
        from nominal levels, so the first steps of one sample drifted by 0.8 %.
      - degrades margin
-     - The window holds RST and AZ for 12 cycles (a running part needs 3) and prints cm_move_uv, the
+     - The window holds RST and AZ for 24 cycles (a running part needs 3) and prints cm_move_uv, the
        movement of both common modes over the last reset cycle. A scratch run of that sample with 10 cycles
        gave a first step within 0.1 uV of the rest (doc/failures.md).
      - ``window`` at every corner and sample (step_deviation, cm_move_uv), and ``make crossings``.
