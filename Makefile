@@ -4,7 +4,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all test unit pending signoff layout picture staircase bench tolerance crossings clean
+.PHONY: all test unit pending signoff layout picture staircase bench tolerance crossings ripple-sweep \
+  ripple-mismatch clean
 
 all: unit
 
@@ -65,6 +66,30 @@ crossings: layout
 	  --out build/crossings/window
 	signoff sim sweeps/crossings.toml refresh --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings/refresh
 	@cat build/crossings/loop/spec/values.csv build/crossings/window/spec/values.csv build/crossings/refresh/spec/values.csv
+
+# Ripple phase sweep of the psr deck, outside CI: tt and ss_cold without mismatch, and the worst
+# sample of the CI mismatch run (tt, sample 3), about 15 min each on 4 cores. The plot needs
+# matplotlib, which is installed from PyPI into build/venv. tt_sample_3_before.csv is the sweep of
+# the circuit before the second-stage loads moved to VBP, kept for comparison.
+SWEEP := doc/ripple
+SWEEP_JOBS ?= 4
+VENV := build/venv
+ripple-sweep: layout
+	$(PYTHON) bench/ripple_sweep.py run --corner tt --out build/ripple_sweep/tt --table $(SWEEP)/tt.csv --jobs $(SWEEP_JOBS)
+	$(PYTHON) bench/ripple_sweep.py run --corner ss_cold --out build/ripple_sweep/ss_cold --table $(SWEEP)/ss_cold.csv --jobs $(SWEEP_JOBS)
+	$(PYTHON) bench/ripple_sweep.py run --corner tt --sample 3 --out build/ripple_sweep/tt_sample_3 --table $(SWEEP)/tt_sample_3.csv --jobs $(SWEEP_JOBS)
+	test -x $(VENV)/bin/python || /usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/python -c "import matplotlib" 2>/dev/null || $(VENV)/bin/pip install -q matplotlib
+	$(VENV)/bin/python bench/ripple_plot.py --out $(SWEEP)/sweep.png tt=$(SWEEP)/tt.csv ss_cold=$(SWEEP)/ss_cold.csv \
+	  "tt sample 3=$(SWEEP)/tt_sample_3.csv" $(if $(wildcard $(SWEEP)/tt_sample_3_before.csv),"tt sample 3 before the fix=$(SWEEP)/tt_sample_3_before.csv")
+
+# 30 mismatch samples at tt (seed 0, so samples 1 to 30) at the worst ripple phases of the sweep
+RIPPLE_EDGES ?= ripple_edge1=496n ripple_edge2=996n
+RIPPLE_RUN := build/ripple_mismatch
+ripple-mismatch: layout
+	signoff sim signoff/ramp.toml psr --corner tt --samples 30 --seed 0 -j $(SWEEP_JOBS) --out $(RIPPLE_RUN) \
+	  $(foreach edge,$(RIPPLE_EDGES),--at $(edge))
+	$(PYTHON) bench/ripple_sweep.py mismatch $(RIPPLE_RUN)/spec/psr --samples 30
 
 clean:
 	rm -rf build

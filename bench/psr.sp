@@ -9,32 +9,50 @@ VAZ az_s 0 pwl(0 {vdd} 3u {vdd} 3.001u 0)
 VSTEP step_s 0 pwl(0 0 4u 0 4.001u {vdd} 20u {vdd} 20.001u 0)
 VUP up_s 0 {vdd}
 
+* ripple phases, as the delay of the rising ripple edge after time 0 (the falling edge
+* follows 500 ns later); a negative delay is not run
+.param ripple_edge1=502n ripple_edge2=480n ripple_edge3=-1 ripple_edge4=-1
+.csparam ripple_edge1={ripple_edge1}
+.csparam ripple_edge2={ripple_edge2}
+.csparam ripple_edge3={ripple_edge3}
+.csparam ripple_edge4={ripple_edge4}
+
 .control
 save v(outp) v(outn)
 echo "# held differential output in uV relative to cycle 4 of each run" > levels.txt
-
-* quiet run first, then ripple edges 2 ns after and 20 ns before the CLK edges
-foreach delay 0 502e-9 480e-9
-  if $delay = 0
+compose runs values 0 ripple_edge1 ripple_edge2 ripple_edge3 ripple_edge4
+let slot = 0
+while slot < length(runs)
+  let edge = runs[slot]
+  let wanted = 1
+  if slot = 0
     set segment = quiet
   else
-    set segment = ripple_$delay
-    alterparam ripple=0.03
-    alterparam ripple_delay=$delay
-    reset
+    if edge < 0
+      let wanted = 0
+    else
+      let edge_ns = edge*1e9
+      set segment = ripple_{$&edge_ns}
+      alterparam ripple=0.03
+      alterparam ripple_delay=$&edge
+      reset
+    end
   end
-  tran 1n 21u 0 100n
-  let vd = v(outp) - v(outn)
-  meas tran first find vd at=4.99u
-  let k = 4
-  while k <= 20
-    let tk = (k + 0.99)*1u
-    meas tran level find vd at=$&tk
-    let rel = (level - first)*1e6
-    let index = k - 4
-    echo "$segment $&index $&rel" >> levels.txt
-    let k = k + 1
+  if wanted
+    tran 1n 21u 0 100n
+    let vd = v(outp) - v(outn)
+    meas tran first find vd at=4.99u
+    let k = 4
+    while k <= 20
+      let tk = (k + 0.99)*1u
+      meas tran level find vd at=$&tk
+      let rel = (level - first)*1e6
+      let index = k - 4
+      echo "$segment $&index $&rel" >> levels.txt
+      let k = k + 1
+    end
   end
+  let slot = slot + 1
 end
 .endc
 .end

@@ -1,0 +1,180 @@
+"""Known answers for the ripple phase sweep in bench/ripple_sweep.py."""
+
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "bench"))
+import ripple_sweep  # noqa: E402
+
+SCRIPT = os.path.join(ROOT, "bench", "ripple_sweep.py")
+
+
+def staircase(step, count=16):
+    return [index * step for index in range(count + 1)]
+
+
+def write_levels(path, segments):
+    with open(path, "w") as handle:
+        handle.write("# levels in uV\n")
+        for name, levels in segments.items():
+            for index, value in enumerate(levels):
+                handle.write(f"{name} {index} {value:.6f}\n")
+
+
+# grid
+
+def test_grid_spacing():
+    grid = ripple_sweep.phase_grid()
+    assert grid == sorted(set(grid))
+    assert grid[0] == 0.0 and grid[-1] < 1000.0
+    gaps = [b - a for a, b in zip(grid, grid[1:] + [grid[0] + 1000.0])]
+    assert max(gaps) <= 25.0
+    for edge in ripple_sweep.SWITCH_EDGES_NS:
+        for base in (edge, edge + 500.0):
+            offsets = sorted(offset for offset in (((point - base + 500.0) % 1000.0) - 500.0 for point in grid)
+                             if abs(offset) <= 20.0)
+            assert offsets[0] <= -18.0 and offsets[-1] >= 18.0, base
+            assert max(b - a for a, b in zip(offsets, offsets[1:])) <= 2.0, base
+
+
+def test_grid_known_points():
+    grid = ripple_sweep.phase_grid()
+    assert len(grid) == 100
+    for point in (0.0, 480.0, 498.0, 500.0, 540.0, 980.0, 998.0, 50.0, 525.0):
+        assert point in grid
+    for point in (45.0, 495.0, 542.0, 560.0):
+        assert point not in grid
+
+
+def test_grid_small_case():
+    # one edge at 100 ns, period 400: coarse every 100, fine every 10 within 20 of 100 and 300
+    grid = ripple_sweep.phase_grid(edges_ns=[100.0], period=400.0, coarse=100.0, fine=10.0, reach=20.0)
+    assert grid == [0.0, 80.0, 90.0, 100.0, 110.0, 120.0, 200.0, 280.0, 290.0, 300.0, 310.0, 320.0]
+
+
+# shift per phase
+
+def test_shift_signs_and_size():
+    rows = ripple_sweep.phase_shifts({
+        "quiet": staircase(300.0),
+        "ripple_495": staircase(315.0),
+        "ripple_997.5": staircase(285.0),
+    })
+    assert [row["edge_ns"] for row in rows] == [495.0, 997.5]
+    assert rows[0]["shift_pct"] == pytest.approx(5.0, abs=1e-9)
+    assert rows[1]["shift_pct"] == pytest.approx(-5.0, abs=1e-9)
+    assert rows[0]["quiet_step_uv"] == pytest.approx(300.0)
+    assert rows[1]["ripple_step_uv"] == pytest.approx(285.0)
+    assert rows[0]["reversals"] == 0
+
+
+def test_reversals_counted():
+    levels = staircase(300.0)
+    levels[5] = levels[6] + 10.0
+    rows = ripple_sweep.phase_shifts({"quiet": staircase(300.0), "ripple_20": levels})
+    assert rows[0]["reversals"] == 1
+    assert rows[0]["shift_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("segments", [
+    {"ripple_495": staircase(300.0)},
+    {"quiet": staircase(300.0)},
+    {"quiet": staircase(300.0), "ripple_495": staircase(300.0, 15)},
+    {"quiet": staircase(-300.0), "ripple_495": staircase(300.0)},
+    {"quiet": staircase(300.0), "ripple_abc": staircase(300.0)},
+    {"quiet": staircase(300.0), "noise_495": staircase(300.0)},
+])
+def test_bad_segments_fail(segments):
+    with pytest.raises(ripple_sweep.SweepError):
+        ripple_sweep.phase_shifts(segments)
+
+
+# worst phases
+
+def rows_of(pairs):
+    return [{"edge_ns": edge, "shift_pct": shift, "reversals": 0, "quiet_step_uv": 300.0,
+             "ripple_step_uv": 300.0 * (1 + shift / 100)} for edge, shift in pairs]
+
+
+def test_worst_either_order():
+    pairs = [(100.0, 1.0), (496.0, -3.0), (996.0, 2.0)]
+    for order in (pairs, pairs[::-1]):
+        worst = ripple_sweep.worst_phases(rows_of(order), 2)
+        assert [row["edge_ns"] for row in worst] == [496.0, 996.0]
+
+
+def test_worst_reversal_first():
+    rows = rows_of([(100.0, 4.0), (200.0, 0.5)])
+    rows[1]["reversals"] = 1
+    for order in (rows, rows[::-1]):
+        assert ripple_sweep.worst_phases(order, 1)[0]["edge_ns"] == 200.0
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(ripple_sweep.SweepError):
+        ripple_sweep.worst_phases([], 2)
+
+
+# mismatch spread
+
+def test_mismatch_figures():
+    figures = ripple_sweep.mismatch_figures([(1.0, 0), (-3.0, 0), (6.0, 2)])
+    assert figures["samples"] == 3
+    assert figures["min_pct"] == pytest.approx(1.0)
+    assert figures["max_pct"] == pytest.approx(6.0)
+    assert figures["sigma_pct"] == pytest.approx(((1 - 10 / 3) ** 2 + (3 - 10 / 3) ** 2 + (6 - 10 / 3) ** 2) ** 0.5 / 2 ** 0.5)
+    assert figures["reversals"] == 2
+    assert figures["over_2.5_pct"] == 2
+    assert figures["over_5_pct"] == 1
+
+
+def test_mismatch_order_does_not_matter():
+    pairs = [(0.5, 0), (-2.6, 0), (2.4, 0)]
+    assert ripple_sweep.mismatch_figures(pairs) == ripple_sweep.mismatch_figures(pairs[::-1])
+    assert ripple_sweep.mismatch_figures(pairs)["max_pct"] == pytest.approx(2.6)
+
+
+def test_mismatch_of_nothing_fails():
+    with pytest.raises(ripple_sweep.SweepError):
+        ripple_sweep.mismatch_figures([])
+
+
+# table and script
+
+def test_table_round_trip(tmp_path):
+    path = tmp_path / "sweep.csv"
+    rows = rows_of([(0.0, 0.25), (498.0, -4.5)])
+    ripple_sweep.write_table(str(path), rows)
+    back = ripple_sweep.read_table(str(path))
+    assert [row["edge_ns"] for row in back] == [0.0, 498.0]
+    assert back[1]["shift_pct"] == pytest.approx(-4.5)
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "sweep.csv"
+    path.write_text("edge_ns,shift_pct,reversals,quiet_step_uv,ripple_step_uv\n495,abc,0,300,300\n")
+    with pytest.raises(ripple_sweep.SweepError):
+        ripple_sweep.read_table(str(path))
+    with pytest.raises(ripple_sweep.SweepError):
+        ripple_sweep.read_table(str(tmp_path / "missing.csv"))
+
+
+def test_script_shifts(tmp_path):
+    path = tmp_path / "levels.txt"
+    write_levels(path, {"quiet": staircase(300.0), "ripple_480": staircase(306.0)})
+    result = subprocess.run([sys.executable, SCRIPT, "shifts", str(path)], capture_output=True, text=True)
+    assert result.returncode == 0
+    assert result.stdout.split() == ["480", "+2.0000", "0"]
+
+
+def test_script_missing_input_fails(tmp_path):
+    result = subprocess.run([sys.executable, SCRIPT, "shifts", str(tmp_path / "none.txt")],
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    result = subprocess.run([sys.executable, SCRIPT, "mismatch", str(tmp_path), "--samples", "30"],
+                            capture_output=True, text=True)
+    assert result.returncode == 1
