@@ -11,7 +11,10 @@ VUP up_s 0 {vdd}
 
 * ripple phases, as the delay of the rising ripple edge after time 0 (the falling edge
 * follows 500 ns later); a negative delay is not run
-.param ripple_edge1=502n ripple_edge2=480n ripple_edge3=-1 ripple_edge4=-1
+* The worst phases of `make ripple-sweep` (doc/ripple/), on the schematic with the second-stage loads
+* on VBP: 998 ns (-0.38 %) and 494 ns (-0.33 %) for mismatch sample 3 at tt, 488 ns (-0.009 %)
+* without mismatch at tt.
+.param ripple_edge1=998n ripple_edge2=494n ripple_edge3=488n ripple_edge4=-1
 .csparam ripple_edge1={ripple_edge1}
 .csparam ripple_edge2={ripple_edge2}
 .csparam ripple_edge3={ripple_edge3}

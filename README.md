@@ -36,12 +36,12 @@ Each block is one hand-written SPICE subcircuit in netlist/. netlist/ramp_top.sp
 
 | Block | Contents |
 |---|---|
-| ramp_core | Two-stage amplifier (NMOS-input folded cascode, common-source second stage, Miller with nulling resistor), Ci1 and Ci2 of both sides, CF as 16 MIM units a side |
+| ramp_core | Two-stage amplifier (NMOS-input folded cascode, common-source second stage with PMOS loads biased from VBP and an NMOS pair that sets the output common mode, Miller with nulling resistor), Ci1 and Ci2 of both sides, CF as 16 MIM units a side. Drawn by layout/ramp_core.tcl |
 | ramp_inswitch | Bottom-plate switches to VREFP or VREFN, top-plate switches to VCM (phi1a) or the summing node (phi2a) |
-| ramp_azsw | C_AZ (2 pF a side), auto-zero, run and preset switches, with dummies |
+| ramp_azsw | C_AZ (2 pF a side), the amplifier-side (AZA) and summing-node (AZS) auto-zero switches, run and preset switches, with dummies |
 | ramp_cmfb | Switched-capacitor common-mode feedback of both amplifier stages |
 | ramp_bias | Mirrors and cascode biases from IBIAS, and the first-stage common-mode target VCM1 |
-| ramp_clkgen | Non-overlapping phi1 and phi2, early phi1a and phi2a, the control latch and the switch drivers |
+| ramp_clkgen | Non-overlapping phi1 and phi2, early phi1a and phi2a, the control latch, the release sequence and the switch drivers |
 
 ## Ports of ramp_top
 
@@ -60,6 +60,13 @@ RST, AZ, STEP and UP are latched in the non-overlap gap after phi2 closes and ac
 controller launches them from the falling edge of CLK. RST forces the preset and auto-zero whatever AZ and
 STEP say. A window starts with RST and AZ high for 3 cycles, one cycle with STEP low, then the steps. After
 power-up RST and AZ must stay high for 32 cycles.
+
+Auto-zero is released in a fixed order after the CLK rise that ends it. PRE opens first, then the switch
+from AP to OP (AZA) with gate edges slowed to about 1 ns, then, about 2 ns later at ss, the wide switch that
+holds the summing node on VCM (AZS), and RUN closes at phi1. The summing node is held firmly while AZA opens,
+so the charge that AZA sends through C_AZ does not depend on the level of F, and the offset that auto-zero
+leaves on the summing nodes is the same at every start and refresh level. Entering auto-zero, RUN opens
+before either auto-zero switch closes.
 
 ## Results
 
