@@ -72,3 +72,36 @@ one. With the reset held for 10 cycles in a scratch run of the same sample, the 
 the steps stayed within 0.1 uV. The window now holds RST and AZ for 24 cycles, which also covers ss with res and cap low, where the
 outputs start at a rail and the common modes take about 20 cycles, and it prints the common-mode
 movement over its last reset cycle (window.cm_move_uv).
+
+## Supply ripple just before a clock edge
+
+With the 30 mV ripple edge 5 ns before a CLK edge, the worst sample of the CI mismatch run (tt, sample 3)
+shifted the mean step by 4.8 %, while the circuit without mismatch moved by 0.003 %. We fed one block at a
+time from a quiet supply: the core alone gave 3.8 % and the bias alone 1.8 %, and the second-stage PMOS loads
+alone gave 6.3 %. Their gate CMC2 sat on the CMFB hold capacitors to the outputs, so it followed only about
+half of a supply step and the load current jumped. The output common mode rose by 5 mV within 2 ns of the
+edge and went on rising, the summing nodes followed it through CF, and the top plates followed them through
+the minimum TS gates about 3 mV late. Mismatch makes the two TS gates unequal, so the two lags differed by
+0.36 mV when TS opened, about 0.1 fC of differential charge per step.
+
+Two cheaper cures were tried on that sample. TS twice as wide cut the shift to 1.9 %, but at three times the width
+the windows from -0.4 and +0.4 V moved 2.4 % apart instead of 0.9 %. A 4 pF capacitor from CMC2 to VDD left
+1.6 %, and it weakened the common-mode loop so much that two of the first eleven samples of a 30-sample run
+ran away under ripple.
+
+The loads now take their gate from VBP, which follows VDD, and an NMOS pair on CMC2 sets the output common
+mode, with the CMFB charge capacitors referred to VBN. A first version with half the NMOS width let the
+output common mode of one sample sit 55 mV low after auto-zero and then run away, so the pair was made as
+strong as the loads had been. In the 30-sample run at the worst phases (`make ripple-mismatch`) the
+largest shift went from 9.5 % to 0.82 %, on the schematic.
+
+## Supply ripple through the drawn amplifier inputs
+
+The first drawing of the core put the AN trunk beside the VDD trunk and the XN bus beside the AP bus, so
+AN had 2.8 fF to VDD against 0.57 fF for AP, and AP had 7.2 fF to XN against 1.2 fF from AN to XP. With the
+ripple edge 2 ns before the CLK rise that ends auto-zero, the extracted core then stored a summing-node
+offset of -122 uV against -3 uV without ripple, and the step moved by 2.24 % at tt without mismatch, where
+the schematic moved by 0.01 %. The AP and AN trunks now sit side by side between the VBN and VSS trunks, and
+the input-pair buses run XP, AP, TAIL, AN, XN, so each input sees the same static and supply capacitance
+within 0.1 fF. The same run then moved the step by 0.99 % (signoff sim psr at tt, edges 998, 494 and 488 ns).
+The rest comes from asymmetries that are still in the drawing, such as 6.5 fF more from SN than from SP to VSS.
