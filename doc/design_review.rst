@@ -197,5 +197,46 @@ yet, and stand in signoff/pending until they are.
      - The second-stage loads took their gate from CMC2, which sat on the CMFB hold capacitors to the outputs
        and followed only half of a supply edge. The loads now take VBP, which follows VDD, and the output
        common mode is set by an NMOS pair on CMC2 (doc/failures.md).
-     - ``make ripple-mismatch`` (30 samples at the worst phases) and ``make ripple-sweep``, recorded in the
-       README. ``psr`` in CI, rows ripple_step_shift and ripple_step_shift_mismatch.
+     - ``make ripple-mismatch`` (30 samples at the worst phases): largest shift 0.82 % against 9.5 % before,
+       on the schematic. ``make ripple-sweep``, tables and plot in doc/ripple/. ``psr`` in CI, rows
+       ripple_step_shift and ripple_step_shift_mismatch, on the extracted core.
+
+Review of the architecture changes of this issue
+------------------------------------------------
+
+Two changes of this issue alter the architecture: the release sequence of auto-zero (finding 11) and the
+second-stage common-mode control (finding 20). One reviewer with no part in them read both against the
+specification and the plan, and ran short scratch simulations on the schematic. Headroom of the NMOS pair
+and the loads (at least 0.32 V above Vdsat at ss_cold, ff_hot, ff at 1.71 V and ss with res and cap low),
+the sign and range of the common-mode loop, start-up from zero with CMC2 at 0 V at ss_cold and ff_hot, the
+entering order of auto-zero, and power (0.67 mW at tt) held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 21
+     - At ff, 85 C, 1.71 V with res and cap low the spread of the release offsets was 18.8 uV on the
+       schematic, against 18 uV. On the extracted core the listed crossing at ss, 1.71 V, 0 C with res and
+       cap low reads 20.9 uV.
+     - misses a row
+     - Not fixed. The spread is met at tt, ss_cold and ff_hot on the extracted core.
+     - ``make crossings`` (refresh at the crossings), listed in signoff/pending (crossing_release_offset).
+   * - 22
+     - The summing-node switch finishes opening only 0.27 to 0.36 ns after the amplifier-side PMOS at ff,
+       and 0.5 to 0.8 ns before RUN starts to close at every corner. Slowing it by 0.8 ns made the spread
+       worse.
+     - degrades margin
+     - Not fixed. A self-timed sequence (RUN gated by the finished AZS edge) is the proposed fix.
+     - Listed in signoff/pending (release_timing_margin).
+   * - 23
+     - The core-alone gain bench still closed CMC2 about VBP, so it held the outputs at 0.919 V instead of
+       0.899 V (0.06 dB of gain).
+     - degrades margin
+     - bench/core_gain.sp closes CMC2 about VBN, as bench/state.inc does.
+     - ``signoff run signoff/ramp_core.toml``, row core_gain.
