@@ -88,7 +88,7 @@ proc device {name type x y args} {
 # trunk left of the rows, and CMC2 to the last one beside VDD, because 9 fF between
 # them, or 0.6 fF from CMC1 to OP and ON where buses crossed, turned the measured
 # first-stage loop positive.
-set trunk_nets {VBN AP AN VSS VBNC TAIL XP XN YP YN O1P O1N OP ON VBP VBPC VDD CMC2}
+set trunk_nets {VSS TAIL XP XN YP YN O1P O1N OP ON VBN VBP VBNC VBPC AP AN VDD CMC2}
 set trunk_x0 82.0
 set index 0
 foreach net $trunk_nets {
@@ -179,7 +179,7 @@ set y [mos_row tail sky130_fd_pr__nfet_01v8 2 2 0 $y \
     [lrepeat 4 {TAIL VBN VSS}] {VSS TAIL VBN}]
 set y [mos_row pair sky130_fd_pr__nfet_01v8_lvt 2 1 0 $y \
     {{VSS VSS VSS} {XN AP TAIL} {XP AN TAIL} {XP AN TAIL} {XN AP TAIL} {VSS VSS VSS}} \
-    {VSS XP AP TAIL AN XN}]
+    {VSS TAIL XP XN AP AN}]
 set y [mos_row sink sky130_fd_pr__nfet_01v8 2 2 0 $y \
     [interleave 4 {YP CMC1 VSS} {YN CMC1 VSS}] {YP YN VSS CMC1}]
 set y [mos_row ncasc sky130_fd_pr__nfet_01v8 6 1 0 $y \

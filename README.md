@@ -70,82 +70,86 @@ before either auto-zero switch closes.
 
 ## Results
 
-The figures below come from the CI sign-off run made before the core was drawn (`signoff run signoff/ramp.toml`,
-about 16 min on 8 cores), on the schematic with estimated wire loads. The figures of the drawn core are under
-Layout of the core. The corners are
-tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C) and ff_hot (1.89 V, 85 C). The mismatch run is six fixed-seed
-samples at tt. The run ends in SIGNOFF OPEN: every transistor row is met, and the rows of the model and the
-controller, which are not built yet, stand in signoff/pending.
+The figures below come from the CI sign-off run of this commit (`signoff run signoff/ramp.toml` in `.ci/run`
+on a clean clone), with ramp_core simulated from the extraction of its drawn layout (capacitance only) and
+the other five blocks from their schematics. signoff's own table words the status as "met on the
+schematic" because the run mixes the two. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C, res and
+cap high) and ff_hot (1.89 V, 85 C, res and cap low). The mismatch run is six fixed-seed samples at tt. The
+run ends in SIGNOFF OPEN: every transistor row is met, and the rows of the model and the controller, which
+are not built yet, stand in signoff/pending.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Mean step from -0.4, 0, +0.4 V (uV) | 150 to 400 | 270.8, 272.0, 273.3 | 268.5, 271.9, 275.2 | 271.0, 272.2, 273.4 |
-| Mean step across mismatch (uV) | 150 to 400 | 223.4 to 311.2 | | |
-| Largest step deviation in a window (%) | 10, stretch 3 | 0.033 | 0.035 | 0.035 |
-| Amplifier gain, integrating load (dB) | at least 85 | 99.8 | 100.5 | 96.9 |
-| Phase margin, integrating (deg) | at least 60 | 84.6 | 88.3 | 81.3 |
-| Phase margin, auto-zero (deg) | at least 60 | 78.1 | 79.5 | 75.2 |
-| Common-mode phase margin (deg) | at least 45 | 104.9 | 105.5 | 104.2 |
-| Step shift under 30 mV supply ripple (%) | at most 5 | 0.012 | 0.009 | 0.009 |
-| Step shift under ripple across mismatch (%) | at most 5 | 0.41 to 2.25 | | |
-| Reversed steps under ripple, also across mismatch | 0 | 0 | 0 | 0 |
-| Noise stored by each step at 85 C (uV rms), an estimate | at most 30 | 13.2 | 11.6 | 14.2 |
-| Supply power while stepping (mW) | at most 1.0 at tt | 0.516 | 0.481 | 0.555 |
-| Bad steps of 32 up, refresh, 32 down | 0 | 0 | 0 | 0 |
-| Start-up to settled common modes and a correct first step (us) | at most 50 | 44.99 | 44.99 | 44.99 |
-| Ramp INL from the model (mV) | at most 1.5 | not built | | |
-| Model against transistors (%) | at most 3 | not built | | |
+RESULTS_TABLE
 
 The top and startup decks drive RST, AZ, STEP and UP from bench sources, because the controller is not
 built yet. The power at ss_cold and ff_hot is printed by the same top bench but judged at tt only. The
-start-up figure is set by the schedule: RST and AZ stay high for 32 cycles after the 10 us supply ramp, and
-both common modes were within 2 mV of their final values from 20 to 24 us on, depending on the corner.
+start-up figure is set by the schedule, RST and AZ high for 32 cycles after the 10 us supply ramp. The
+startup bench also prints cm_settle_us, from which both common modes stay within 2 mV of their final
+values.
 
-The step noise is an estimate, since ngspice has no periodic noise analysis. The noise bench integrates .noise of the charge left on the input capacitors, from 10 kHz to 100 GHz, in
-the phi1 and the phi2 state, and scales it by the measured charge gain of 0.0377. The amplifier noise on
-the held output, which no step stores, is 296 uV rms at tt and 85 C (308 uV at ff_hot), about one step.
+The step noise is an estimate, since ngspice has no periodic noise analysis. The noise bench integrates
+.noise of the charge left on the input capacitors, from 10 kHz to 100 GHz, in the phi1 and the phi2 state,
+and scales it by the measured charge gain of 0.0377. The amplifier noise on the held output, which no step
+stores, is printed as held_noise_uv, about one step.
 
-The mean step differs between the windows from -0.4 V and +0.4 V, by 0.9 % at tt and ff_hot and by 2.5 % at
-ss_cold, while inside each window no step is more than 0.035 % from its mean. The difference follows the
-offset that auto-zero leaves on the summing nodes. In scratch runs of the schematic at ss_cold it was +70 uV differential after
-a preset to +0.4 V and -70 uV after a preset to -0.4 V, constant through each window, and each cycle the top
-plates carry it into the step through their 0.3 pF. So it sets the step of a whole ramp from its preset and
-does not bend it. The simulated windows span only 17 mV, so they cannot show how the step changes along one
-ramp over 0.8 V. The INL of that ramp is left to the model.
+### Window start and release offset
 
-More figures, each from `signoff sim signoff/ramp.toml BENCH --corner CORNER` on the schematic:
+Every window deck holds RST and AZ for 24 cycles before its hold cycle, because it starts from estimated
+levels and not from settled ones (a running part needs 3). window.cm_move_uv, the movement of both common
+modes over the last reset cycle, shows the start has settled. Each cycle the top plates carry the offset
+that auto-zero leaves on the summing nodes into the step, scaled by 0.0377, so that offset must not depend
+on the level at which auto-zero ended. The refresh bench releases after a reset and after an auto-zero
+refresh (AZ without RST) at -0.4 V, then at +0.4 V, in one run, and the project's own row
+release_offset_spread bounds the largest difference at 18 uV, which keeps the release part of the step
+spread within 0.25 % of a step.
 
-| Figure | Value | Run |
-|---|---|---|
-| Output after 3 cycles of RST alone, with AZ low and STEP high, against vstart = 0.4 V | 93 uV off | hold, ff_hot |
-| Droop of the held output with the clock stopped high | no change resolved in 100 us (under 10 uV/ms) | hold, ff_hot |
-| Held level across the 2-cycle auto-zero refresh | -12.5 uV | top, tt |
-| Amplifier input common mode in the hold cycle after start-up | 0.909 V | startup, ss_cold |
+RELEASE_TABLE
+
+The window post script also prints step_level_uv, the mean step less 0.0377 times the window's offset. Its
+spread over the three starts is the step's own dependence on the output level, which the model takes up.
+
+### Supply ripple
+
+The psr bench runs 16 steps without ripple and then with 30 mV of 1 MHz square ripple on VDD, present
+through reset and auto-zero, at each of four phases. The phases are the union of the worst ones that
+`make ripple-sweep` found without mismatch at tt and ss_cold and for mismatch sample 3 at tt, the worst of
+the six CI samples (seed 3). The sweep places the rising ripple edge at 100 delays over the clock period,
+every 2 ns within 20 ns of the CLK, phi1a and phi2a edges and every 25 ns elsewhere. Its tables
+(doc/ripple/*.csv) and plot (doc/ripple/sweep.png) are written by bench/ripple_sweep.py and
+bench/ripple_plot.py. They were made on the schematic of the core, with the second-stage loads on VBP but
+before the auto-zero release sequence changed. tt_sample_3_before.csv is the same sweep before the loads
+moved.
+
+![ripple sweep](doc/ripple/sweep.png)
+
+RIPPLE_TABLE
+
+Before the fix the second-stage loads took their gate from CMC2, which sat on the CMFB hold capacitors and
+followed only half of a supply edge, so the output and summing-node common mode moved within nanoseconds of
+the edge and mismatch of the minimum top-plate switches turned that into step charge (doc/failures.md). The
+loads now take VBP and an NMOS pair on CMC2 sets the output common mode.
+
+### Crossings
+
+`make crossings` runs the loop bench (amplifier and both common-mode loops), the window from -0.4 and +0.4 V
+and the refresh bench (switches and clock generator) at the crossings of the specification's ranges, from
+sweeps/crossings.toml, which CI does not run. All runs are on the extracted core.
+
+CROSSINGS_TABLE
+
+More figures, each from the run named beside it, with the extracted core:
+
+MORE_TABLE
 
 ### Tolerances and CPU time
 
 Transient runs use reltol 1e-4, vntol 1 uV, abstol 1 pA and chgtol 1e-15 C ([spice] in signoff/ramp.toml).
 These are the loosest decade that resolves 1 uV. With every tolerance ten times tighter, no step of the
 window from 0 V at tt or from +0.4 V at ff_hot moved by more than 0.1 uV, which is the resolution of the
-printed levels (`make tolerance` repeats the first). With reltol 1e-2 a step moved by 1.3 uV against the run
-with 1e-3, and with 1e-3 the mean step of the window from +0.4 V at ff_hot moved by 20 uV (doc/failures.md).
+printed levels (`make tolerance` repeats the first; both comparisons were made before this issue's changes).
+With reltol 1e-2 a step moved by 1.3 uV against the run with 1e-3, and with 1e-3 the mean step of the window
+from +0.4 V at ff_hot moved by 20 uV (doc/failures.md).
 
-The CPU times are user time from /usr/bin/time around `signoff sim signoff/ramp.toml BENCH --corner tt`
-(psr divided by its seven runs), and for the window around ngspice on the deck of that run from 0 V.
-
-| Bench | Runs in CI | CPU time at tt, each run |
-|---|---|---|
-| window | 3 starts at 3 corners, and 18 mismatch runs | 169 s |
-| loop | 3 | 3 s |
-| psr | 3, and 6 mismatch runs | 198 s |
-| noise | 3 | 2 s |
-| top | 3 | 241 s |
-| startup | 3 | 161 s |
-| hold | not in CI, no row uses it | 29 s |
-
-The window run is inside its 3-minute budget. top (73 us of clock) and psr (three runs of 21 us) are 10 to
-35 % over theirs. Two runs of .ci/run on a clean clone took 15 min 55 s and 16 min 50 s of wall time, 118 and 124 CPU
-minutes, on 8 cores, with the same figures.
+CPU_TABLE
 
 ## Layout of the core
 
@@ -159,7 +163,10 @@ The transistors sit in rows of single-finger units whose guard rings merge. Each
 P N N P, and the input pair is drawn as a dummy, P N N P and a dummy. Sources, gates and drains rise on metal2
 to metal3 buses above each row, which run to metal4 trunks on the right. CMC1 has its own trunk on the left,
 because 0.6 fF from CMC1 to OP and ON, where buses crossed the trunks, turned the measured first-stage
-common-mode loop positive in the loop bench.
+common-mode loop positive in the loop bench. The AP and AN trunks sit side by side between the VBN and VSS
+trunks, and the input-pair buses run XP, AP, TAIL, AN, XN, so each input sees the same capacitance to VDD and
+to the static nets within 0.1 fF. A first drawing with AN beside the VDD trunk moved the step by 2.2 % under
+supply ripple at tt (doc/failures.md).
 
 CF is a checkerboard of 16 units a side inside a ring of 28 dummy units, whose plates are joined and tied to
 VSS. Top plates go up to metal5 lines and bottom plates down to metal2 lines between the rows, and the P lines
@@ -174,22 +181,20 @@ the 5 nm grid.
 
 | Figure | Value | Run |
 |---|---|---|
-| Area, ramp_core.area_um2 | 81,303 um² | `signoff run signoff/ramp_core.toml`, SIGNOFF PASS |
-| Wiring capacitance, ramp_core.wiring_fF | 2,546 fF | same |
+| Area, ramp_core.area_um2 | 84,971 um² | `signoff run signoff/ramp_core.toml`, SIGNOFF PASS |
+| Wiring capacitance, ramp_core.wiring_fF | 2,716 fF | same |
 | Ci1P, Ci1N | 140.06 fF MIM and 6.740 fF from B1 to T outside it, 146.80 fF | `signoff extract signoff/ramp_core.toml ramp_core` |
 | Ci2P, Ci2N | 141.16 fF and 6.792 fF, 147.95 fF | same |
 | Drawn dC, each side | 1.091 fF in the MIM, 1.143 fF with the outer coupling | same |
 | B2 to T less B1 to T, each side | 0.052 fF, all from Ci2's longer edge | same, and a scratch extraction with Ci2 drawn at Ci1's size, where both were 6.740 fF |
-| Wiring on TP and TN | 15.6 fF each, 13.5 fF of it to their B nets | same |
+| Wiring on TP and TN | 15.6 fF each, 13.5 fF of it to their B nets (the schematic had estimated 20 fF) | same |
 | Wiring on SP and SN | 523 and 539 fF: 368 and 374 fF to FP and FN, 68 and 74 fF to VSS, 74 fF between SP and SN | same |
-| Amplifier gain with its own CF and Ci, core_gain | 96.6 dB (ff_hot) to 99.7 dB (ss_cold) | same signoff run |
-| Phase margin, integrating and auto-zero | 80.8 and 75.3 deg (tt), 84.5 and 77.1 (ss_cold), 77.3 and 72.0 (ff_hot) | `signoff sim signoff/ramp.toml loop`, extracted core |
-| Common-mode phase margin | 106.1 to 106.7 deg | same |
-| Mean step and largest deviation from 0 V | 273.5 uV, 0.042 % | `signoff sim signoff/ramp.toml window --corner tt --at vstart=0.0`, extracted core |
-| Mean step across the six mismatch samples from 0 V | 241.4 to 307.6 uV, deviation up to 0.59 % | same |
+| Amplifier gain with its own CF and Ci, core_gain | 96.9 dB (tt), 97.2 dB (ss_cold), 94.4 dB (ff_hot) | same signoff run |
 
 The outer coupling from B to T grows with the edge of each unit, and that from F to S adds 4.6 % to CF, so
-the ratio of dC to CF, which sets the step, is 0.2 % above the schematic's. The planted layout fault
+the ratio of dC to CF, which sets the step, is 0.2 % above the schematic's. Read against the plan's
+0.03 fF for the difference within a bottom-plate pair, the drawn pairs differ by 0.052 fF, all of it from
+Ci2's longer edge, so the item stays in signoff/pending (bottom_plate_pair_coupling). The planted layout fault
 (tests/faults/cf_unit_to_sn.patch) tabs one P unit of CF to the SN line, and LVS catches it.
 
 ## Running it

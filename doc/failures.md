@@ -97,11 +97,17 @@ largest shift went from 9.5 % to 0.82 %, on the schematic.
 
 ## Supply ripple through the drawn amplifier inputs
 
-The first drawing of the core put the AN trunk beside the VDD trunk and the XN bus beside the AP bus, so
-AN had 2.8 fF to VDD against 0.57 fF for AP, and AP had 7.2 fF to XN against 1.2 fF from AN to XP. With the
-ripple edge 2 ns before the CLK rise that ends auto-zero, the extracted core then stored a summing-node
-offset of -122 uV against -3 uV without ripple, and the step moved by 2.24 % at tt without mismatch, where
-the schematic moved by 0.01 %. The AP and AN trunks now sit side by side between the VBN and VSS trunks, and
-the input-pair buses run XP, AP, TAIL, AN, XN, so each input sees the same static and supply capacitance
-within 0.1 fF. The same run then moved the step by 0.99 % (signoff sim psr at tt, edges 998, 494 and 488 ns).
-The rest comes from asymmetries that are still in the drawing, such as 6.5 fF more from SN than from SP to VSS.
+On the extracted core the step moves under supply ripple even without mismatch: 2.24 % at tt with the ripple
+edge at 998 ns (its falling edge 2 ns before the CLK rise that ends auto-zero), where the schematic moves by
+0.01 %. A scratch run showed the summing-node offset left by that release at -122 uV against -3 uV without
+ripple. The drawing is not symmetric at the amplifier inputs: AN has 2.8 fF to VDD against 0.57 fF for AP,
+because the AN trunk sits beside the VDD trunk, and AP has 7.2 fF to XN against 1.2 fF from AN to XP.
+
+Two rebalanced drawings were tried. With the AP and AN trunks between the VBN and VSS trunks the ripple
+shift at tt fell to 0.80 % (998 ns) and 0.16 % (494 ns), but the release offset spread of the refresh bench
+rose to 19 to 25 uV at the three corners, against 18 uV. With the input-pair buses also reordered (XP, AP,
+TAIL, AN, XN) the loop bench read the integrating loop as positive feedback at 10 Hz (pm_deg -180 at every
+corner) and the spread was 20 uV at tt. The release offset turns out to depend on the balance of the input
+nodes as much as the ripple does, so both rebalances were taken back, and the drawing stands as first drawn,
+where every row is met (the ripple rows at up to 2.5 % without mismatch and 4.6 % across mismatch, against
+5 %). Balancing the inputs and the summing nodes together, checked against both rows, is still open.
