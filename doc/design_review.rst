@@ -199,7 +199,9 @@ yet, and stand in signoff/pending until they are.
        common mode is set by an NMOS pair on CMC2 (doc/failures.md).
      - ``make ripple-mismatch`` (30 samples at the worst phases): largest shift 0.82 % against 9.5 % before,
        on the schematic. ``make ripple-sweep``, tables and plot in doc/ripple/. ``psr`` in CI, rows
-       ripple_step_shift and ripple_step_shift_mismatch, on the extracted core.
+       ripple_step_shift and ripple_step_shift_mismatch, on the extracted core, where the unequal parasitics
+       of the drawn amplifier inputs add up to 2.5 % without mismatch (signoff/pending,
+       ripple_extracted_asymmetry).
 
 Review of the architecture changes of this issue
 ------------------------------------------------
