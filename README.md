@@ -121,7 +121,21 @@ moved.
 
 ![ripple sweep](doc/ripple/sweep.png)
 
-RIPPLE_TABLE
+| Run | Circuit | Worst phases (rising edge in ns: shift) or spread | Command |
+|---|---|---|---|
+| Sweep, tt sample 3, before the fix | schematic, loads on CMC2 | 994: -4.77 %, 996: -4.66 %, 494: +4.50 % | `bench/ripple_sweep.py run --corner tt --sample 3` |
+| Sweep, tt sample 3 | schematic, loads on VBP | 998: -0.38 %, 494: -0.33 %, 992: +0.32 % | `make ripple-sweep` |
+| Sweep, tt | same | 488: -0.0094 %, 486: -0.0090 % | same |
+| Sweep, ss_cold | same | 498: +0.0103 %, 998: -0.0097 % | same |
+| 30 samples at tt, seed 0, before the fix | schematic, loads on CMC2, edges 494 and 994 ns | 0.15 to 9.49 %, sigma 2.42 %, 19 over 2.5 %, 11 over 5 % | `signoff sim signoff/ramp.toml psr --corner tt --samples 30 --seed 0` |
+| 30 samples at tt, seed 0 | schematic, loads on VBP, edges 494, 994, 998 ns | 0.010 to 0.82 %, sigma 0.19 %, none over 2.5 % | `make ripple-mismatch` |
+| CI psr, edges 998, 494, 488, 498 ns | extracted core | CI_PSR | CI run of this commit |
+
+No step reversed in any of these runs. On the extracted core the step moves more than on the schematic
+even without mismatch, because the drawn amplifier inputs are not balanced (AN has 2.8 fF to VDD against
+0.57 fF for AP). Two rebalanced drawings cut that shift but broke the release-offset row or the loop's sign,
+so they were taken back (doc/failures.md), and the 30-sample target of 2.5 % has been checked on the
+schematic only. The item stays in signoff/pending.
 
 Before the fix the second-stage loads took their gate from CMC2, which sat on the CMFB hold capacitors and
 followed only half of a supply edge, so the output and summing-node common mode moved within nanoseconds of
@@ -212,6 +226,14 @@ configuration in signoff/:
 One bench at one corner while designing: `make bench BENCH=window CORNER=tt`. The core's GDS alone:
 `make layout` (the sign-off target builds it first), and its picture: `make picture`.
 
+Runs outside CI whose results are recorded above: the ripple phase sweep (about 35 min for each of its three
+configurations on 2 workers, SWEEP_JOBS sets more; it installs matplotlib from PyPI into build/venv for the
+plot), the 30-sample ripple run at the worst phases (seed 0, so samples 1 to 30), and the crossings:
+
+    make ripple-sweep
+    make ripple-mismatch
+    make crossings
+
 The project needs ngspice 45, Magic 8.3, the SKY130 PDK under $PDK_ROOT, Python 3 with pytest (and KLayout's
 module in $PYTHON_EXE for the picture), and `signoff`, the
 sign-off tool installed on this machine. Only a `signoff run` that ends in SIGNOFF PASS is signed off. Until
@@ -222,8 +244,9 @@ every item of signoff/pending is closed, the run ends in SIGNOFF OPEN.
 | Path | Contents |
 |---|---|
 | netlist/ | The six leaf blocks and ramp_top |
-| bench/ | ngspice decks, their shared stimulus, and steps.py, which turns held levels into step figures |
+| bench/ | ngspice decks, their shared stimulus and state subcircuit, steps.py, which turns held levels into step figures, and ripple_sweep.py and ripple_plot.py for the ripple sweep |
 | signoff/ | ramp.toml, the locked ramp.limits.toml, and pending, the open items |
 | tests/ | Unit tests, their input cases, and the planted faults |
 | layout/ | ramp_core.tcl, the Magic script of the core, and render.py, which draws its picture |
-| doc/ | design_review.rst, failures.md and the picture of the core |
+| sweeps/ | crossings.toml, the configuration of `make crossings`, kept out of signoff/ so CI does not run it |
+| doc/ | design_review.rst, failures.md, the picture of the core, and ripple/, the tables and plot that `make ripple-sweep` writes |
