@@ -78,7 +78,25 @@ cap high) and ff_hot (1.89 V, 85 C, res and cap low). The mismatch run is six fi
 run ends in SIGNOFF OPEN: every transistor row is met, and the rows of the model and the controller, which
 are not built yet, stand in signoff/pending.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Mean step from -0.4, 0, +0.4 V (uV) | 150 to 400 | 273.6, 273.5, 273.5 | 273.2, 273.4, 273.5 | 273.6, 273.7, 273.8 |
+| Mean step across mismatch, three starts (uV) | 150 to 400 | 248.7 to 301.6 | | |
+| Largest step deviation in a window (%) | 10, stretch 3 | 0.21 | 0.15 | 0.18 |
+| Amplifier gain, integrating load (dB) | at least 85 | 96.9 | 97.2 | 94.4 |
+| Phase margin, integrating (deg) | at least 60 | 80.4 | 84.1 | 76.9 |
+| Phase margin, auto-zero (deg) | at least 60 | 75.0 | 76.6 | 71.7 |
+| Common-mode phase margin (deg) | at least 45 | 102.8 | 102.9 | 102.7 |
+| Step shift under 30 mV supply ripple (%) | at most 5 | 2.24 | 2.15 | 2.48 |
+| Step shift under ripple across mismatch (%) | at most 5 | 1.33 to 4.64 | | |
+| Reversed steps under ripple, also across mismatch | 0 | 0 | 0 | 0 |
+| Noise stored by each step at 85 C (uV rms), an estimate | at most 30 | 12.5 | 11.1 | 13.3 |
+| Supply power while stepping (mW) | at most 1.0 at tt | 0.666 | 0.623 | 0.715 |
+| Bad steps of 32 up, refresh, 32 down | 0 | 0 | 0 | 0 |
+| Start-up to settled common modes and a correct first step (us) | at most 50 | 44.99 | 44.99 | 44.99 |
+| Spread of the release offsets (uV), project row | at most 18 | 8.5 | 14.2 | 7.4 |
+| Ramp INL from the model (mV) | at most 1.5 | not built | | |
+| Model against transistors (%) | at most 3 | not built | | |
 
 The top and startup decks drive RST, AZ, STEP and UP from bench sources, because the controller is not
 built yet. The power at ss_cold and ff_hot is printed by the same top bench but judged at tt only. The
@@ -102,7 +120,21 @@ refresh (AZ without RST) at -0.4 V, then at +0.4 V, in one run, and the project'
 release_offset_spread bounds the largest difference at 18 uV, which keeps the release part of the step
 spread within 0.25 % of a step.
 
-RELEASE_TABLE
+The offsets (SP minus SN, in uV) from the same CI run, with the extracted core:
+
+| Release | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Window start at -0.4, 0, +0.4 V | -4.8, -4.7, -4.4 | -15.6, -8.7, -2.1 | -0.9, 2.2, 5.6 |
+| Refresh at -0.4 V, refresh at +0.4 V | -7.3, 1.2 | -13.8, -1.4 | 1.5, 6.6 |
+| Spread, refresh.offset_spread_uv | 8.5 | 14.2 | 7.4 |
+| step_level_uv from -0.4, 0, +0.4 V | 273.74, 273.70, 273.64 | 273.79, 273.69, 273.59 | 273.64, 273.63, 273.59 |
+
+Before the fix, on the schematic, the offsets were -23.7 and +23.9 uV from -0.4 and +0.4 V at tt, -82.8 and
++81.0 uV at ss_cold and -19.9 and +19.9 uV at ff_hot, and after a refresh at those levels -53.4 and +53.7 uV
+at ss_cold. The windows from -0.4 and +0.4 V then differed by 2.5 % at ss_cold, and they now differ by 0.1 %.
+The level part, the spread of step_level_uv over the three starts, is 0.10 uV at tt, 0.20 uV at ss_cold and
+0.05 uV at ff_hot. The offset itself moves between samples by tens of uV (-114 to +42 uV in four ss_cold
+samples from -0.4 V, schematic), and that part is the same at every level.
 
 The window post script also prints step_level_uv, the mean step less 0.0377 times the window's offset. Its
 spread over the three starts is the step's own dependence on the output level, which the model takes up.
@@ -129,7 +161,7 @@ moved.
 | Sweep, ss_cold | same | 498: +0.0103 %, 998: -0.0097 % | same |
 | 30 samples at tt, seed 0, before the fix | schematic, loads on CMC2, edges 494 and 994 ns | 0.15 to 9.49 %, sigma 2.42 %, 19 over 2.5 %, 11 over 5 % | `signoff sim signoff/ramp.toml psr --corner tt --samples 30 --seed 0` |
 | 30 samples at tt, seed 0 | schematic, loads on VBP, edges 494, 994, 998 ns | 0.010 to 0.82 %, sigma 0.19 %, none over 2.5 % | `make ripple-mismatch` |
-| CI psr, edges 998, 494, 488, 498 ns | extracted core | CI_PSR | CI run of this commit |
+| CI psr, edges 998, 494, 488, 498 ns | extracted core | 2.15 to 2.48 % at the three corners, 1.33 to 4.64 % over the six samples at tt | CI run of this commit |
 
 No step reversed in any of these runs. On the extracted core the step moves more than on the schematic
 even without mismatch, because the drawn amplifier inputs are not balanced (AN has 2.8 fF to VDD against
@@ -146,13 +178,35 @@ loads now take VBP and an NMOS pair on CMC2 sets the output common mode.
 
 `make crossings` runs the loop bench (amplifier and both common-mode loops), the window from -0.4 and +0.4 V
 and the refresh bench (switches and clock generator) at the crossings of the specification's ranges, from
-sweeps/crossings.toml, which CI does not run. All runs are on the extracted core.
+sweeps/crossings.toml, which CI does not run. All runs are on the extracted core (`make crossings` after
+the CI run of this commit).
 
-CROSSINGS_TABLE
+| Figure | Limit | ss_cold | ff_hot_low | ss_cold_rc_low | ff_hot_rc_high |
+|---|---|---|---|---|---|
+| Process, supply, temperature, res and cap | | ss, 1.71 V, 0 C, high | ff, 1.71 V, 85 C, nominal | ss, 1.71 V, 0 C, low | ff, 1.89 V, 85 C, high |
+| Gain (dB) | at least 85 | 97.2 | 93.0 | 97.2 | 94.4 |
+| Phase margin, integrating (deg) | at least 60 | 84.1 | 79.8 | 77.9 | 82.8 |
+| Phase margin, auto-zero (deg) | at least 60 | 76.6 | 74.3 | 70.3 | 77.9 |
+| Common-mode phase margin (deg) | at least 45 | 102.9 | 103.1 | 102.3 | 103.3 |
+| Mean step from -0.4 and +0.4 V (uV) | 150 to 400 | 273.2, 273.5 | 273.5, 273.8 | 273.3, 273.7 | 273.5, 273.6 |
+| Largest step deviation (%) | 10 | 0.15 | 0.15 | 0.24 | 0.14 |
+| Common-mode movement in the last reset cycle (uV) | | 9 | 11 | 44 | 10 |
+| Spread of the release offsets (uV) | at most 18 | 14.2 | 11.2 | 20.9, missed | 2.1 |
+
+Every block works at every crossing, and every row but one is met. At ss with res and cap low the release
+offsets spread by 20.9 uV (-20.1 uV after a start at -0.4 V, +0.7 uV after a refresh at +0.4 V), which is
+listed in signoff/pending (crossing_release_offset) and not mended yet. With the 3 reset cycles that the
+window deck had before this issue, that crossing started with its outputs at a rail and its common modes
+still moved by 9 mV a cycle when the steps began, which is why the window now resets for 24 cycles.
 
 More figures, each from the run named beside it, with the extracted core:
 
-MORE_TABLE
+| Figure | Value | Run |
+|---|---|---|
+| Amplifier input common mode in the hold cycle after start-up | 0.885 V (tt), 0.880 V (ss_cold), 0.893 V (ff_hot) | startup, CI run of this commit |
+| Both common modes within 2 mV of their final values, startup.cm_settle_us | 24.99, 23.99, 24.99 us | same |
+| Amplifier noise on the held output at 85 C, held_noise_uv | 308, 296, 322 uV rms | noise, same |
+| Common-mode movement over the last reset cycle, window.cm_move_uv | 0.9 to 19 uV | window, same |
 
 ### Tolerances and CPU time
 
@@ -163,7 +217,23 @@ printed levels (`make tolerance` repeats the first; both comparisons were made b
 With reltol 1e-2 a step moved by 1.3 uV against the run with 1e-3, and with 1e-3 the mean step of the window
 from +0.4 V at ff_hot moved by 20 uV (doc/failures.md).
 
-CPU_TABLE
+The times below are the wall time of each run inside the CI run of this commit (run.sp to run.log), with
+eight runs of one thread each sharing 8 cores, so they stand for CPU time.
+
+| Bench | Runs in CI | Time at tt, each run | All runs |
+|---|---|---|---|
+| window (90 cycles) | 3 starts at 3 corners, and 18 mismatch runs | 150 to 165 s | 73 min |
+| loop | 3 | 1 s | |
+| psr (five runs of 21 us) | 3, and 6 mismatch runs | 183 s | 28 min |
+| noise | 3 | 1 s | |
+| top | 3 | 139 s | 7 min |
+| startup | 3 | 79 s | 4 min |
+| refresh | 3 | 80 s | 4 min |
+| hold | not in CI, no row uses it | | |
+
+The window run is inside its 3-minute budget, and so are psr and top. The whole .ci/run on a clean clone
+with an empty HOME took 15 min 29 s of wall time and 116 CPU minutes on 8 cores, including
+signoff/ramp_core.toml and the two planted faults. The ripple sweep and the crossings are outside it.
 
 ## Layout of the core
 
