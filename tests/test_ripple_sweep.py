@@ -10,19 +10,14 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 import ripple_sweep  # noqa: E402
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from test_steps import write_levels  # noqa: E402
+
 SCRIPT = os.path.join(ROOT, "bench", "ripple_sweep.py")
 
 
 def staircase(step, count=16):
     return [index * step for index in range(count + 1)]
-
-
-def write_levels(path, segments):
-    with open(path, "w") as handle:
-        handle.write("# levels in uV\n")
-        for name, levels in segments.items():
-            for index, value in enumerate(levels):
-                handle.write(f"{name} {index} {value:.6f}\n")
 
 
 # grid
