@@ -247,10 +247,10 @@ The transistors sit in rows of single-finger units whose guard rings merge. Each
 P N N P, and the input pair is drawn as a dummy, P N N P and a dummy. Sources, gates and drains rise on metal2
 to metal3 buses above each row, which run to metal4 trunks on the right. CMC1 has its own trunk on the left,
 because 0.6 fF from CMC1 to OP and ON, where buses crossed the trunks, turned the measured first-stage
-common-mode loop positive in the loop bench. The AP and AN trunks sit side by side between the VBN and VSS
-trunks, and the input-pair buses run XP, AP, TAIL, AN, XN, so each input sees the same capacitance to VDD and
-to the static nets within 0.1 fF. A first drawing with AN beside the VDD trunk moved the step by 2.2 % under
-supply ripple at tt (doc/failures.md).
+common-mode loop positive in the loop bench. The inputs are not balanced yet: the AN trunk sits beside the VDD trunk
+and the XN bus beside the AP bus, so AN has 2.8 fF to VDD against 0.57 fF for AP and AP has 7.2 fF to XN
+against 1.2 fF from AN to XP. That moves the step by up to 2.5 % under supply ripple without mismatch. Two
+rebalanced drawings cut the ripple shift but broke another row, so they were taken back (doc/failures.md).
 
 CF is a checkerboard of 16 units a side inside a ring of 28 dummy units, whose plates are joined and tied to
 VSS. Top plates go up to metal5 lines and bottom plates down to metal2 lines between the rows, and the P lines
