@@ -162,12 +162,13 @@ moved.
 | 30 samples at tt, seed 0, before the fix | schematic, loads on CMC2, edges 494 and 994 ns | 0.15 to 9.49 %, sigma 2.42 %, 19 over 2.5 %, 11 over 5 % | `signoff sim signoff/ramp.toml psr --corner tt --samples 30 --seed 0` |
 | 30 samples at tt, seed 0 | schematic, loads on VBP, edges 494, 994, 998 ns | 0.010 to 0.82 %, sigma 0.19 %, none over 2.5 % | `make ripple-mismatch` |
 | CI psr, edges 998, 494, 488, 498 ns | extracted core | 2.15 to 2.48 % at the three corners, 1.33 to 4.64 % over the six samples at tt | CI run of this commit |
+| 30 samples at tt, seed 0, edges 998, 494, 488, 498 ns | extracted core | 1.32 to 4.64 %, sigma 0.84 %, 14 over 2.5 %, none over 5 % | `make ripple-mismatch` |
 
 No step reversed in any of these runs. On the extracted core the step moves more than on the schematic
 even without mismatch, because the drawn amplifier inputs are not balanced (AN has 2.8 fF to VDD against
 0.57 fF for AP). Two rebalanced drawings cut that shift but broke the release-offset row or the loop's sign,
-so they were taken back (doc/failures.md), and the 30-sample target of 2.5 % has been checked on the
-schematic only. The item stays in signoff/pending.
+so they were taken back (doc/failures.md). The 30-sample target of 2.5 % is met on the schematic and missed
+on the extracted core, where the row's own limit of 5 % holds. The item stays in signoff/pending.
 
 Before the fix the second-stage loads took their gate from CMC2, which sat on the CMFB hold capacitors and
 followed only half of a supply edge, so the output and summing-node common mode moved within nanoseconds of
