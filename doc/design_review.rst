@@ -139,7 +139,8 @@ yet, and stand in signoff/pending until they are.
        opens about 2 ns later and is 40 um wide (doc/failures.md).
      - ``refresh`` bench: releases after a reset and after a refresh at -0.4 and +0.4 V in one run, and the
        row release_offset_spread bounds the largest difference at 18 uV at every corner. ``window`` prints
-       sum_offset_uv at each start.
+       sum_offset_uv at each start. The review's +-9 uV on each offset is not a row, because the drawn core
+       adds an offset that is the same at every level (6.4 uV at 0 V, tt), which such a bound would judge.
    * - 12
      - bench/initial.inc picks the second-stage hold level by the supply and starts every mismatch sample
        from nominal levels, so the first steps of one sample drifted by 0.8 %.
