@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all test unit pending signoff layout picture staircase bench tolerance crossings ripple-sweep \
+.PHONY: all test unit pending signoff cosim layout picture staircase bench tolerance crossings ripple-sweep \
   ripple-mismatch clean
 
 all: unit
@@ -19,11 +19,16 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-signoff: layout
+signoff: layout cosim
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# the controller compiled for d_cosim in the top and startup decks
+cosim:
+	@mkdir -p build/logic
+	iverilog -g2012 -o build/logic/ctrl_cosim.vvp bench/ctrl_cosim.sv logic/ramp_ctrl.sv
 
 # the drawn core, from the Magic script, and its picture
 PDK_ROOT ?= /opt/pdk

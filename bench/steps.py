@@ -16,15 +16,16 @@ CHARGE_GAIN = 0.0377
 EXPECTED = {
     "window": {"run": 65, "offset": 1},
     "refresh": {"after": 9},
-    "top": {"up": 33, "down": 33},
 }
 PSR_LEVELS = 17
 
-# startup schedule: common modes sampled at (k + 0.99) us for cycles 0 to 46,
-# held levels from cycle 43, where the first step is taken
-STARTUP_CYCLES = 47
-STARTUP_FIRST_STEP = 43
-STARTUP_STEPS = 3
+# Controller-driven decks write, for every cycle k, the controls launched at fall k and the
+# held level late in phi1 of cycle k (sampled at k + 0.99 us). With one step always in flight a
+# leg over a 32-step code takes 32 to 36 steps.
+CONTROLS = ("rst", "az", "step", "up")
+LEG_MIN_STEPS = 32
+LEG_MAX_STEPS = 36
+RESET_HOLD_CYCLES = 32
 SAMPLE_US = 0.99
 CM_SETTLED_UV = 2000.0
 
@@ -118,20 +119,95 @@ def psr_figures(segments):
     return {"shift_pct": shift, "reversals": reversals}
 
 
+def control_cycles(segments, extra=()):
+    """Per-cycle controls and levels, checked for equal lengths and 0/1 controls."""
+    names = CONTROLS + ("level",) + tuple(extra)
+    for name in names:
+        if name not in segments:
+            raise LevelError(f"no segment {name}")
+    count = len(segments["level"])
+    for name in names:
+        if len(segments[name]) != count:
+            raise LevelError(f"segment {name}: {len(segments[name])} cycles, expected {count}")
+    cycles = []
+    for k in range(count):
+        bits = {}
+        for name in CONTROLS:
+            value = segments[name][k]
+            if value not in (0.0, 1.0):
+                raise LevelError(f"control {name} of cycle {k} is {value}, not 0 or 1")
+            bits[name] = value == 1.0
+        cycles.append(bits)
+    return cycles
+
+
+def legs_of(cycles):
+    """Runs of STEP cycles in one direction, as (up, first, last) cycle numbers."""
+    legs = []
+    for k, bits in enumerate(cycles):
+        if not bits["step"]:
+            continue
+        if legs and legs[-1][2] == k - 1 and legs[-1][0] == bits["up"]:
+            legs[-1][2] = k
+        else:
+            legs.append([bits["up"], k, k])
+    return [tuple(leg) for leg in legs]
+
+
+def held_level(cycles, levels, k):
+    """Level after the controls launched before fall k, from the first read at or after k that
+    shows no preset or auto-zero."""
+    for m in range(k, len(cycles)):
+        if not cycles[m]["rst"] and not cycles[m]["az"]:
+            return levels[m]
+    raise LevelError(f"no level read after cycle {k}")
+
+
+def leg_levels(cycles, levels, first, last):
+    """Held levels before the leg's first step and after each of its steps.
+
+    The step launched at fall j moves in phi2 of the next cycle and is held from cycle j + 1."""
+    return [held_level(cycles, levels, first)] + [held_level(cycles, levels, j + 1)
+                                                   for j in range(first, last + 1)]
+
+
+def reset_hold(cycles):
+    count = 0
+    for bits in cycles:
+        if not (bits["rst"] and bits["az"]):
+            break
+        count += 1
+    return count
+
+
+def bad_steps_of(steps_uv, up):
+    sign = 1.0 if up else -1.0
+    return sum(1 for step in steps_uv if not STEP_MIN_UV <= sign * step <= STEP_MAX_UV)
+
+
 def top_figures(segments):
-    check_counts(segments, EXPECTED["top"])
-    up = segments["up"]
-    down = segments["down"]
+    """Bad steps of a controller-driven run: one leg up, an auto-zero refresh, one leg down.
+
+    Each step outside the window counts, and so does each missing or extra leg, a leg outside
+    32 to 36 steps, a reset hold under 32 cycles and a missing refresh between the legs."""
+    cycles = control_cycles(segments)
+    levels = segments["level"]
+    legs = legs_of(cycles)
     bad = 0
-    for step in steps_of(up):
-        if not STEP_MIN_UV <= step <= STEP_MAX_UV:
-            bad += 1
-    for step in steps_of(down):
-        if not STEP_MIN_UV <= -step <= STEP_MAX_UV:
-            bad += 1
-    up_mean = mean(steps_of(up))
-    if abs(down[0] - up[-1]) > abs(up_mean):
+    if reset_hold(cycles) < RESET_HOLD_CYCLES:
         bad += 1
+    bad += abs(len(legs) - 2)
+    for number, (up, first, last) in enumerate(legs[:2]):
+        if up != (number == 0):
+            bad += 1
+        count = last - first + 1
+        if not LEG_MIN_STEPS <= count <= LEG_MAX_STEPS:
+            bad += 1
+        bad += bad_steps_of(steps_of(leg_levels(cycles, levels, first, last)), up)
+    if len(legs) >= 2:
+        between = cycles[legs[0][2] + 1:legs[1][1]]
+        if not any(bits["az"] and not bits["rst"] for bits in between):
+            bad += 1
     return {"bad_steps": bad}
 
 
@@ -145,18 +221,23 @@ def settled_index(values, tolerance):
 
 
 def startup_figures(segments):
-    check_counts(segments, {"cm1": STARTUP_CYCLES, "cm2": STARTUP_CYCLES,
-                            "run": STARTUP_STEPS + 1})
+    """Time from the supply ramp to both common modes settled and a correct first step."""
+    cycles = control_cycles(segments, extra=("cm1", "cm2"))
+    legs = legs_of(cycles)
+    if not legs:
+        raise LevelError("the controller took no step")
+    up, first, last = legs[0]
+    if first + 1 >= len(cycles):
+        raise LevelError("the first step is not read before the end")
     cm_cycle = max(settled_index(segments["cm1"], CM_SETTLED_UV),
                    settled_index(segments["cm2"], CM_SETTLED_UV))
-    if cm_cycle >= STARTUP_FIRST_STEP:
+    if cm_cycle >= first:
         raise LevelError("common modes still moving when the steps start")
-    steps = steps_of(segments["run"])
-    good = [STEP_MIN_UV <= step <= STEP_MAX_UV for step in steps]
-    if not good[0]:
-        raise LevelError(f"first step of {steps[0]:.1f} uV is not a correct step")
-    # the step of cycle 43 is held from cycle 44 on
-    step_cycle = STARTUP_FIRST_STEP + 1
+    step = steps_of(leg_levels(cycles, segments["level"], first, first))[0]
+    if bad_steps_of([step], up):
+        raise LevelError(f"first step of {step:.1f} uV is not a correct step")
+    # the step launched at fall j is held from cycle j + 1
+    step_cycle = first + 1
     return {"settle_us": max(cm_cycle, step_cycle) + SAMPLE_US,
             "cm_settle_us": cm_cycle + SAMPLE_US}
 

@@ -1,45 +1,47 @@
-* ramp top: 32 up, a 2-cycle auto-zero refresh, 32 down from 0 V
+* ramp top: the controller steps about 33 up, refreshes auto-zero, steps about 35 down, from 0 V
 .include ../netlist/ramp_top.spice
 .include stimulus.inc
 .include initial.inc
+.include controller.inc
+.param ctrl_release=0.2u
 
-* controls from sources until the controller drives them: reset 0 to 2, hold 3, up 4 to 35,
-* hold 36, refresh 37 and 38, hold 39, down 40 to 71, hold 72
-VRST rst_s 0 pwl(0 {vdd} 3u {vdd} 3.001u 0)
-VAZ az_s 0 pwl(0 {vdd} 3u {vdd} 3.001u 0 37u 0 37.001u {vdd} 39u {vdd} 39.001u 0)
-VSTEP step_s 0 pwl(0 0 4u 0 4.001u {vdd} 36u {vdd} 36.001u 0 40u 0 40.001u {vdd} 72u {vdd} 72.001u 0)
-VUP up_s 0 pwl(0 {vdd} 40u {vdd} 40.001u 0)
-
+* The controller holds reset for 32 cycles and ends after two reversals, about cycle 105.
 .control
-save v(outp) v(outn) v(vdd) i(vdd)
-tran 1n 73u 0 100n
+save v(outp) v(outn) v(vdd) i(vdd) v(rst_s) v(az_s) v(step_s) v(up_s)
+tran 1n 107u 0 100n
 let vd = v(outp) - v(outn)
 
-* supply power over the stepping cycles
+* supply power from the first step to the last
 let supply = -v(vdd)*i(vdd)
-meas tran power_w avg supply from=4.5u to=72.5u
+meas tran first_step when v(step_s)=0.85 rise=1
+meas tran last_step when v(step_s)=0.85 fall=last
+let power_from = first_step + 0.5u
+let power_to = last_step + 0.5u
+meas tran power_w avg supply from=$&power_from to=$&power_to
 let power_mw = power_w*1e3
 echo "power_mw = $&power_mw"
 
-* held level late in phi1, in uV from cycle 4
-meas tran first find vd at=4.99u
-echo "# held differential output in uV relative to cycle 4" > levels.txt
-let k = 4
-while k <= 36
+* controls launched at each fall k, read mid-cycle, and the held level late in phi1 of cycle k
+echo "# controller outputs launched at fall k, and held differential output of cycle k in uV" > levels.txt
+let k = 0
+while k <= 105
+  let tc = (k + 0.5)*1u
   let tk = (k + 0.99)*1u
+  meas tran rst_v find v(rst_s) at=$&tc
+  meas tran az_v find v(az_s) at=$&tc
+  meas tran step_v find v(step_s) at=$&tc
+  meas tran up_v find v(up_s) at=$&tc
   meas tran level find vd at=$&tk
-  let rel = (level - first)*1e6
-  let index = k - 4
-  echo "up $&index $&rel" >> levels.txt
-  let k = k + 1
-end
-let k = 40
-while k <= 72
-  let tk = (k + 0.99)*1u
-  meas tran level find vd at=$&tk
-  let rel = (level - first)*1e6
-  let index = k - 40
-  echo "down $&index $&rel" >> levels.txt
+  let rst_bit = rst_v gt 0.85
+  let az_bit = az_v gt 0.85
+  let step_bit = step_v gt 0.85
+  let up_bit = up_v gt 0.85
+  let level_uv = level*1e6
+  echo "rst $&k $&rst_bit" >> levels.txt
+  echo "az $&k $&az_bit" >> levels.txt
+  echo "step $&k $&step_bit" >> levels.txt
+  echo "up $&k $&up_bit" >> levels.txt
+  echo "level $&k $&level_uv" >> levels.txt
   let k = k + 1
 end
 .endc

@@ -167,36 +167,111 @@ def test_psr_needs_both_runs():
 
 # top
 
+def controlled_run(up_count=33, down_count=35, reset=32, refresh=2, step=260.0, up_steps=None,
+                   down_steps=None, jump=0.0, tail=3):
+    """Segments of a controller-driven run, cycle by cycle, as the top deck writes them."""
+    plan = [(1, 1, 0, 1)] * reset + [(0, 0, 0, 1)]
+    plan += [(0, 0, 1, 1)] * up_count + [(0, 1, 0, 0)] * refresh + [(0, 0, 0, 0)]
+    plan += [(0, 0, 1, 0)] * down_count + [(0, 0, 0, 0)] * tail
+    up_steps = list(up_steps or [step] * up_count)
+    down_steps = list(down_steps or [-step] * down_count)
+    segments = {name: [] for name in ("rst", "az", "step", "up", "level")}
+    held = 0.0
+    moves = {}
+    for k, (rst, az, stepping, up) in enumerate(plan):
+        if stepping:
+            moves[k + 1] = up_steps.pop(0) if up else down_steps.pop(0)
+        held += moves.get(k, 0.0)
+        # a refresh that moves the held level
+        if k > 0 and plan[k - 1][1] and not plan[k - 1][0] and not az:
+            held += jump
+        for name, value in zip(("rst", "az", "step", "up"), (rst, az, stepping, up)):
+            segments[name].append(float(value))
+        segments["level"].append(0.0 if (rst or az) else held)
+    return segments
+
+
 def test_top_clean_run():
-    up = staircase([260.0] * 32)
-    down = staircase([-260.0] * 32, start=up[-1] + 100.0)
-    assert steps.top_figures({"up": up, "down": down})["bad_steps"] == 0
+    assert steps.top_figures(controlled_run())["bad_steps"] == 0
+
+
+def test_top_takes_legs_from_the_controls():
+    for up_count, down_count in ((32, 36), (36, 32), (34, 35)):
+        assert steps.top_figures(controlled_run(up_count, down_count))["bad_steps"] == 0
 
 
 def test_top_counts_each_fault():
-    up_steps = [260.0] * 32
+    up_steps = [260.0] * 33
     up_steps[3] = 140.0
     up_steps[7] = -260.0
     up_steps[9] = 410.0
-    down_steps = [-260.0] * 32
+    down_steps = [-260.0] * 35
     down_steps[0] = 260.0
     down_steps[30] = -120.0
-    up = staircase(up_steps)
-    down = staircase(down_steps, start=up[-1])
-    assert steps.top_figures({"up": up, "down": down})["bad_steps"] == 5
+    run = controlled_run(up_steps=up_steps, down_steps=down_steps)
+    assert steps.top_figures(run)["bad_steps"] == 5
+
+
+def test_top_last_step_is_read_after_the_refresh():
+    # the level after the last up step is first read once auto-zero is released
+    up_steps = [260.0] * 33
+    up_steps[-1] = 500.0
+    assert steps.top_figures(controlled_run(up_steps=up_steps))["bad_steps"] == 1
 
 
 def test_top_refresh_jump():
-    up = staircase([260.0] * 32)
     for jump in (300.0, -300.0):
-        down = staircase([-260.0] * 32, start=up[-1] + jump)
-        assert steps.top_figures({"up": up, "down": down})["bad_steps"] == 1
+        assert steps.top_figures(controlled_run(jump=jump))["bad_steps"] == 1
 
 
 def test_top_edges_of_the_step_window():
-    up = staircase([150.0, 400.0] * 16)
-    down = staircase([-150.0, -400.0] * 16, start=up[-1])
-    assert steps.top_figures({"up": up, "down": down})["bad_steps"] == 0
+    run = controlled_run(32, 32, up_steps=[150.0, 400.0] * 16, down_steps=[-150.0, -400.0] * 16)
+    assert steps.top_figures(run)["bad_steps"] == 0
+
+
+def test_top_leg_length_out_of_range():
+    for up_count, down_count in ((31, 35), (33, 37), (37, 31)):
+        figures = steps.top_figures(controlled_run(up_count, down_count))
+        expected = (up_count not in range(32, 37)) + (down_count not in range(32, 37))
+        assert figures["bad_steps"] == expected
+
+
+def test_top_short_reset_and_missing_refresh():
+    assert steps.top_figures(controlled_run(reset=31))["bad_steps"] == 1
+    assert steps.top_figures(controlled_run(refresh=0))["bad_steps"] == 1
+
+
+def test_top_missing_or_swapped_legs():
+    run = controlled_run()
+    swapped = dict(run)
+    swapped["up"] = [1.0 - value for value in run["up"]]
+    swapped["level"] = [-value for value in run["level"]]
+    assert steps.top_figures(swapped)["bad_steps"] == 2
+    one_leg = controlled_run(down_count=0, tail=5)
+    assert steps.top_figures(one_leg)["bad_steps"] == 1
+
+
+def test_top_refuses_bad_controls():
+    run = controlled_run()
+    run["step"][40] = 1.8
+    with pytest.raises(steps.LevelError):
+        steps.top_figures(run)
+    run = controlled_run()
+    del run["az"][-1]
+    with pytest.raises(steps.LevelError):
+        steps.top_figures(run)
+    run = controlled_run()
+    del run["up"]
+    with pytest.raises(steps.LevelError):
+        steps.top_figures(run)
+
+
+def test_top_script_prints_figures(tmp_path):
+    path = tmp_path / "levels.txt"
+    write_levels(path, controlled_run(up_steps=[260.0] * 32 + [100.0]))
+    result = run_script("top", str(path))
+    assert result.returncode == 0
+    assert figures_of(result.stdout) == {"bad_steps": 1}
 
 
 # bad input
@@ -226,16 +301,34 @@ def test_unknown_mode_fails(tmp_path):
 
 # startup
 
-def startup_segments(cm1_settle, cm2_settle, first_step=260.0):
-    cm1 = [600000.0 + (50000.0 if k < cm1_settle else 500.0 * (k % 2)) for k in range(47)]
-    cm2 = [900000.0 - (30000.0 if k < cm2_settle else 0.0) for k in range(47)]
-    run = staircase([first_step, 260.0, 260.0])
-    return {"cm1": cm1, "cm2": cm2, "run": run}
+def startup_segments(cm1_settle, cm2_settle, first_step=260.0, first_fall=43, cycles=47):
+    cm1 = [600000.0 + (50000.0 if k < cm1_settle else 500.0 * (k % 2)) for k in range(cycles)]
+    cm2 = [900000.0 - (30000.0 if k < cm2_settle else 0.0) for k in range(cycles)]
+    segments = {name: [] for name in ("rst", "az", "step", "up", "level")}
+    held = 0.0
+    for k in range(cycles):
+        reset = k < first_fall - 1
+        stepping = k >= first_fall
+        if k == first_fall + 1:
+            held += first_step
+        elif k > first_fall + 1:
+            held += 260.0
+        for name, value in (("rst", reset), ("az", reset), ("step", stepping), ("up", True)):
+            segments[name].append(float(value))
+        segments["level"].append(0.0 if reset else held)
+    segments["cm1"] = cm1
+    segments["cm2"] = cm2
+    return segments
 
 
 def test_startup_step_sets_the_time():
     figures = steps.startup_figures(startup_segments(20, 12))
     assert figures["settle_us"] == pytest.approx(44.99, abs=1e-9)
+
+
+def test_startup_first_step_from_the_controls():
+    figures = steps.startup_figures(startup_segments(20, 12, first_fall=40))
+    assert figures["settle_us"] == pytest.approx(41.99, abs=1e-9)
 
 
 def test_startup_common_mode_settling_either_order():
@@ -264,6 +357,15 @@ def test_startup_wrong_first_step():
     for step in (-260.0, 100.0, 520.0):
         with pytest.raises(steps.LevelError):
             steps.startup_figures(startup_segments(10, 10, first_step=step))
+
+
+def test_startup_needs_a_step():
+    with pytest.raises(steps.LevelError):
+        steps.startup_figures(startup_segments(10, 10, first_fall=60))
+    segments = startup_segments(10, 10)
+    del segments["cm2"]
+    with pytest.raises(steps.LevelError):
+        steps.startup_figures(segments)
 
 
 # tolerance comparison
