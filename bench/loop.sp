@@ -121,6 +121,10 @@ if lo_dma <= 0
 end
 set dma = "$&pm_dma"
 
+* differential loop gain and phase of both states, for the datasheet
+set wr_singlescale
+wrdata loop.txt db_dmi ph_dmi db_dma ph_dma
+
 * auto-zero state, output common-mode loop
 let ti_ocma = -(vzp_a#branch+vzn_a#branch)/(vzp_a#branch+vzn_a#branch+1)
 let t_ocma = (ac1.tv_ocma*ti_ocma-1)/(ac1.tv_ocma+ti_ocma+2)

@@ -42,8 +42,10 @@ Findings on the plan
    * - 4
      - Whole-circuit benches drove the controls from sources, so the controller never met the transistors.
      - misses a row
-     - Not built yet. The controller is to run inside the top and startup decks with a bench quantizer.
-     - Listed in signoff/pending (controller_in_decks). Covered later by function and function_typical.
+     - ramp_ctrl.sv runs inside the top and startup decks through d_cosim with Icarus, with a bench
+       quantizer on OUTP minus OUTN whose code is 32 steps wide (bench/controller.inc). The controller itself
+       commands the reset hold, the steps up, the refresh and the steps down.
+     - ``top`` and ``startup`` at every corner, rows function_typical, function, power and startup.
    * - 5
      - The controller reversed only when the code left the target, so a missing code or an unreachable
        target never reversed.
@@ -189,8 +191,12 @@ yet, and stand in signoff/pending until they are.
      - With the controller in the decks one step is always in flight, so fixed cycle windows would take a
        hold cycle as a step.
      - misses a row
-     - Not built yet.
-     - Listed in signoff/pending (controller_in_decks).
+     - The decks record the controller's RST, AZ, STEP and UP at every cycle, and bench/steps.py takes each
+       leg from the STEP cycles, reads a step's level at the first cycle after it that shows no preset or
+       auto-zero, and accepts 32 to 36 steps a leg. The controller's reset is released at the end of the
+       supply ramp in the startup deck, so its 32-cycle hold ends at fall 42 as before.
+     - ``top`` and ``startup`` at every corner; tests/test_steps.py (legs of 32 to 36, a last step read after
+       the refresh, a short reset hold, a missing refresh, swapped or missing legs).
    * - 20
      - With the ripple edge 5 ns before a CLK edge, the worst of six mismatch samples shifted the step by
        4.8 %, and a 30-sample run at those phases read up to 8.4 %.
