@@ -5,7 +5,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
 .PHONY: all test unit pending signoff cosim layout picture staircase bench tolerance crossings ripple-sweep \
-  ripple-mismatch clean
+  ripple-mismatch flow clean
 
 all: unit
 
@@ -95,6 +95,10 @@ ripple-mismatch: layout
 	signoff sim signoff/ramp.toml psr --corner tt --samples 30 --seed 0 -j $(SWEEP_JOBS) --out $(RIPPLE_RUN) \
 	  $(foreach edge,$(RIPPLE_EDGES),--at $(edge))
 	$(PYTHON) bench/ripple_sweep.py mismatch $(RIPPLE_RUN)/spec/psr --samples 30
+
+# the controller through the stock OpenROAD flow into build/flow, and its figures
+flow:
+	flow/run_flow.sh
 
 clean:
 	rm -rf build
