@@ -47,6 +47,7 @@ module ramp_ctrl #(
     logic [7:0]            reversals;
     logic                  step_moved;
     logic                  level_fresh;
+    logic                  released;
 
     // what the level read at this fall shows
     logic sample_valid;
@@ -56,6 +57,16 @@ module ramp_ctrl #(
     assign sample_valid = !ramp_az && !ramp_rst;
     assign fresh_now = level_fresh || step_moved;
     assign passed = ramp_up ? (code > target) : (code < target);
+
+    // The ramp latches its controls at the rise, so the reset hold counts from the first rise after
+    // the release. Counting falls alone gave the ramp one cycle less for a release just after a rise.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            released <= 1'b0;
+        end else begin
+            released <= 1'b1;
+        end
+    end
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -90,7 +101,9 @@ module ramp_ctrl #(
 
             case (state)
                 RESET: begin
-                    if (timer == TIMER_BITS'(HOLD_CYCLES - 1)) begin
+                    if (!released) begin
+                        timer <= '0;
+                    end else if (timer == TIMER_BITS'(HOLD_CYCLES - 1)) begin
                         timer    <= '0;
                         ramp_rst <= 1'b0;
                         ramp_az  <= 1'b0;
