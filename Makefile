@@ -5,7 +5,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
 .PHONY: all test unit pending signoff cosim layout picture staircase bench tolerance crossings ripple-sweep \
-  ripple-mismatch flow clean
+  ripple-mismatch flow datasheet clean
 
 all: unit
 
@@ -99,6 +99,15 @@ ripple-mismatch: layout
 # the controller through the stock OpenROAD flow into build/flow, and its figures
 flow:
 	flow/run_flow.sh
+
+# datasheet curves from the last `signoff run signoff/ramp.toml` (build/signoff/ramp) and the recorded
+# ripple sweep, with the layout picture; matplotlib comes from PyPI into build/venv
+SIGNOFF_RUN ?= build/signoff/ramp
+datasheet:
+	test -x $(VENV)/bin/python || /usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/python -c "import matplotlib" 2>/dev/null || $(VENV)/bin/pip install -q matplotlib
+	$(VENV)/bin/python doc/datasheet_plots.py --run $(SIGNOFF_RUN) --out doc/datasheet \
+	  --ripple tt=$(SWEEP)/tt.csv ss_cold=$(SWEEP)/ss_cold.csv "tt sample 3=$(SWEEP)/tt_sample_3.csv"
 
 clean:
 	rm -rf build
