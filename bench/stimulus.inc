@@ -8,8 +8,9 @@ VSS vss 0 0
 VDDB vddb 0 {vdd}
 
 * references through 200 ohm
-* The preset moves from vstart to vstart_late at preset_move, which a deck sets to compare two starts.
-.param vstart=0 vstart_late=0 preset_move=1
+* The preset moves from vstart to vstart_late at preset_move, and on to vstart_last at
+* preset_move_last, which a deck sets to compare two or three starts in one run.
+.param vstart=0 vstart_late=0 preset_move=1 vstart_last=0 preset_move_last=2
 VREFPS refp_s 0 pwl(0 {1.4*start} {ramp} 1.4)
 RREFP refp_s refp 200
 VREFNS refn_s 0 pwl(0 {0.4*start} {ramp} 0.4)
@@ -17,10 +18,12 @@ RREFN refn_s refn 200
 VCMS vcm_s 0 pwl(0 {0.9*start} {ramp} 0.9)
 RVCM vcm_s vcm 200
 VPREPS prep_s 0 pwl(0 {(0.9+vstart/2)*start} {ramp} {0.9+vstart/2} {preset_move} {0.9+vstart/2}
-+ {preset_move+1n} {0.9+vstart_late/2})
++ {preset_move+1n} {0.9+vstart_late/2} {preset_move_last} {0.9+vstart_late/2}
++ {preset_move_last+1n} {0.9+vstart_last/2})
 RPREP prep_s prep 200
 VPRENS pren_s 0 pwl(0 {(0.9-vstart/2)*start} {ramp} {0.9-vstart/2} {preset_move} {0.9-vstart/2}
-+ {preset_move+1n} {0.9-vstart_late/2})
++ {preset_move+1n} {0.9-vstart_late/2} {preset_move_last} {0.9-vstart_late/2}
++ {preset_move_last+1n} {0.9-vstart_last/2})
 RPREN pren_s pren 200
 
 * bias current into the pin, ramped with the supply

@@ -1,0 +1,192 @@
+#!/usr/bin/env python3
+"""Model bench: block runs for the parameters of ramp_model.sv, the model in Icarus, and transistor windows."""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+import tomllib
+
+import model_figures
+from steps import LevelError, read_levels
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+             "set ngbehavior=hsa"]
+
+# deck, the file it writes, and what the run is
+RUNS = {
+    "model_amp": ("amp.txt", "ac run of the core with its switches"),
+    "model_params": ("params.txt", "transient of the whole circuit"),
+    "model_windows": ("windows.txt", "transient of the whole circuit"),
+}
+
+VERILOG = ["model/ramp_model.sv", "logic/ramp_ctrl.sv", "bench/model_tb.sv"]
+
+
+class BenchError(Exception):
+    pass
+
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def top_wiring():
+    lines = open(os.path.join(ROOT, "netlist", "ramp_top.spice")).read().splitlines()
+    start = next(index for index, line in enumerate(lines) if line.lower().startswith(".subckt ramp_top"))
+    end = next(index for index, line in enumerate(lines) if line.lower().startswith(".ends"))
+    return lines[start:end + 1]
+
+
+def spice_options(header):
+    """The [spice] option line, unless the header already holds it."""
+    if re.search(r"^\.options?\s.*reltol", open(header).read(), re.I | re.M):
+        return []
+    with open(os.path.join(ROOT, "signoff", "ramp.toml"), "rb") as handle:
+        return [".option " + tomllib.load(handle)["spice"]["options"]]
+
+
+def prepare(name, folder, header, netlist):
+    """Our deck with the corner's header and cells in place of the netlist includes."""
+    lines = open(os.path.join(ROOT, "bench", name + ".sp")).read().splitlines()
+    deck = [lines[0]]
+    cells_placed = False
+    for line in lines[1:]:
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+        if not match:
+            deck.append(line)
+            continue
+        target = match.group(1).strip("\"'")
+        if target.startswith("../netlist/"):
+            if not cells_placed:
+                deck += [f".include {header}"] + spice_options(header) + [f".include {netlist}"]
+                cells_placed = True
+            if target.endswith("ramp_top.spice"):
+                deck += top_wiring()
+            continue
+        deck.append(f".include {os.path.join(ROOT, 'bench', target)}")
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write("\n".join(deck) + "\n")
+    return path
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_spice(name, folder, header, netlist):
+    output, _ = RUNS[name]
+    deck = prepare(name, folder, header, netlist)
+    result_path = os.path.join(folder, output)
+    if os.path.exists(result_path):
+        os.remove(result_path)
+    log_path = os.path.join(folder, name + ".log")
+    before = cpu_seconds()
+    with open(log_path, "w") as log:
+        status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT).returncode
+    spent = cpu_seconds() - before
+    text = open(log_path).read()
+    errors = [line for line in text.splitlines() if re.match(r"\s*error", line, re.I)
+              or re.search(r"measure failed|timestep too small|simulation interrupted", line, re.I)]
+    if status != 0 or errors:
+        raise BenchError(f"{name}: ngspice exit {status}; " + "; ".join(errors[:3]))
+    return read_levels(result_path), spent
+
+
+def run_model(folder, values):
+    defines = []
+    for key, value in values.items():
+        defines += ["-P", f"model_tb.{key}={value:.10g}"]
+    image = os.path.join(folder, "model_tb.vvp")
+    sources = [os.path.join(ROOT, path) for path in VERILOG]
+    before = cpu_seconds()
+    compiled = subprocess.run(["iverilog", "-g2012", "-s", "model_tb", "-o", image] + defines + sources,
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise BenchError("iverilog: " + compiled.stderr.strip())
+    levels_path = os.path.join(folder, "model_levels.txt")
+    if os.path.exists(levels_path):
+        os.remove(levels_path)
+    ran = subprocess.run(["vvp", "-n", image], cwd=folder, capture_output=True, text=True)
+    if ran.returncode != 0:
+        raise BenchError("vvp: " + ran.stderr.strip())
+    segments = read_levels(levels_path)
+    if segments.get("limit") != [0, 0] or segments.get("done") != [1, 1]:
+        raise BenchError("a linearity run hit its step limit or did not finish")
+    return segments, cpu_seconds() - before
+
+
+def report(parameters, spent):
+    sides = parameters["capacitors"]
+    model = parameters["model"]
+    amp_cpu = f"{spent['model_amp']:.0f} s"
+    print(f"# amplifier gain {parameters['gain_db']:.2f} dB, integrating load, from ac run model_amp ({amp_cpu})")
+    for name, values in sides.items():
+        print(f"# side {name}: CF {values['cf'] * 1e15:.1f} fF, switched {values['switched'] * 1e15:.2f} fF,"
+              f" island {values['island'] * 1e15:.1f} fF, C_AZ {values['caz'] * 1e15:.1f} fF,"
+              f" amplifier input {values['amplifier'] * 1e15:.1f} fF, from ac run model_amp")
+    print(f"# ideal step {parameters['ideal_step'] * 1e6:.3f} uV, charge transfer {parameters['transfer']:.8f},"
+          f" charge gain {parameters['charge_gain']:.5f}, from ac run model_amp")
+    offsets = ", ".join(f"{value * 1e6:.2f}" for value in parameters["offsets"].values())
+    print(f"# summing-node offsets after release at -0.4, 0, +0.4 V: {offsets} uV,"
+          f" from transient model_params ({spent['model_params']:.0f} s)")
+    for name, (level, part) in parameters["level_parts"].items():
+        print(f"# level part of the step at {level:+.4f} V: {part * 1e6:.3f} uV, from transient model_params")
+    sources = {
+        "GAIN": "ideal step and charge transfer, ac run model_amp",
+        "VREF": "bench reference, 1.0 V",
+        "ALPHA": "gain and capacitors, ac run model_amp",
+        "LEAK_V": "held level with the clock stopped, transient model_params",
+        "LEVEL_SLOPE": "level parts at -0.4 and +0.4 V, transient model_params",
+        "OFFSET_V": "offsets and charge gain, transient model_params and ac run model_amp",
+        "OFFSET_SLOPE": "same",
+        "OFFSET_CURVE": "same",
+    }
+    for key, value in model.items():
+        print(f"# parameter {key} is {value:.6e} from {sources[key]}")
+
+
+def main():
+    try:
+        folder = setting("SIGNOFF_DIR")
+        header = setting("SIGNOFF_HEADER")
+        netlist = setting("SIGNOFF_NETLIST")
+        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+            handle.write("\n".join(SPICEINIT) + f"\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+
+        spent = {}
+        amp, spent["model_amp"] = run_spice("model_amp", folder, header, netlist)
+        params, spent["model_params"] = run_spice("model_params", folder, header, netlist)
+        parameters = model_figures.parameters(amp, params)
+        report(parameters, spent)
+
+        model, spent["icarus"] = run_model(folder, parameters["model"])
+        windows, spent["model_windows"] = run_spice("model_windows", folder, header, netlist)
+        figures, model_steps, transistor_steps = model_figures.model_figures(model, windows)
+    except (BenchError, LevelError, OSError, KeyError, StopIteration) as error:
+        print(f"model_bench.py: {error}", file=sys.stderr)
+        return 1
+
+    settle = ", ".join(f"{value:.1f}" for value in windows.get("settle", []))
+    print(f"# transistor windows from model_windows ({spent['model_windows']:.0f} s), common modes moved"
+          f" {settle} uV over the last reset cycle")
+    for name in model_figures.STARTS:
+        print(f"# mean step from {model_figures.STARTS[name]:+.1f} V: model {model_steps[name]:.3f} uV,"
+              f" transistors {transistor_steps[name]:.3f} uV")
+    print(f"# cpu {sum(spent.values()):.0f} s: " + ", ".join(f"{key} {value:.1f} s" for key, value in spent.items()))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

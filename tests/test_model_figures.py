@@ -1,0 +1,282 @@
+"""Known answers for the model figures and parameters of bench/model_figures.py."""
+
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "bench"))
+import model_figures  # noqa: E402
+from steps import LevelError  # noqa: E402
+
+SCRIPT = os.path.join(ROOT, "bench", "model_figures.py")
+STEP_UV = 273.0
+TRAVERSE_STEPS = 2930
+
+
+def ramp(count, step=STEP_UV, start=-400000.0, bow=0.0):
+    """Levels in uV of a ramp bowed by `bow` uV at its middle, endpoint fit."""
+    return [start + step * index + 4.0 * bow * index / count * (1.0 - index / count)
+            for index in range(count + 1)]
+
+
+def windows(steps):
+    return {name: ramp(16, step=steps[name], start=0.0) for name in model_figures.STARTS}
+
+
+def write_levels(path, segments):
+    with open(path, "w") as handle:
+        handle.write("# levels in uV\n")
+        for name, levels in segments.items():
+            for index, value in enumerate(levels):
+                handle.write(f"{name} {index} {value:.6f}\n")
+
+
+def run_script(*paths):
+    return subprocess.run([sys.executable, SCRIPT, *paths], capture_output=True, text=True)
+
+
+def model_levels(bow_up=0.0, bow_down=0.0, steps=None):
+    segments = {"up": ramp(TRAVERSE_STEPS, bow=bow_up),
+                "down": ramp(TRAVERSE_STEPS, step=-STEP_UV, start=400000.0, bow=bow_down)}
+    segments.update(windows(steps or {"low": STEP_UV, "mid": STEP_UV, "high": STEP_UV}))
+    return segments
+
+
+# INL
+
+def test_straight_ramp_has_no_inl():
+    assert model_figures.inl(ramp(TRAVERSE_STEPS)) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_known_bow():
+    assert model_figures.inl(ramp(TRAVERSE_STEPS, bow=370.0)) == pytest.approx(370.0, rel=1e-6)
+
+
+def test_bow_twice_as_large_reads_twice():
+    assert model_figures.inl(ramp(TRAVERSE_STEPS, bow=740.0)) == pytest.approx(740.0, rel=1e-6)
+
+
+def test_bow_of_either_sign_and_direction():
+    assert model_figures.inl(ramp(TRAVERSE_STEPS, bow=-370.0)) == pytest.approx(370.0, rel=1e-6)
+    down = ramp(TRAVERSE_STEPS, step=-STEP_UV, start=400000.0, bow=370.0)
+    assert model_figures.inl(down) == pytest.approx(370.0, rel=1e-6)
+
+
+def test_step_in_flight_is_not_a_bend():
+    levels = ramp(TRAVERSE_STEPS)
+    assert model_figures.inl([levels[0]] + levels) == pytest.approx(0.0, abs=1e-6)
+    # the same with 5 nV of leakage in the repeated level
+    assert model_figures.inl([levels[0] - 0.005] + levels) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_one_sided_bend():
+    # steps grow by 10 % in the second half, so the middle sits 500 uV below the line to 21 mV
+    levels = ramp(100, step=100.0, start=0.0)
+    levels += [levels[-1] + 110.0 * (index + 1) for index in range(100)]
+    assert model_figures.inl(levels) == pytest.approx(500.0, rel=1e-9)
+
+
+def test_traverse_that_does_not_move_fails():
+    with pytest.raises(LevelError):
+        model_figures.inl([5.0, 5.0, 5.0, 5.0])
+    with pytest.raises(LevelError):
+        model_figures.inl([5.0, 6.0])
+
+
+# agreement with the transistors
+
+def test_equal_steps_agree():
+    steps = {"low": 273.7, "mid": 273.7, "high": 273.6}
+    assert model_figures.step_error(steps, dict(steps)) == 0.0
+
+
+def test_factor_of_two_is_caught():
+    transistor = {"low": 273.0, "mid": 273.0, "high": 273.0}
+    model = {name: 2 * value for name, value in transistor.items()}
+    assert model_figures.step_error(model, transistor) == pytest.approx(100.0)
+    half = {name: value / 2 for name, value in transistor.items()}
+    assert model_figures.step_error(half, transistor) == pytest.approx(50.0)
+
+
+def test_swapped_sign_is_caught():
+    transistor = {"low": 273.0, "mid": 273.0, "high": 273.0}
+    model = {name: -value for name, value in transistor.items()}
+    assert model_figures.step_error(model, transistor) == pytest.approx(200.0)
+
+
+def test_worst_start_in_both_orders():
+    transistor = {"low": 270.0, "mid": 273.0, "high": 276.0}
+    first = {"low": 270.0 * 1.01, "mid": 273.0, "high": 276.0 * 0.98}
+    second = {"low": 270.0 * 0.98, "mid": 273.0, "high": 276.0 * 1.01}
+    assert model_figures.step_error(first, transistor) == pytest.approx(2.0)
+    assert model_figures.step_error(second, transistor) == pytest.approx(2.0)
+    reordered = {name: transistor[name] for name in ("high", "mid", "low")}
+    assert model_figures.step_error(first, reordered) == pytest.approx(2.0)
+
+
+def test_worst_traverse_in_both_orders():
+    first, _, _ = model_figures.model_figures(model_levels(bow_up=300.0, bow_down=900.0),
+                                              windows({"low": STEP_UV, "mid": STEP_UV, "high": STEP_UV}))
+    second, _, _ = model_figures.model_figures(model_levels(bow_up=900.0, bow_down=300.0),
+                                               windows({"low": STEP_UV, "mid": STEP_UV, "high": STEP_UV}))
+    assert first["inl_mv"] == pytest.approx(0.9, rel=1e-6)
+    assert second["inl_mv"] == pytest.approx(0.9, rel=1e-6)
+
+
+def test_transistor_step_that_is_not_positive_fails():
+    with pytest.raises(LevelError):
+        model_figures.step_error({"low": 273.0}, {"low": 0.0})
+    with pytest.raises(LevelError):
+        model_figures.step_error({"low": 273.0}, {"low": -273.0})
+
+
+def test_different_starts_fail():
+    with pytest.raises(LevelError):
+        model_figures.step_error({"low": 273.0}, {"high": 273.0})
+
+
+# the script
+
+def test_script_prints_both_figures(tmp_path):
+    model = tmp_path / "model.txt"
+    transistor = tmp_path / "transistor.txt"
+    write_levels(model, model_levels(bow_up=370.0, steps={"low": 270.0, "mid": 273.0, "high": 273.0}))
+    write_levels(transistor, windows({"low": 273.0, "mid": 273.0, "high": 273.0}))
+    result = run_script(str(model), str(transistor))
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["inl_mv"]) == pytest.approx(0.37, rel=1e-5)
+    assert float(figures["step_error_pct"]) == pytest.approx(300.0 / 273.0, rel=1e-5)
+
+
+def failing(result):
+    return result.returncode != 0 and "=" not in result.stdout
+
+
+def test_missing_file_fails(tmp_path):
+    transistor = tmp_path / "transistor.txt"
+    write_levels(transistor, windows({"low": 273.0, "mid": 273.0, "high": 273.0}))
+    assert failing(run_script(str(tmp_path / "none.txt"), str(transistor)))
+
+
+def test_missing_traverse_fails(tmp_path):
+    model = tmp_path / "model.txt"
+    transistor = tmp_path / "transistor.txt"
+    segments = model_levels()
+    del segments["down"]
+    write_levels(model, segments)
+    write_levels(transistor, windows({"low": 273.0, "mid": 273.0, "high": 273.0}))
+    assert failing(run_script(str(model), str(transistor)))
+
+
+def test_short_window_fails(tmp_path):
+    model = tmp_path / "model.txt"
+    transistor = tmp_path / "transistor.txt"
+    write_levels(model, model_levels())
+    short = windows({"low": 273.0, "mid": 273.0, "high": 273.0})
+    short["mid"] = short["mid"][:-1]
+    write_levels(transistor, short)
+    assert failing(run_script(str(model), str(transistor)))
+
+
+def test_garbled_value_fails(tmp_path):
+    model = tmp_path / "model.txt"
+    transistor = tmp_path / "transistor.txt"
+    write_levels(model, model_levels())
+    write_levels(transistor, windows({"low": 273.0, "mid": 273.0, "high": 273.0}))
+    text = transistor.read_text().replace("high 3 ", "high 3 x", 1)
+    transistor.write_text(text)
+    assert failing(run_script(str(model), str(transistor)))
+
+
+# parameters from the block runs
+
+def amp_table(dc_fF=1.0, cf_fF=8000.0, swap=False):
+    """A symmetric core: Ci1 140 fF, Ci2 140 fF + dc, 20 fF more on each top plate."""
+    ci1, ci2 = 140.0, 140.0 + dc_fF
+    if swap:
+        ci1, ci2 = ci2, ci1
+    top = ci1 + ci2 + 20.0
+    summing = cf_fF + 2000.0 + 100.0
+    rows = {
+        "tp": [-top, 0, 0, 0, 0, 0, ci1, ci2, 0, 0, 0, 0],
+        "tn": [0, -top, 0, 0, 0, 0, 0, 0, ci1, ci2, 0, 0],
+        "sp": [0, 0, -summing, 0, cf_fF, 0, 0, 0, 0, 0, 2000.0, 0],
+        "sn": [0, 0, 0, -summing, 0, cf_fF, 0, 0, 0, 0, 0, 2000.0],
+        "ap": [0, 0, 2000.0, 0, 0, 0, 0, 0, 0, 0, -2100.0, 0],
+        "an": [0, 0, 0, 2000.0, 0, 0, 0, 0, 0, 0, 0, -2100.0],
+    }
+    rows["gain"] = [100.0]
+    return rows
+
+
+def params_table(low_step=273.0, high_step=273.0, offsets=(0.0, 0.0, 0.0), stopped=(0.0, 0.0)):
+    rows = {"offset": list(offsets), "start": [-400000.0, 0.0, 400000.0]}
+    for name, step in (("low", low_step), ("mid", 273.0), ("high", high_step)):
+        rows[name] = [step * index for index in range(5)]
+    rows["stopped"] = list(stopped)
+    return rows
+
+
+def test_gain_from_capacitor_ratio():
+    values = model_figures.parameters(amp_table(), params_table())
+    # each side 1 fF over 8 pF, both sides, 1 V, less 1e-5 of charge transfer at 100 dB
+    assert values["ideal_step"] == pytest.approx(250e-6, rel=1e-9)
+    assert values["model"]["GAIN"] == pytest.approx(250e-6, rel=1e-4)
+    assert values["model"]["GAIN"] < 250e-6
+    doubled = model_figures.parameters(amp_table(dc_fF=2.0), params_table())
+    assert doubled["ideal_step"] == pytest.approx(500e-6, rel=1e-9)
+
+
+def test_swapped_capacitors_fail():
+    with pytest.raises(LevelError):
+        model_figures.parameters(amp_table(swap=True), params_table())
+
+
+def test_level_slope_from_two_levels():
+    # the first top-plate switch: 238 uV at -0.4 V and 307 uV at +0.4 V
+    values = model_figures.parameters(amp_table(), params_table(low_step=238.0, high_step=307.0))
+    # the mean levels of the four steps sit 1.5 steps above each start
+    # and the held fraction, which the model applies apart, is taken out
+    span = 0.8 + 1.5 * (307.0 - 238.0) * 1e-6
+    held = values["model"]["ALPHA"]
+    assert 0 < 1.0 - held < 1e-6
+    assert values["model"]["LEVEL_SLOPE"] == pytest.approx(69e-6 / span + 1.0 - held, rel=1e-6)
+    falling = model_figures.parameters(amp_table(), params_table(low_step=307.0, high_step=238.0))
+    assert falling["model"]["LEVEL_SLOPE"] < 0
+
+
+def test_offsets_fit_through_three_levels():
+    values = model_figures.parameters(amp_table(), params_table(offsets=(-15.6, -8.7, -2.1)))
+    charge_gain = values["charge_gain"]
+    assert charge_gain == pytest.approx(301.0 / 8000.0, rel=1e-9)
+    model = values["model"]
+    for level, offset in ((-0.4, -15.6e-6), (0.0, -8.7e-6), (0.4, -2.1e-6)):
+        fitted = model["OFFSET_V"] + model["OFFSET_SLOPE"] * level + model["OFFSET_CURVE"] * level ** 2
+        assert fitted == pytest.approx(charge_gain * offset, rel=1e-6)
+
+
+def test_leak_per_cycle():
+    values = model_figures.parameters(amp_table(), params_table(stopped=(0.0, -20.0)))
+    assert values["model"]["LEAK_V"] == pytest.approx(-1e-6, rel=1e-9)
+
+
+def test_missing_block_figure_fails():
+    amp = amp_table()
+    del amp["sn"]
+    with pytest.raises(LevelError):
+        model_figures.parameters(amp, params_table())
+    params = params_table()
+    params["offset"] = params["offset"][:2]
+    with pytest.raises(LevelError):
+        model_figures.parameters(amp_table(), params)
+
+
+def test_bench_without_its_run_folder_fails(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "bench", "model_bench.py")],
+                            capture_output=True, text=True, env=environment, cwd=tmp_path)
+    assert failing(result)
