@@ -8,6 +8,10 @@ import sys
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "bench"))
+import model_figures  # noqa: E402
+import steps  # noqa: E402
+
 
 class PlotError(Exception):
     pass
@@ -141,12 +145,26 @@ def ripple_shift(plt, tables, out):
     figure.savefig(out, dpi=110)
 
 
+def inl_curve(levels_uv):
+    """Output level in V and distance from the endpoint line in mV of one traverse."""
+    levels = model_figures.traverse(levels_uv)
+    slope = (levels[-1] - levels[0]) / (len(levels) - 1)
+    return ([level * 1e-6 for level in levels],
+            [(level - (levels[0] + slope * index)) * 1e-3 for index, level in enumerate(levels)])
+
+
 def model_inl(plt, run, out):
     figure, axis = plt.subplots(figsize=(4.8, 3.2))
     for corner in CORNERS:
-        rows = read_columns(os.path.join(run, "spec", "model", corner, "model_inl.txt"), 2)
-        axis.plot([row[0] for row in rows], [row[1] for row in rows], label=corner)
-    axis.axhspan(-1.5, 1.5, color="green", alpha=0.08)
+        path = os.path.join(run, "spec", "model", corner, "model_levels.txt")
+        try:
+            segments = steps.read_levels(path)
+        except steps.LevelError as error:
+            raise PlotError(str(error))
+        if "up" not in segments:
+            raise PlotError(f"{path}: no up traverse")
+        level, distance = inl_curve(segments["up"])
+        axis.plot(level, distance, label=corner)
     axis.set_xlabel("output level (V)")
     axis.set_ylabel("INL, endpoint fit (mV)")
     axis.legend(fontsize=8)
@@ -183,7 +201,7 @@ def main(argv):
         loop_gain(plt, args.run, os.path.join(args.out, "loop.png"))
         ripple_shift(plt, tables, os.path.join(args.out, "ripple.png"))
         model_inl(plt, args.run, os.path.join(args.out, "inl.png"))
-    except (PlotError, KeyError, ValueError) as error:
+    except (PlotError, steps.LevelError, KeyError, ValueError) as error:
         print(f"datasheet_plots.py: {error}", file=sys.stderr)
         return 1
     return 0
