@@ -42,11 +42,19 @@ noise v(op_1,on_1) vtp_1 dec 10 10k 100g
 setplot noise6
 let held = onoise_total
 
+* The same held output as the column ADC sees it. We take its comparator's noise bandwidth as
+* 1 MHz, the step rate, and integrate the output noise up to there.
+noise v(op_1,on_1) vtp_1 dec 10 10k 1meg
+setplot noise8
+let held_adc = onoise_total
+
 let step_noise_uv = ac1.ratio*sqrt(noise2.sample_2^2 + noise4.sample_1^2)*1e6
-let held_noise_uv = held*1e6
+let held_noise_uv = noise6.held*1e6
 let charge_gain = ac1.ratio
 echo "charge_gain = $&charge_gain"
 echo "held_noise_uv = $&held_noise_uv"
+let held_adc_noise_uv = noise8.held_adc*1e6
+echo "held_adc_noise_uv = $&held_adc_noise_uv"
 echo "step_noise_uv = $&step_noise_uv"
 .endc
 .end
