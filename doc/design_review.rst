@@ -50,9 +50,11 @@ Findings on the plan
      - The controller reversed only when the code left the target, so a missing code or an unreachable
        target never reversed.
      - blocks the controller
-     - Not built yet. The rule (reverse when the code passes the target, count excursions, report zero
-       steps for a code never seen, stop with a flag) stands in signoff/pending.
-     - Listed in signoff/pending (controller). Covered later by the logic bench.
+     - logic/ramp_ctrl.sv reverses whenever the code passes the target in the travel direction, counts an
+       excursion per reversal, reports zero for a code never read and ends with limit_hit after 6,400 steps
+       in one traverse (finding 16).
+     - ``logic`` bench cases missing, beyond_swing, beyond_curve and flicker, row logic_bench; the planted
+       fault reverse_on_leaving_target.patch fails it.
    * - 6
      - CI did not fit: five full windows per ripple run, 1 uV tolerances and unsettled CMFB hold nodes.
      - blocks CI
@@ -167,14 +169,17 @@ yet, and stand in signoff/pending until they are.
    * - 15
      - Samples taken while AZ is applied read the auto-zero level, so a controller would reverse on them.
      - blocks the controller
-     - Not built yet. The controller is to ignore those samples and the model to drive its output to the
-       auto-zero level while AZ is applied.
-     - Listed in signoff/pending (controller, model).
+     - The controller ignores every read taken while RST or AZ was applied and compares again from the hold
+       cycle, and counts a level once, at its first valid read. ramp_model.sv drives its output to the
+       auto-zero level (0 V) while AZ is applied.
+     - ``logic`` bench cases refresh_900 and refresh_512 with their no-refresh twins (one reversal per pass,
+       equal counts); ``top`` at every corner (one refresh, one reversal per leg).
    * - 16
      - The release offset makes down steps smaller than up steps, so a 5,400-step limit stops a slow part.
      - misses a row
-     - Not built yet. The limit is to be sized on the slower direction, 6,320 steps a traverse.
-     - Listed in signoff/pending (controller_step_limit).
+     - STEP_LIMIT is 6,400 steps and restarts at every reversal, so it bounds one traverse.
+     - ``logic`` bench case slow_down_step (150 uV up, e = +11.7 uV, preset +0.4 V, target 1, 16
+       excursions): a 6,314-step first traverse and no flag; beyond_swing still flags at exactly 6,400.
    * - 17
      - The ripple sweep without mismatch barely resolves a shift, while the mismatch samples were judged at
        two phases never shown to be their worst.
@@ -186,7 +191,10 @@ yet, and stand in signoff/pending until they are.
      - degrades margin
      - The release part is bounded alone (finding 11). The window post script prints step_level_uv, the mean
        step less 0.0377 times the summing-node offset, whose spread over the three starts is the level part.
-     - ``window`` at every corner, figures in README.
+     - ``window`` at every corner, figures in README. The model bench takes g from the capacitor table and
+       the gain, e at each auto-zero level from the summing-node offset, and the level slope from steps whose
+       release part is taken out (bench/model_params.sp), and compares model and transistors at all three
+       starts: ``model`` rows ramp_inl and model_agreement at every corner.
    * - 19
      - With the controller in the decks one step is always in flight, so fixed cycle windows would take a
        hold cycle as a step.

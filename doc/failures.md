@@ -111,3 +111,28 @@ corner) and the spread was 20 uV at tt. The release offset turns out to depend o
 nodes as much as the ripple does, so both rebalances were taken back, and the drawing stands as first drawn,
 where every row is met (the ripple rows at up to 2.5 % without mismatch and 4.6 % across mismatch, against
 5 %). Balancing the inputs and the summing nodes together, checked against both rows, is still open.
+
+## Controller that counted two clock falls a cycle
+
+In the first top deck with the controller in d_cosim, RST and AZ dropped after 16 cycles instead of 32 and
+the refresh lasted one cycle. The adc_bridge that brings CLK into Icarus had its thresholds at 40 % and 60 %
+of the supply, and between them it drives an unknown state, so every CLK fall went 1 to X to 0 and the
+Verilog saw two falling edges. The steps still looked right, because the clock generator latches once a
+cycle. Both thresholds now sit at half the supply (bench/controller.inc), and the post script counts a reset
+hold under 32 cycles as a bad step.
+
+## Reset hold one cycle short after a release in the high phase
+
+The first controller counted 32 CLK falls after rst_n rose. The clock generator latches the controls at the
+rise, so a release between a rise and the next fall left the ramp 31 latched cycles of RST and AZ (the
+logic bench's ideal_down case). The controller now starts the count at the first rise after the release,
+through one flip-flop on the rising edge that rst_n clears, so the ramp gets 32 cycles at any phase. A
+release between a fall and the next rise, as in the top and startup decks, keeps its old timing.
+
+## Top-plate switch fault on today's circuit
+
+The planted model fault puts back the 6 um top-plate switch with dummies. On the circuit of this issue it
+moves the step from 263 to 284 uV between -0.4 and +0.4 V at tt (ts_wide_with_dummies.patch, model bench),
+less than the 238 to 307 uV written above, because the auto-zero release and the second stage have changed
+since. It bends the model's ramp by 7.5 mV at tt and by 1.8 mV at ss_cold, so ramp_inl still fails at every
+corner.
