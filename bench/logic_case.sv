@@ -85,7 +85,7 @@ module logic_case #(
     bit     segment_up, latched_rst, latched_az, latched_step, latched_up;
     int     az_length, done_cycles;
     string  messages[$];
-    int     failures, misses;
+    int     failures;
 
     task automatic clear();
         hold_done = 0;
@@ -276,18 +276,9 @@ module logic_case #(
         end
     endtask
 
-    // A known miss is printed and counted apart, and gates nothing.
-    task automatic listed_miss(input bit ok, input string what);
-        if (!ok) begin
-            misses++;
-            messages.push_back({"listed miss: ", what});
-        end
-    endtask
-
     task automatic report();
         int flag_expected;
         failures = 0;
-        misses = 0;
         flag_expected = EXPECT_FLAG;
         if (first_steps < 0) first_steps = last_steps;
 
@@ -303,8 +294,8 @@ module logic_case #(
         check(!EXPECT_FLAG || last_steps == STEP_LIMIT,
               $sformatf("flagged traverse of %0d steps where %0d was expected", last_steps, STEP_LIMIT));
         check(hold_falls >= HOLD_CYCLES, $sformatf("RST and AZ held into %0d falls after the release", hold_falls));
-        listed_miss(hold_count >= HOLD_CYCLES,
-                    $sformatf("the ramp latches RST and AZ for %0d cycles after the release", hold_count));
+        check(hold_count >= HOLD_CYCLES,
+              $sformatf("the ramp latches RST and AZ for %0d cycles after the release", hold_count));
         check(edge_errors == 0, $sformatf("%0d control changes away from a CLK fall", edge_errors));
         check(missing_hold == 0, $sformatf("%0d releases without a hold cycle", missing_hold));
         check(refresh_count == (REFRESH ? EXCURSIONS - 1 : 0), $sformatf("%0d refreshes", refresh_count));

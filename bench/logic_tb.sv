@@ -77,7 +77,7 @@ module logic_tb;
                  .EXCURSIONS(4))
         preset_on_target (.clk(clk), .sample(sample), .finished(finished[15]));
 
-    int failures, misses;
+    int failures;
 
     task automatic compare_refresh(input string name, input int with_refresh, input int without_refresh);
         string verdict;
@@ -96,28 +96,26 @@ module logic_tb;
         for (int cycle = 0; cycle < MAX_CYCLES && finished !== 16'hffff; cycle++) @(posedge clk);
 
         failures = 0;
-        misses = 0;
-        ideal_up.report();          failures += ideal_up.failures;          misses += ideal_up.misses;
-        ideal_down.report();        failures += ideal_down.failures;        misses += ideal_down.misses;
-        wide.report();              failures += wide.failures;              misses += wide.misses;
-        narrow.report();            failures += narrow.failures;            misses += narrow.misses;
-        missing.report();           failures += missing.failures;           misses += missing.misses;
-        beyond_swing.report();      failures += beyond_swing.failures;      misses += beyond_swing.misses;
-        beyond_curve.report();      failures += beyond_curve.failures;      misses += beyond_curve.misses;
-        flicker.report();           failures += flicker.failures;           misses += flicker.misses;
-        slow_down_step.report();    failures += slow_down_step.failures;    misses += slow_down_step.misses;
-        refresh_900.report();       failures += refresh_900.failures;       misses += refresh_900.misses;
-        no_refresh_900.report();    failures += no_refresh_900.failures;    misses += no_refresh_900.misses;
-        refresh_512.report();       failures += refresh_512.failures;       misses += refresh_512.misses;
-        no_refresh_512.report();    failures += no_refresh_512.failures;    misses += no_refresh_512.misses;
-        restart.report();           failures += restart.failures;           misses += restart.misses;
-        one_excursion.report();     failures += one_excursion.failures;     misses += one_excursion.misses;
-        preset_on_target.report();  failures += preset_on_target.failures;  misses += preset_on_target.misses;
+        ideal_up.report();          failures += ideal_up.failures;
+        ideal_down.report();        failures += ideal_down.failures;
+        wide.report();              failures += wide.failures;
+        narrow.report();            failures += narrow.failures;
+        missing.report();           failures += missing.failures;
+        beyond_swing.report();      failures += beyond_swing.failures;
+        beyond_curve.report();      failures += beyond_curve.failures;
+        flicker.report();           failures += flicker.failures;
+        slow_down_step.report();    failures += slow_down_step.failures;
+        refresh_900.report();       failures += refresh_900.failures;
+        no_refresh_900.report();    failures += no_refresh_900.failures;
+        refresh_512.report();       failures += refresh_512.failures;
+        no_refresh_512.report();    failures += no_refresh_512.failures;
+        restart.report();           failures += restart.failures;
+        one_excursion.report();     failures += one_excursion.failures;
+        preset_on_target.report();  failures += preset_on_target.failures;
         compare_refresh("refresh_900_count", refresh_900.hits, no_refresh_900.hits);
         compare_refresh("refresh_512_count", refresh_512.hits, no_refresh_512.hits);
 
         $display("failures = %0d", failures);
-        $display("listed_misses = %0d", misses);
         $display("logic bench ended");
         $finish;
     end
