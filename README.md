@@ -32,7 +32,10 @@ Test Technique for Pipeline ADCs, sections 3.1 and 3.2.
                +--------------+                     +-------------+
 ```
 
-Each block is one hand-written SPICE subcircuit in netlist/. netlist/ramp_top.spice wires them.
+Each block is one hand-written SPICE subcircuit in netlist/. netlist/ramp_top.spice wires them. Outside
+ramp_top, a servo-loop controller in SystemVerilog (logic/ramp_ctrl.sv) reads the column ADC's code and
+drives RST, AZ, STEP and UP, and a real-number model of the integrator (model/ramp_model.sv) stands in for
+the transistors in the logic bench and in the linearity run that sets the ramp's INL.
 
 | Block | Contents |
 |---|---|
@@ -42,8 +45,12 @@ Each block is one hand-written SPICE subcircuit in netlist/. netlist/ramp_top.sp
 | ramp_cmfb | Switched-capacitor common-mode feedback of both amplifier stages |
 | ramp_bias | Mirrors and cascode biases from IBIAS, and the first-stage common-mode target VCM1 |
 | ramp_clkgen | Non-overlapping phi1 and phi2, early phi1a and phi2a, the control latch, the release sequence and the switch drivers |
+| ramp_ctrl (logic/) | Servo-loop controller: reset hold, auto-zero refresh, steps toward a target code, excursion and hit counts, step limit. Taken through the stock OpenROAD flow on sky130hd |
+| ramp_model (model/) | Real-number model of the integrator with the control ports of ramp_top, its parameters from block runs at each corner |
 
-## Ports of ramp_top
+## Ports
+
+### ramp_top
 
 | Port | Direction | Level | Purpose |
 |---|---|---|---|
@@ -59,7 +66,7 @@ Each block is one hand-written SPICE subcircuit in netlist/. netlist/ramp_top.sp
 RST, AZ, STEP and UP are latched in the non-overlap gap after phi2 closes and act from the next phi1, so a
 controller launches them from the falling edge of CLK. RST forces the preset and auto-zero whatever AZ and
 STEP say. A window starts with RST and AZ high for 3 cycles, one cycle with STEP low, then the steps. After
-power-up RST and AZ must stay high for 32 cycles.
+power-up RST and AZ must stay high for 32 cycles, which ramp_ctrl does (see Servo-loop controller below).
 
 Auto-zero is released in a fixed order after the CLK rise that ends it. PRE opens first, then the switch
 from AP to OP (AZA) with gate edges slowed to about 1 ns, then, about 2 ns later at ss, the wide switch that
@@ -67,6 +74,28 @@ holds the summing node on VCM (AZS), and RUN closes at phi1. The summing node is
 so the charge that AZA sends through C_AZ does not depend on the level of F, and the offset that auto-zero
 leaves on the summing nodes is the same at every start and refresh level. Entering auto-zero, RUN opens
 before either auto-zero switch closes.
+
+### ramp_ctrl
+
+| Port | Direction | Purpose |
+|---|---|---|
+| clk | in | Step clock, 1 MHz. Every register changes on its falling edge |
+| rst_n | in | Reset, active low, asynchronous |
+| code[9:0] | in | ADC code, read at each CLK fall |
+| target[9:0] | in | Target code, 1 to 1022 |
+| excursions[7:0] | in | Reversals before the run ends. With 0 the run goes on until reset |
+| refresh | in | Auto-zero refresh at every reversal |
+| ramp_rst, ramp_az, ramp_step, ramp_up | out | RST, AZ, STEP and UP of ramp_top |
+| done | out | The run has ended. Stays high until reset |
+| limit_hit | out | The run ended because one traverse reached STEP_LIMIT steps without passing the target |
+| hits[HIT_BITS-1:0] | out | Levels read on the target code over the run. Saturates |
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| HOLD_CYCLES | 32 | Whole clock cycles of RST and AZ at the ramp after reset |
+| REFRESH_CYCLES | 2 | Length of an auto-zero refresh |
+| STEP_LIMIT | 6400 | Steps allowed in one traverse |
+| HIT_BITS | 16 | Width of hits |
 
 ## Results
 
@@ -235,6 +264,291 @@ eight runs of one thread each sharing 8 cores, so they stand for CPU time.
 The window run is inside its 3-minute budget, and so are psr and top. The whole .ci/run on a clean clone
 with an empty HOME took 15 min 29 s of wall time and 116 CPU minutes on 8 cores, including
 signoff/ramp_core.toml and the two planted faults. The ripple sweep and the crossings are outside it.
+
+## Servo-loop controller
+
+logic/ramp_ctrl.sv closes the loop between the column ADC and the ramp. It reads the ADC code at every
+falling edge of CLK, steps the ramp toward a target code and reverses each time the code passes the
+target in the direction of travel. Each reversal ends one excursion, and the levels read on the target
+code are counted until the requested number of excursions is done, as in section 4.2 of Renaud et al.
+A code that the ramp steps over is never read, so a missing code reports zero steps and still reverses
+the ramp.
+
+Every output is launched from a CLK fall, which is what ramp_clkgen expects. One step is always in
+flight: a step launched at fall k is latched at the next rise, moves in the low phase after it and is
+read at fall k + 2. When the code passes the target, the step launched one fall earlier still goes on,
+so the ramp overshoots by one level before it comes back. For example, with a code 32 steps wide a leg
+takes about 34 steps up and 35 down.
+
+### Operation
+
+After reset RST and AZ stay high for 32 whole clock cycles at the ramp. The count starts at the first CLK
+rise after rst_n rises, because the ramp latches its controls at the rise, and RST and AZ are launched low
+at the 32nd fall after it. For example, with rst_n released at 10.2 us (falls at whole microseconds) RST
+and AZ go low at the fall at 42 us. The cycle that follows is the hold cycle, with STEP low. At the fall
+that ends it (43 us in the example) the controller sets the direction from the preset level, up when the
+code is at or below the target, and launches the first step.
+
+The controller reverses when the code passes the target, that is when it reads above the target while
+stepping up or below it while stepping down. Leaving the target is not enough, because a missing code
+is never on the target, so it is never left. With refresh high, each reversal also starts an auto-zero refresh of REFRESH_CYCLES cycles, followed by a hold cycle,
+and the ramp goes on in the new direction. Codes read while RST or AZ is applied show the preset or the
+auto-zero level and not the ramp, so they are never counted and never compared. A level is counted
+once, at the first valid read after it moved, so the preset level and the level read again after a
+hold cycle do not count.
+
+The step limit restarts at every reversal, so it bounds one traverse of the span and not the whole
+run. It is sized on the slower direction. The release offset e adds to every step whatever UP says, so
+a part with 150 uV up steps and e = +11.7 uV steps down by 126.6 uV and needs up to 6,320 steps for
+0.8 V. When a traverse reaches STEP_LIMIT steps without passing the target, STEP goes low and done and
+limit_hit are asserted, so a target the ramp can't reach ends the run instead of hanging it. Note that
+code 0 and code 1023 can never be passed, so a run with one of them as its target always ends this way.
+
+### Logic bench
+
+The logic bench (`bench/logic.sh logic`, in signoff/ramp.toml as the command bench `logic`) runs the
+controller around model/ramp_model.sv and a behavioural 10-bit ADC (bench/adc_model.sv) in Icarus.
+The ADC samples the model's OUTP minus OUTN in the middle of the high phase. Its transfer curve is read
+from tests/cases/adc_*.txt, one line per code from 1 to 1023 with the code's lower transition in volts
+and, where a transition flickers, the half-width of the band around it. Inside that band the code is
+drawn afresh from a fixed seed at every sample. bench/adc_curves.py writes the curves, and a missing or
+unreadable line, a falling transition or a missing file stops the bench.
+
+Each case is a separate instance of bench/logic_case.sv with its own controller, model and ADC, all on
+one clock. Every case checks the same set of rules, with expectations taken from the curve and the
+model's parameters and not from the controller:
+
+- the run ends, with limit_hit as expected,
+- the number of reversals equals the excursions asked for (0 for an unreachable target),
+- hits lies within the sum, over the traverses, of the code width over the step of that direction,
+  rounded down and up (widened by the flicker bands),
+- every reversal is made with the level read already beyond the far edge of the target code, which
+  also means one reversal per pass,
+- the first traverse takes exactly the steps to the far edge plus the one in flight, or STEP_LIMIT
+  steps when the target is unreachable,
+- RST and AZ are held into at least 32 falls after the release, each release of AZ is followed by a
+  hold cycle, and every refresh is 2 cycles long,
+- every control changes only at a CLK fall,
+- no read taken while RST or AZ is applied changes hits or the direction,
+- no step is taken after done, and done stays high.
+
+| Case | Curve and model | Target, preset, excursions | What it shows |
+|---|---|---|---|
+| ideal_up | ideal, 272 uV steps | 300 from -0.3 V, 8 | Normal run upwards, reset released 1 ns after a CLK fall |
+| ideal_down | ideal | 700 from +0.3 V, 5 | Normal run downwards, reset released 1 ns after a CLK rise |
+| wide | code 600 of 2 LSB | 600 from 0 V, 8 | Hits follow a wide code (5 or 6 levels a pass) |
+| narrow | code 601 of 0.5 LSB | 601 from +0.2 V, 8 | Hits follow a narrow code (1 or 2 levels a pass) |
+| missing | code 400 missing | 400 from -0.3 V, 6 | Zero hits, and the ramp still reverses on every pass |
+| beyond_swing | ideal, model swing 0.3 V | 1000 from 0 V | The flag after exactly 6,400 steps, and the run ends |
+| beyond_curve | ADC gain 1.15 | 1010 from 0 V | Same, with the target beyond the ADC's curve inside the 0.44 V swing |
+| flicker | transitions 300 and 301 flicker within 150 uV | 300 from -0.3 V, 12 | One reversal per pass and hits within bounds while the edges flicker |
+| slow_down_step | 138.3 uV and e = 11.7 uV | 1 from +0.4 V, 16 | A 6,314-step first traverse with no flag, and 16 excursions that take the run past 6,400 steps in all |
+| refresh_900, no_refresh_900 | ideal, e = 4 uV | 900 from 0 V, 6 | A refresh at every reversal, where the auto-zero level reads code 512 |
+| refresh_512, no_refresh_512 | same | 512 from -0.3 V, 6 | Same, where the auto-zero level reads the target itself |
+| refresh_900_count, refresh_512_count | | | Hits with refresh equal hits without |
+| restart | ideal | 200 from 0 V, 4 | A second reset in the middle of a run starts a clean run |
+| one_excursion | ideal | 800 from +0.35 V, 1 | The run ends at the first pass |
+| preset_on_target | ideal | 512 from +0.2 mV, 4 | The preset level, read twice, counts as no step |
+
+The bench prints one line per case and then `failures = N`, the number of failed checks, which the row
+logic_bench holds at 0. It takes about 1 s. Among the checks, the ramp must latch RST and AZ for at least
+32 cycles after the release. The first controller gave 31 in ideal_down, where the release comes just
+after a rise (doc/failures.md).
+
+The reset test (`bench/logic.sh reset`, command bench `logic_reset`) holds the controller in reset with
+every input but clk and rst_n unknown, releases it off a clock edge with the inputs driven, runs it
+through reversals, refreshes and its end against a code that follows the steps, and then resets it
+again in the middle of a run. It checks every output bit after each fall and prints
+`unknown_outputs = N`, the number of output bits that were ever X or Z, which the row logic_reset holds
+at 0.
+
+Both benches are Verilog simulations with no transistors, so they run once, with no corner. The
+wrapper exits non-zero, with no figure, when compilation fails, the simulation stops before its last
+line or the summary line is missing.
+
+The CI run of this commit gives failures = 0 and unknown_outputs = 0.
+
+### Planted logic fault
+
+tests/faults/reverse_on_leaving_target.patch makes the controller reverse when the code leaves the
+target instead of when it passes it. A missing target code is then never left, so the missing case runs
+on to the step limit with no reversal, and logic_bench fails with 3 failed checks.
+
+## Real-number model
+
+model/ramp_model.sv is a real-number model of the integrator with the same control ports as ramp_top. Each
+STEP cycle follows equation 8 of Renaud et al. (A 65nm CMOS Ramp Generator Design and its Application
+Towards a BIST Implementation of the Reduced-Code Static Linearity Test Technique for Pipeline ADCs,
+section 3.2), with a level term added:
+
+    v[n] = ALPHA v[n-1] + d GAIN VREF + e + LEVEL_SLOPE v[n-1] + LEAK_V
+
+Here d is +1 with UP high and -1 with UP low. The release offset e and the level term are added on every STEP
+cycle whatever UP is, so an up step is GAIN VREF + e and a down step GAIN VREF - e at the same level. LEAK_V
+is added in every cycle. While AZ is applied the output sits at its auto-zero level (0 V differential), as
+the transistors do, and the release sets e from the level at which auto-zero ended:
+
+    e = OFFSET_V + OFFSET_SLOPE v_az + OFFSET_CURVE v_az^2
+
+The model bench (`model` in signoff/ramp.toml, bench/model_bench.py) takes every parameter from block runs
+at the corner that signoff gives it, never from the windows it is compared with. ramp_core is the
+extracted layout (capacitance only) and the other blocks are schematics.
+
+| Parameter | What sets it | Run |
+|---|---|---|
+| GAIN | Ideal step times the charge transfer 1/(1 + 1/T) | model_amp (AC) |
+| ALPHA | (1 + (1 - Cs/Cisl)/T)/(1 + 1/T), the share of the level kept by a STEP cycle | model_amp |
+| LEAK_V | Drift of the held output over 20 us with the clock stopped high after the last steps at +0.4 V, per 1 us | model_params (transient) |
+| OFFSET_V, OFFSET_SLOPE, OFFSET_CURVE | Parabola through the summing-node offsets after a release at -0.4, 0 and +0.4 V, times the charge gain Cs/CF | model_params and model_amp |
+| LEVEL_SLOPE | Slope of the level part of the step between -0.4 and +0.4 V | model_params |
+
+model_amp is one AC deck. Its first part measures the amplifier's DC gain A under its integrating load, as
+the core_gain deck does. Its second part holds every signal port of ramp_core, ramp_inswitch and ramp_azsw on
+a source, with every switch open, and drives each node in turn with 1 V at 100 kHz, so the currents give the
+capacitance between every pair. From these we get, on each side, CF (S to F), the switched capacitance Cs
+(everything on the top plate except its coupling to S), the island Cisl (top plate and summing node joined,
+with CF and C_AZ), C_AZ and the total on the amplifier input. The ideal step is the charge that every bottom
+plate pushes into both islands for a 1 V reference, over CF, taken as P minus N. The loop gain is
+T = A (C_AZ / C_amp) (CF / Cisl). As an example at tt, dC is 1.143 fF a side and CF 8366 fF, so the ideal step
+is 273.14 uV, T is about 5e4, and 1 - ALPHA is 5.8e-7.
+
+model_params is one transient of the whole circuit. It resets at -0.4 V for 24 cycles, then at 0 V and at
++0.4 V for 5 cycles each (3 left the common modes moving by 0.6 mV in the last one), reads the summing-node
+offset late in each hold cycle, and takes 4 steps after each release. The level part of each step is the
+mean step less the release part (Cs/CF times that offset), the leakage and (ALPHA - 1) times the mean level,
+so that nothing is counted twice in the model. Taking the level slope from windows that each auto-zero at
+their own level would mix in the release part, which finding 18 of the design review warns about.
+
+The bench then compiles the model, logic/ramp_ctrl.sv and bench/model_tb.sv with Icarus. In the testbench
+the controller drives the model through an ideal 10-bit ADC over 0.8 V, from a preset of -0.4 V to target
+code 1022 with refresh on. A second controller drives a second model from +0.4 V to code 1. Each traverse
+runs until the refresh that follows its first reversal. model.inl_mv is the larger endpoint-fit INL of the
+two traverses. The in-flight level read twice after the hold cycle is not counted as a step. The same
+testbench runs three model windows of 16 steps, and model_windows runs the same three windows on the
+transistors in one transient, with the same reset lengths as model_params. model.step_error_pct is the
+largest |model mean step - transistor mean step| / transistor mean step over the three starts.
+bench/model_figures.py holds the figures and parameters and has its own tests (tests/test_model_figures.py).
+
+### Model results
+
+From `signoff sim signoff/ramp.toml model --corner CORNER --samples 0` at each corner, extracted core.
+
+| Corner | model.inl_mv | model.step_error_pct | Model mean step from -0.4, 0, +0.4 V (uV) | Transistor mean step (uV) | CPU time |
+|---|---|---|---|---|---|
+| tt | 0.139 | 0.174 | 273.15, 272.97, 272.79 | 273.42, 273.37, 273.26 | 240 s |
+| ss_cold | 0.160 | 0.195 | 272.70, 272.75, 272.76 | 273.05, 273.18, 273.29 | 248 s |
+| ff_hot | 0.153 | 0.198 | 273.26, 273.19, 273.09 | 273.54, 273.61, 273.63 | 228 s |
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Amplifier gain (dB) | 96.89 | 97.25 | 94.39 |
+| GAIN VREF (uV) | 273.136 | 273.072 | 273.083 |
+| 1 - ALPHA | 5.79e-7 | 5.51e-7 | 7.78e-7 |
+| Charge gain Cs/CF | 0.03822 | 0.03816 | 0.03824 |
+| Summing-node offsets at -0.4, 0, +0.4 V (uV) | -4.77, -4.35, -4.24 | -15.55, -8.37, -2.40 | -0.87, 2.68, 5.79 |
+| LEVEL_SLOPE (uV per V) | 0.105 | 0.003 | 0.253 |
+| LEAK_V (nV per cycle) | 3.35 | 0.62 | 0.49 |
+
+The bow comes mostly from ALPHA. A step that falls by (1 - ALPHA) times 0.8 V, about 0.46 uV, across the span
+bows a ramp of about 2,930 steps by about 0.17 mV. The model's steps sit 0.3 to 0.5 uV (0.1 to 0.2 %) below
+the transistors' at every start and corner. That part is not in the capacitor table, and it has not been
+traced. The CPU time is that of the three ngspice runs and Icarus inside the command, one at a time, of which
+the transistor windows take about 145 s and model_params about 95 s.
+
+### Planted model fault
+
+tests/faults/ts_wide_with_dummies.patch puts back the 6 um top-plate switch TS with dummies (doc/failures.md).
+The figures below come from the fault's own runs inside `signoff run signoff/ramp.toml --only faults -j 3`,
+whose clean baseline was stopped before it ended, so that command gave no verdict.
+
+| Corner | Level part at -0.4 and +0.4 V (uV) | LEVEL_SLOPE (uV per V) | model.inl_mv | Transistor mean step from -0.4, 0, +0.4 V (uV) | model.step_error_pct |
+|---|---|---|---|---|---|
+| tt | 263.2, 284.1 | 26.1 | 7.46 | 263.38, 273.65, 283.82 | 0.23 |
+| ss_cold | 270.8, 276.1 | 6.6 | 1.77 | 270.53, 273.28, 275.96 | 0.20 |
+| ff_hot | 260.9, 286.5 | 32.0 | 9.13 | 261.34, 273.99, 286.70 | 0.29 |
+
+ramp_inl fails at every corner, and the model still agrees with the transistors. The step moves less than
+the 238 to 307 uV of doc/failures.md, because that figure was taken before the auto-zero release and the
+second stage were changed. At ss_cold the fault clears the limit by only 0.27 mV.
+
+## Controller through the stock flow
+
+ramp_ctrl goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts in $FLOW_HOME) on the
+sky130hd platform. flow/run_flow.sh empties build/flow, runs the flow from synthesis to the final GDS
+there with flow/config.mk and flow/constraint.sdc, and then times the routed design in OpenSTA inside
+openroad (flow/sta.tcl). The flow's `make lvs` fails as installed, so the script stops at `finish`.
+flow/flow_report.py reads the reports and prints the figures. It fails, and prints nothing, if a report
+is missing or a line can't be read, and so does the script when a flow step or a timing run fails.
+
+    make flow
+
+The bench `flow` in signoff/ramp.toml runs the same script as a command with no corners, because the
+controller is timed at the standard-cell libraries and not at the ramp's transistor corners. Its rows
+(flow_violations, flow_setup_slack, flow_hold_slack) are judged at tt.
+
+### Settings
+
+Yosys reads the SystemVerilog through read_slang. The flow repairs timing at two corners, and we time
+the routed design at the same two, one corner to an openroad session, with the flow's own SPEF and a
+derate of 0.95 early and 1.05 late on every cell and wire delay. The kit has no Liberty inside the IP's
+range (1.71 to 1.89 V, 0 to 85 C), so we bracket it. At 1.60 V the cold ss library is about 1 ns slower
+on the worst path than the one at 100 C, so both corners are taken at -40 C.
+
+| Setting | Value |
+|---|---|
+| Slow corner | sky130_fd_sc_hd__ss_n40C_1v60 |
+| Fast corner | sky130_fd_sc_hd__ff_n40C_1v95 |
+| Repair margins | 0.1 ns setup and hold |
+| Core utilization, placement density | 35 %, 0.55 |
+| Clock | clk, 1000 ns, uncertainty 0.5 ns for setup and 0.1 ns for hold, 1 ns transition |
+| Inputs | driven by sky130_fd_sc_hd__buf_2 |
+| Outputs | 20 fF load |
+
+Every flip-flop of ramp_ctrl is clocked on the falling edge, and the constraints describe what sits
+around it. The column ADC samples the held ramp after the CLK rise, so its code may change right after
+the rise and must be settled 200 ns before the fall that reads it. The test registers and the reset
+release come from the CLK rise. The controls are launched at the fall and latched by the clock
+generator a few ns after the next rise, so they must arrive 20 ns before the rise and hold 10 ns past it.
+
+| Ports | Against | Max delay (ns) | Min delay (ns) |
+|---|---|---|---|
+| code | input, CLK rise | 300 | 0 |
+| target, excursions, refresh, rst_n | input, CLK rise | 50 | 0 |
+| ramp_rst, ramp_az, ramp_step, ramp_up | output, CLK rise | 20 | -10 |
+| done, limit_hit, hits | output, CLK rise | 50 | 0 |
+
+The timing run stops with an error if any endpoint is left unconstrained. The counted violations are
+the detailed router's DRC markers (its log and its marker file must agree), the antenna pins of the
+last check after routing, and the max slew and max capacitance violations at both corners. Fanout is
+not counted, because neither the kit's Liberty nor our SDC sets a fanout limit, and
+sta::max_fanout_violation_count crashes openroad outside the flow.
+
+### Results
+
+From `signoff sim signoff/ramp.toml flow` on the controller as committed (gate level, routed, with the
+flow's extracted parasitics):
+
+| Figure | Slow | Fast |
+|---|---|---|
+| Worst setup slack (ns) | 194.552 | 198.25 |
+| Worst hold slack (ns) | 0.642 | 0.124 |
+| Slew and capacitance violations | 0 | 0 |
+
+| Figure | Value |
+|---|---|
+| flow.violations (route DRC, antenna, slew and capacitance) | 0 |
+| flow.setup_slack_ns, worst of both corners | 194.552 |
+| flow.hold_slack_ns, worst of both corners | 0.124 |
+| Cells, without fill and tap cells | 363, of which 55 flip-flops |
+| Cell area, without fill and tap cells | 4,111 um² |
+| Die, core utilization | 101 x 101 um, 46 % |
+| Wall time, CPU time of the bench | 72 s, 97 s |
+
+The setup slack is set by the ADC's 300 ns input delay. The worst hold path is the direct wire from
+ramp_step to step_moved, two flip-flops on the same edge of the same leaf buffer. With
+flow/sta.tcl run by hand on the same routed design, the other kit libraries at the ends of the range
+gave 195.250 and 0.606 ns (ss, 1.60 V, 100 C), 198.262 and 0.138 ns (ff, 1.95 V, 100 C) and 197.431
+and 0.256 ns (tt, 1.80 V, 25 C). The bench does not run them.
 
 ## Layout of the core
 
