@@ -103,40 +103,50 @@ The figures below come from the CI sign-off run of this commit (`signoff run sig
 on a clean clone), with ramp_core simulated from the extraction of its drawn layout (capacitance only) and
 the other five blocks from their schematics. signoff's own table words the status as "met on the
 schematic" because the run mixes the two. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C, res and
-cap high) and ff_hot (1.89 V, 85 C, res and cap low). The mismatch run is six fixed-seed samples at tt. The
-run ends in SIGNOFF OPEN: every transistor row is met, and the rows of the model and the controller, which
-are not built yet, stand in signoff/pending.
+cap high) and ff_hot (1.89 V, 85 C, res and cap low). The mismatch run is six fixed-seed samples at tt.
+The model rows come from the real-number model, whose parameters the model bench takes from block runs at
+each corner (extracted core). The logic rows come from Icarus and the stock flow, with no transistor corner.
+Every row of the specification is met, and signoff/ramp.toml ends in SIGNOFF OPEN only because of the
+project's own open items in signoff/pending.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Mean step from -0.4, 0, +0.4 V (uV) | 150 to 400 | 273.6, 273.5, 273.5 | 273.2, 273.4, 273.5 | 273.6, 273.7, 273.8 |
-| Mean step across mismatch, three starts (uV) | 150 to 400 | 248.7 to 301.6 | | |
-| Largest step deviation in a window (%) | 10, stretch 3 | 0.21 | 0.15 | 0.18 |
-| Amplifier gain, integrating load (dB) | at least 85 | 96.9 | 97.2 | 94.4 |
-| Phase margin, integrating (deg) | at least 60 | 80.4 | 84.1 | 76.9 |
-| Phase margin, auto-zero (deg) | at least 60 | 75.0 | 76.6 | 71.7 |
-| Common-mode phase margin (deg) | at least 45 | 102.8 | 102.9 | 102.7 |
-| Step shift under 30 mV supply ripple (%) | at most 5 | 2.24 | 2.15 | 2.48 |
-| Step shift under ripple across mismatch (%) | at most 5 | 1.33 to 4.64 | | |
-| Reversed steps under ripple, also across mismatch | 0 | 0 | 0 | 0 |
-| Noise stored by each step at 85 C (uV rms), an estimate | at most 30 | 12.5 | 11.1 | 13.3 |
-| Supply power while stepping (mW) | at most 1.0 at tt | 0.666 | 0.623 | 0.715 |
-| Bad steps of 32 up, refresh, 32 down | 0 | 0 | 0 | 0 |
-| Start-up to settled common modes and a correct first step (us) | at most 50 | 44.99 | 44.99 | 44.99 |
-| Spread of the release offsets (uV), project row | at most 18 | 8.5 | 14.2 | 7.4 |
-| Ramp INL from the model (mV) | at most 1.5 | not built | | |
-| Model against transistors (%) | at most 3 | not built | | |
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Mean step from -0.4, 0, +0.4 V (uV) | 150 to 400 | 273.6, 273.5, 273.5 | 273.2, 273.4, 273.5 | 273.6, 273.7, 273.8 | extracted core |
+| Mean step across mismatch, three starts (uV) | 150 to 400 | 248.7 to 301.6 | | | extracted core |
+| Largest step deviation in a window (%) | 10, stretch 3 | 0.21 | 0.15 | 0.18 | extracted core |
+| Amplifier gain, integrating load (dB) | at least 85 | 96.9 | 97.2 | 94.4 | extracted core |
+| Phase margin, integrating (deg) | at least 60 | 80.4 | 84.1 | 76.9 | extracted core |
+| Phase margin, auto-zero (deg) | at least 60 | 75.0 | 76.6 | 71.7 | extracted core |
+| Common-mode phase margin (deg) | at least 45 | 102.8 | 102.9 | 102.7 | extracted core |
+| Step shift under 30 mV supply ripple (%) | at most 5 | 2.24 | 2.15 | 2.48 | extracted core |
+| Step shift under ripple across mismatch (%) | at most 5 | 1.33 to 4.64 | | | extracted core |
+| Reversed steps under ripple, also across mismatch | 0 | 0 | 0 | 0 | extracted core |
+| Noise stored by each step at 85 C (uV rms), an estimate | at most 30 | 12.5 | 11.1 | 13.3 | extracted core |
+| Ramp INL over 0.8 V, endpoint fit (mV) | at most 1.5 | 0.139 | 0.160 | 0.153 | model |
+| Model mean step against the transistors (%) | at most 3 | 0.17 | 0.20 | 0.20 | model and extracted core |
+| Supply power while stepping (mW) | at most 1.0 at tt | 0.666 | 0.623 | 0.715 | extracted core |
+| Bad steps of a controller-driven run up, refresh, down | 0 | 0 | 0 | 0 | extracted core with ramp_ctrl |
+| Start-up to settled common modes and a correct first step (us) | at most 50 | 44.99 | 44.99 | 44.99 | extracted core with ramp_ctrl |
+| Spread of the release offsets (uV), project row | at most 18 | 8.5 | 14.2 | 7.4 | extracted core |
+| Failures of the logic bench | 0 | 0 | | | Icarus |
+| Controller outputs unknown after reset | 0 | 0 | | | Icarus |
+| Violations left by the stock flow | 0 | 0 | | | OpenROAD, sky130hd |
+| Worst setup slack, slow and fast, 5 % derate (ns) | at least 0 | 194.2 | | | OpenSTA |
+| Worst hold slack, slow and fast, 5 % derate (ns) | at least 0 | 0.107 | | | OpenSTA |
 
-The top and startup decks drive RST, AZ, STEP and UP from bench sources, because the controller is not
-built yet. The power at ss_cold and ff_hot is printed by the same top bench but judged at tt only. The
-start-up figure is set by the schedule, RST and AZ high for 32 cycles after the 10 us supply ramp. The
-startup bench also prints cm_settle_us, from which both common modes stay within 2 mV of their final
-values.
+The top and startup decks run ramp_ctrl inside ngspice (d_cosim with Icarus, bench/controller.inc) with a
+bench quantizer on OUTP minus OUTN whose code is 32 steps wide, so the controller holds the reset, steps
+up 33 times, refreshes the auto-zero for 2 cycles and steps down 35 times. bench/steps.py takes each leg from
+the controller's recorded STEP and UP and accepts 32 to 36 steps a leg. The power at ss_cold and ff_hot is
+printed by the same top bench but judged at tt only. The start-up figure is set by the schedule, RST and AZ
+high for 32 cycles after the 10 us supply ramp, where the controller's reset is released. The startup bench
+also prints cm_settle_us, from which both common modes stay within 2 mV of their final values.
 
 The step noise is an estimate, since ngspice has no periodic noise analysis. The noise bench integrates
 .noise of the charge left on the input capacitors, from 10 kHz to 100 GHz, in the phi1 and the phi2 state,
-and scales it by the measured charge gain of 0.0377. The amplifier noise on the held output, which no step
-stores, is printed as held_noise_uv, about one step.
+and scales it by the measured charge gain. The amplifier noise on the held output, which no step stores, is
+printed as held_noise_uv (10 kHz to 100 GHz, about one step) and as held_adc_noise_uv, integrated up to
+1 MHz, the noise bandwidth we take for the column ADC's comparator.
 
 ### Window start and release offset
 
@@ -247,23 +257,26 @@ printed levels (`make tolerance` repeats the first; both comparisons were made b
 With reltol 1e-2 a step moved by 1.3 uV against the run with 1e-3, and with 1e-3 the mean step of the window
 from +0.4 V at ff_hot moved by 20 uV (doc/failures.md).
 
-The times below are the wall time of each run inside the CI run of this commit (run.sp to run.log), with
-eight runs of one thread each sharing 8 cores, so they stand for CPU time.
+The times below are the wall time of each run inside the CI run of this commit (run.sp to run.log, or the
+command's own log), with eight runs of one thread each sharing 8 cores, so they stand for CPU time.
 
 | Bench | Runs in CI | Time at tt, each run | All runs |
 |---|---|---|---|
-| window (90 cycles) | 3 starts at 3 corners, and 18 mismatch runs | 150 to 165 s | 73 min |
+| window (90 cycles) | 3 starts at 3 corners, and 18 mismatch runs | 151 s | 68 min |
 | loop | 3 | 1 s | |
-| psr (five runs of 21 us) | 3, and 6 mismatch runs | 183 s | 28 min |
+| psr (five runs of 21 us) | 3, and 6 mismatch runs | 173 s | 27 min |
 | noise | 3 | 1 s | |
-| top | 3 | 139 s | 7 min |
-| startup | 3 | 79 s | 4 min |
-| refresh | 3 | 80 s | 4 min |
+| top (106 cycles, controller in d_cosim) | 3 | 352 s | 17 min |
+| startup (47 cycles, controller in d_cosim) | 3 | 142 s | 7 min |
+| refresh | 3 | 87 s | 4 min |
+| model (three ngspice runs and Icarus) | 3 | 253 s | 13 min |
+| logic, logic_reset | 1 each | 4 s, under 1 s | |
+| flow (stock flow and two timing runs, 2 threads) | 1 | 79 s | |
 | hold | not in CI, no row uses it | | |
 
-The window run is inside its 3-minute budget, and so are psr and top. The whole .ci/run on a clean clone
-with an empty HOME took 15 min 29 s of wall time and 116 CPU minutes on 8 cores, including
-signoff/ramp_core.toml and the two planted faults. The ripple sweep and the crossings are outside it.
+The window run is inside its 3-minute budget, and so are psr and the model bench. The top run is over its
+3 minutes, because the controller's 32-cycle reset hold and the in-flight steps make it 106 cycles long
+where it had 73, and d_cosim adds its own events.
 
 ## Servo-loop controller
 
@@ -598,18 +611,29 @@ Ci2's longer edge, so the item stays in signoff/pending (bottom_plate_pair_coupl
 
 ## Running it
 
-The main job, the whole-circuit staircase at typical (32 steps up, a 2-cycle auto-zero refresh, 32 down),
-prints each held level and step:
+On a fresh machine with the tools below, these two commands fetch the project and run the whole check, as
+CI does. .ci/run installs make and Python's venv from apt, puts pytest into build/venv and calls `make test`:
+
+    git clone <this repository> maar-slope && cd maar-slope
+    bash .ci/run
+
+`make test` runs the unit tests, prints the open items of signoff/pending and runs `signoff run` on every
+configuration in signoff/ (ramp.toml for the whole ramp, ramp_core.toml for the drawn core), after building
+the core's GDS and compiling the controller for the decks. `signoff` is the project's sign-off tool. Only a
+run whose last line is SIGNOFF PASS is signed off: every check passed or had nothing to judge, with every
+row of the specification met at every corner, on the extracted core where it is drawn, and every planted
+fault caught. SIGNOFF OPEN means that everything that failed stands in signoff/pending, and SIGNOFF FAIL that
+something else failed.
+
+The main job, the whole-circuit staircase at typical with the controller in the loop (33 steps up, a
+2-cycle auto-zero refresh, 35 down), prints each held level and step:
 
     make staircase
 
-The tests: unit tests of the step measurement, the list of open items, and the whole sign-off of every
-configuration in signoff/:
-
-    make test
-
 One bench at one corner while designing: `make bench BENCH=window CORNER=tt`. The core's GDS alone:
-`make layout` (the sign-off target builds it first), and its picture: `make picture`.
+`make layout`, and its picture: `make picture`. The controller through the stock flow alone: `make flow`.
+The datasheet's curves from the last sign-off run in build/signoff/ramp: `make datasheet` (it installs
+matplotlib from PyPI into build/venv).
 
 Runs outside CI whose results are recorded above: the ripple phase sweep (about 35 min for each of its three
 configurations on 2 workers, SWEEP_JOBS sets more; it installs matplotlib from PyPI into build/venv for the
@@ -619,19 +643,22 @@ plot), the 30-sample ripple run at the worst phases (seed 0, so samples 1 to 30)
     make ripple-mismatch
     make crossings
 
-The project needs ngspice 45, Magic 8.3, the SKY130 PDK under $PDK_ROOT, Python 3 with pytest (and KLayout's
-module in $PYTHON_EXE for the picture), and `signoff`, the
-sign-off tool installed on this machine. Only a `signoff run` that ends in SIGNOFF PASS is signed off. Until
-every item of signoff/pending is closed, the run ends in SIGNOFF OPEN.
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic 8.3, netgen, KLayout, Yosys with
+read_slang, OpenROAD and the stock flow (OpenROAD-flow-scripts) under $FLOW_HOME, the SKY130 PDK under
+$PDK_ROOT, Python 3 with pytest (and KLayout's module in $PYTHON_EXE for the picture), and `signoff`, the
+sign-off tool installed on this machine.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | netlist/ | The six leaf blocks and ramp_top |
-| bench/ | ngspice decks, their shared stimulus and state subcircuit, steps.py, which turns held levels into step figures, and ripple_sweep.py and ripple_plot.py for the ripple sweep |
-| signoff/ | ramp.toml, the locked ramp.limits.toml, and pending, the open items |
-| tests/ | Unit tests, their input cases, and the planted faults |
+| logic/ | ramp_ctrl.sv, the servo-loop controller |
+| model/ | ramp_model.sv, the real-number model of the integrator |
+| bench/ | ngspice decks, their shared stimulus, state subcircuit and controller include, steps.py, which turns held levels into step figures, the model bench (model_bench.py, model_figures.py and its decks), the logic bench and reset test (SystemVerilog, logic.sh), and the ripple sweep scripts |
+| flow/ | config.mk and constraint.sdc of the stock flow, run_flow.sh, sta.tcl and flow_report.py |
+| signoff/ | ramp.toml, ramp_core.toml, the locked ramp.limits.toml, and pending, the open items |
+| tests/ | Unit tests, their input cases (step levels, ADC curves, flow reports), and the planted faults |
 | layout/ | ramp_core.tcl, the Magic script of the core, and render.py, which draws its picture |
 | sweeps/ | crossings.toml, the configuration of `make crossings`, kept out of signoff/ so CI does not run it |
-| doc/ | design_review.rst, failures.md, the picture of the core, and ripple/, the tables and plot that `make ripple-sweep` writes |
+| doc/ | datasheet.md and its curves (datasheet/, from datasheet_plots.py), design_review.rst, failures.md, the picture of the core, and ripple/, the tables and plot that `make ripple-sweep` writes |
