@@ -10,7 +10,7 @@ polarity, so only the charge of their difference reaches the 8 pF feedback capac
 step is 2 dC Vref / CF. The amplifier offset is stored on an auto-zero capacitor with the loop closed, and
 reset presets CF to the start of each window. The technique follows Renaud et al., A 65nm CMOS Ramp
 Generator Design and its Application Towards a BIST Implementation of the Reduced-Code Static Linearity
-Test Technique for Pipeline ADCs, sections 3.1 and 3.2.
+Test Technique for Pipeline ADCs, sections 3.1 and 3.2. The datasheet is doc/datasheet.md.
 
 ```
                  VREFP VREFN       VCM                  VPREP VPREN
@@ -218,8 +218,9 @@ loads now take VBP and an NMOS pair on CMC2 sets the output common mode.
 
 `make crossings` runs the loop bench (amplifier and both common-mode loops), the window from -0.4 and +0.4 V
 and the refresh bench (switches and clock generator) at the crossings of the specification's ranges, from
-sweeps/crossings.toml, which CI does not run. All runs are on the extracted core (`make crossings` after
-the CI run of this commit).
+sweeps/crossings.toml, which CI does not run. All runs are on the extracted core (`make crossings` on the
+circuit of the previous landing; this landing added the controller and the model and left the ramp's
+netlists and layout as they were, so the crossings were not run again).
 
 | Figure | Limit | ss_cold | ff_hot_low | ss_cold_rc_low | ff_hot_rc_high |
 |---|---|---|---|---|---|
@@ -246,6 +247,7 @@ More figures, each from the run named beside it, with the extracted core:
 | Amplifier input common mode in the hold cycle after start-up | 0.885 V (tt), 0.880 V (ss_cold), 0.893 V (ff_hot) | startup, CI run of this commit |
 | Both common modes within 2 mV of their final values, startup.cm_settle_us | 24.99, 23.99, 24.99 us | same |
 | Amplifier noise on the held output at 85 C, held_noise_uv | 308, 296, 322 uV rms | noise, same |
+| The same in a 1 MHz comparator bandwidth, held_adc_noise_uv | 114, 115, 114 uV rms | noise, same |
 | Common-mode movement over the last reset cycle, window.cm_move_uv | 0.9 to 19 uV | window, same |
 
 ### Tolerances and CPU time
@@ -444,7 +446,8 @@ bench/model_figures.py holds the figures and parameters and has its own tests (t
 
 ### Model results
 
-From `signoff sim signoff/ramp.toml model --corner CORNER --samples 0` at each corner, extracted core.
+From the CI sign-off run of this commit (model bench at each corner, extracted core). The CPU times are from
+`signoff sim signoff/ramp.toml model --corner CORNER --samples 0` runs of the same bench.
 
 | Corner | model.inl_mv | model.step_error_pct | Model mean step from -0.4, 0, +0.4 V (uV) | Transistor mean step (uV) | CPU time |
 |---|---|---|---|---|---|
@@ -471,8 +474,9 @@ the transistor windows take about 145 s and model_params about 95 s.
 ### Planted model fault
 
 tests/faults/ts_wide_with_dummies.patch puts back the 6 um top-plate switch TS with dummies (doc/failures.md).
-The figures below come from the fault's own runs inside `signoff run signoff/ramp.toml --only faults -j 3`,
-whose clean baseline was stopped before it ended, so that command gave no verdict.
+In the CI run's faults check ramp_inl fails at all three corners, from 1.77 to 9.13 mV. The breakdown below
+comes from the fault's own runs inside an earlier `signoff run signoff/ramp.toml --only faults -j 3`, whose
+clean baseline was stopped before it ended.
 
 | Corner | Level part at -0.4 and +0.4 V (uV) | LEVEL_SLOPE (uV per V) | model.inl_mv | Transistor mean step from -0.4, 0, +0.4 V (uV) | model.step_error_pct |
 |---|---|---|---|---|---|
@@ -480,9 +484,9 @@ whose clean baseline was stopped before it ended, so that command gave no verdic
 | ss_cold | 270.8, 276.1 | 6.6 | 1.77 | 270.53, 273.28, 275.96 | 0.20 |
 | ff_hot | 260.9, 286.5 | 32.0 | 9.13 | 261.34, 273.99, 286.70 | 0.29 |
 
-ramp_inl fails at every corner, and the model still agrees with the transistors. The step moves less than
-the 238 to 307 uV of doc/failures.md, because that figure was taken before the auto-zero release and the
-second stage were changed. At ss_cold the fault clears the limit by only 0.27 mV.
+The model still agrees with the transistors under the fault. The step moves less than the 238 to 307 uV of
+doc/failures.md, because that figure was taken before the auto-zero release and the second stage were
+changed. At ss_cold the fault clears the limit by only 0.27 mV.
 
 ## Controller through the stock flow
 
@@ -538,30 +542,30 @@ sta::max_fanout_violation_count crashes openroad outside the flow.
 
 ### Results
 
-From `signoff sim signoff/ramp.toml flow` on the controller as committed (gate level, routed, with the
-flow's extracted parasitics):
+From the CI sign-off run of this commit (flow bench, gate level, routed, with the flow's extracted
+parasitics):
 
 | Figure | Slow | Fast |
 |---|---|---|
-| Worst setup slack (ns) | 194.552 | 198.25 |
-| Worst hold slack (ns) | 0.642 | 0.124 |
+| Worst setup slack (ns) | 194.205 | 198.225 |
+| Worst hold slack (ns) | 0.587 | 0.107 |
 | Slew and capacitance violations | 0 | 0 |
 
 | Figure | Value |
 |---|---|
 | flow.violations (route DRC, antenna, slew and capacitance) | 0 |
-| flow.setup_slack_ns, worst of both corners | 194.552 |
-| flow.hold_slack_ns, worst of both corners | 0.124 |
-| Cells, without fill and tap cells | 363, of which 55 flip-flops |
-| Cell area, without fill and tap cells | 4,111 um² |
-| Die, core utilization | 101 x 101 um, 46 % |
-| Wall time, CPU time of the bench | 72 s, 97 s |
+| flow.setup_slack_ns, worst of both corners | 194.205 |
+| flow.hold_slack_ns, worst of both corners | 0.107 |
+| Cells, without fill and tap cells | 352 |
+| Cell area, without fill and tap cells | 4,034 um² |
+| Core utilization | 45 % |
+| Wall time of the bench | 79 s |
 
-The setup slack is set by the ADC's 300 ns input delay. The worst hold path is the direct wire from
-ramp_step to step_moved, two flip-flops on the same edge of the same leaf buffer. With
-flow/sta.tcl run by hand on the same routed design, the other kit libraries at the ends of the range
-gave 195.250 and 0.606 ns (ss, 1.60 V, 100 C), 198.262 and 0.138 ns (ff, 1.95 V, 100 C) and 197.431
-and 0.256 ns (tt, 1.80 V, 25 C). The bench does not run them.
+The setup slack is set by the ADC's 300 ns input delay. The worst hold path is a direct wire between two
+flip-flops on the same edge of the same leaf buffer. Before the controller gained its rising-edge release
+flop, flow/sta.tcl run by hand on the routed design at the other kit libraries at the ends of the range gave
+195.250 and 0.606 ns (ss, 1.60 V, 100 C), 198.262 and 0.138 ns (ff, 1.95 V, 100 C) and 197.431 and 0.256 ns
+(tt, 1.80 V, 25 C). The bench does not run them.
 
 ## Layout of the core
 
