@@ -10,6 +10,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 import model_figures  # noqa: E402
 from steps import LevelError  # noqa: E402
+from test_steps import write_levels  # noqa: E402
 
 SCRIPT = os.path.join(ROOT, "bench", "model_figures.py")
 STEP_UV = 273.0
@@ -24,14 +25,6 @@ def ramp(count, step=STEP_UV, start=-400000.0, bow=0.0):
 
 def windows(steps):
     return {name: ramp(16, step=steps[name], start=0.0) for name in model_figures.STARTS}
-
-
-def write_levels(path, segments):
-    with open(path, "w") as handle:
-        handle.write("# levels in uV\n")
-        for name, levels in segments.items():
-            for index, value in enumerate(levels):
-                handle.write(f"{name} {index} {value:.6f}\n")
 
 
 def run_script(*paths):
