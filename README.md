@@ -106,8 +106,9 @@ schematic" because the run mixes the two. The corners are tt (1.8 V, 27 C), ss_c
 cap high) and ff_hot (1.89 V, 85 C, res and cap low). The mismatch run is six fixed-seed samples at tt.
 The model rows come from the real-number model, whose parameters the model bench takes from block runs at
 each corner (extracted core). The logic rows come from Icarus and the stock flow, with no transistor corner.
-Every row of the specification is met, and signoff/ramp.toml ends in SIGNOFF OPEN only because of the
-project's own open items in signoff/pending.
+Every row of the specification is met and every planted fault is caught, and both configurations end in
+SIGNOFF PASS. The project's own open items in signoff/pending (no row of the specification among them) are
+printed by every run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -264,21 +265,23 @@ command's own log), with eight runs of one thread each sharing 8 cores, so they 
 
 | Bench | Runs in CI | Time at tt, each run | All runs |
 |---|---|---|---|
-| window (90 cycles) | 3 starts at 3 corners, and 18 mismatch runs | 151 s | 68 min |
-| loop | 3 | 1 s | |
-| psr (five runs of 21 us) | 3, and 6 mismatch runs | 173 s | 27 min |
-| noise | 3 | 1 s | |
-| top (106 cycles, controller in d_cosim) | 3 | 352 s | 17 min |
-| startup (47 cycles, controller in d_cosim) | 3 | 142 s | 7 min |
-| refresh | 3 | 87 s | 4 min |
-| model (three ngspice runs and Icarus) | 3 | 253 s | 13 min |
-| logic, logic_reset | 1 each | 4 s, under 1 s | |
-| flow (stock flow and two timing runs, 2 threads) | 1 | 79 s | |
+| window (90 cycles) | 3 starts at 3 corners, and 18 mismatch runs | 148 s | 73 min |
+| loop | 3 | 2 s | |
+| psr (five runs of 21 us) | 3, and 6 mismatch runs | 194 s | 27 min |
+| noise | 3 | under 1 s | |
+| top (106 cycles, controller in d_cosim) | 3 | 338 s | 16 min |
+| startup (47 cycles, controller in d_cosim) | 3 | 135 s | 7 min |
+| refresh | 3 | 81 s | 4 min |
+| model (three ngspice runs and Icarus) | 3 | 246 s | 13 min |
+| logic, logic_reset | 1 each | 2 s, under 1 s | |
+| flow (stock flow and two timing runs, 2 threads) | 1 | 69 s | |
 | hold | not in CI, no row uses it | | |
 
 The window run is inside its 3-minute budget, and so are psr and the model bench. The top run is over its
 3 minutes, because the controller's 32-cycle reset hold and the in-flight steps make it 106 cycles long
-where it had 73, and d_cosim adds its own events.
+where it had 73, and d_cosim adds its own events. The whole .ci/run on a clean clone with an empty HOME took
+26 min 44 s of wall time and 153 CPU minutes on 8 cores, including signoff/ramp_core.toml and the four
+planted faults (about 7.5 min of the wall time). The ripple sweep and the crossings are outside it.
 
 ## Servo-loop controller
 
@@ -559,7 +562,7 @@ parasitics):
 | Cells, without fill and tap cells | 352 |
 | Cell area, without fill and tap cells | 4,034 um² |
 | Core utilization | 45 % |
-| Wall time of the bench | 79 s |
+| Wall time of the bench | 69 s |
 
 The setup slack is set by the ADC's 300 ns input delay. The worst hold path is a direct wire between two
 flip-flops on the same edge of the same leaf buffer. Before the controller gained its rising-edge release
