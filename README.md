@@ -79,7 +79,7 @@ before either auto-zero switch closes.
 
 | Port | Direction | Purpose |
 |---|---|---|
-| clk | in | Step clock, 1 MHz. Every register changes on its falling edge |
+| clk | in | Step clock, 1 MHz. Every register but the release flop changes on its falling edge |
 | rst_n | in | Reset, active low, asynchronous |
 | code[9:0] | in | ADC code, read at each CLK fall |
 | target[9:0] | in | Target code, 1 to 1022 |
@@ -524,8 +524,8 @@ on the worst path than the one at 100 C, so both corners are taken at -40 C.
 | Inputs | driven by sky130_fd_sc_hd__buf_2 |
 | Outputs | 20 fF load |
 
-Every flip-flop of ramp_ctrl is clocked on the falling edge, and the constraints describe what sits
-around it. The column ADC samples the held ramp after the CLK rise, so its code may change right after
+Every flip-flop of ramp_ctrl is clocked on the falling edge except the one that marks the first rise after
+the reset release, which rst_n clears, and the constraints describe what sits around it. The column ADC samples the held ramp after the CLK rise, so its code may change right after
 the rise and must be settled 200 ns before the fall that reads it. The test registers and the reset
 release come from the CLK rise. The controls are launched at the fall and latched by the clock
 generator a few ns after the next rise, so they must arrive 20 ns before the rise and hold 10 ns past it.
