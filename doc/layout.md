@@ -1,0 +1,45 @@
+# Layout of the core
+
+ramp_core is drawn by layout/ramp_core.tcl, one Magic script that places the kit's generator cells and joins
+them with straight metal. `make layout` writes build/layout/ramp_core.gds, and every row of signoff/ramp.toml
+then runs on its extraction. `make picture` renders the picture below with layout/render.py.
+
+![ramp_core](ramp_core.png)
+
+The transistors sit in rows of single-finger units whose guard rings merge. Each current-source group repeats
+P N N P, and the input pair is drawn as a dummy, P N N P and a dummy. Sources, gates and drains rise on metal2
+to metal3 buses above each row, which run to metal4 trunks on the right. CMC1 has its own trunk on the left,
+because 0.6 fF from CMC1 to OP and ON, where buses crossed the trunks, turned the measured first-stage
+common-mode loop positive in the loop bench. The inputs are not balanced yet: the AN trunk sits beside the VDD trunk
+and the XN bus beside the AP bus, so AN has 2.8 fF to VDD against 0.57 fF for AP and AP has 7.2 fF to XN
+against 1.2 fF from AN to XP. That moves the step by up to 2.5 % under supply ripple without mismatch. Two
+rebalanced drawings cut the ripple shift but broke another row, so they were taken back (doc/failures.md).
+
+CF is a checkerboard of 16 units a side inside a ring of 28 dummy units, whose plates are joined and tied to
+VSS. Top plates go up to metal5 lines and bottom plates down to metal2 lines between the rows, and the P lines
+leave on the left (SP, FP) and the N lines on the right (SN, FN). The Miller capacitors are 4 units of the same
+size a side, below the rows beside their nulling resistors.
+
+Ci1P and Ci2P form the upper pair of a quad left of the array, and Ci2N and Ci1N the lower pair, so Ci1 and
+Ci2 share a centroid. Each pair is mirrored about the quad's vertical axis. The top plates meet on the axis and
+leave along it, and B1 and B2 leave from the outer corners, upwards for P and downwards for N. Ci2 is 70 nm
+longer than Ci1 (7.64 um wide, 8.84 and 8.91 um long), so every edge of the centred generator cells stays on
+the 5 nm grid.
+
+| Figure | Value | Run |
+|---|---|---|
+| Area, ramp_core.area_um2 | 84,971 um² | `signoff run signoff/ramp_core.toml`, SIGNOFF PASS |
+| Wiring capacitance, ramp_core.wiring_fF | 2,716 fF | same |
+| Ci1P, Ci1N | 140.06 fF MIM and 6.740 fF from B1 to T outside it, 146.80 fF | `signoff extract signoff/ramp_core.toml ramp_core` |
+| Ci2P, Ci2N | 141.16 fF and 6.792 fF, 147.95 fF | same |
+| Drawn dC, each side | 1.091 fF in the MIM, 1.143 fF with the outer coupling | same |
+| B2 to T less B1 to T, each side | 0.052 fF, all from Ci2's longer edge | same, and a scratch extraction with Ci2 drawn at Ci1's size, where both were 6.740 fF |
+| Wiring on TP and TN | 15.6 fF each, 13.5 fF of it to their B nets (the schematic had estimated 20 fF) | same |
+| Wiring on SP and SN | 523 and 539 fF: 368 and 374 fF to FP and FN, 68 and 74 fF to VSS, 74 fF between SP and SN | same |
+| Amplifier gain with its own CF and Ci, core_gain | 96.9 dB (tt), 97.2 dB (ss_cold), 94.4 dB (ff_hot) | same signoff run |
+
+The outer coupling from B to T grows with the edge of each unit, and that from F to S adds 4.6 % to CF, so
+the ratio of dC to CF, which sets the step, is 0.2 % above the schematic's. Read against the plan's
+0.03 fF for the difference within a bottom-plate pair, the drawn pairs differ by 0.052 fF, all of it from
+Ci2's longer edge, so the item stays in signoff/pending (bottom_plate_pair_coupling). The planted layout fault
+(tests/faults/cf_unit_to_sn.patch) tabs one P unit of CF to the SN line, and LVS catches it.

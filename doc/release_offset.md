@@ -1,0 +1,36 @@
+# Window start, release sequence and release offset
+
+Auto-zero is released in a fixed order after the CLK rise that ends it. PRE opens first, then the switch
+from AP to OP (AZA) with gate edges slowed to about 1 ns, then, about 2 ns later at ss, the wide switch that
+holds the summing node on VCM (AZS), and RUN closes at phi1. The summing node is held firmly while AZA opens,
+so the charge that AZA sends through C_AZ does not depend on the level of F, and the offset that auto-zero
+leaves on the summing nodes is the same at every start and refresh level. Entering auto-zero, RUN opens
+before either auto-zero switch closes.
+
+Every window deck holds RST and AZ for 24 cycles before its hold cycle, because it starts from estimated
+levels and not from settled ones (a running part needs 3). window.cm_move_uv, the movement of both common
+modes over the last reset cycle, shows the start has settled. Each cycle the top plates carry the offset
+that auto-zero leaves on the summing nodes into the step, scaled by 0.0377, so that offset must not depend
+on the level at which auto-zero ended. The refresh bench releases after a reset and after an auto-zero
+refresh (AZ without RST) at -0.4 V, then at +0.4 V, in one run, and the project's own row
+release_offset_spread bounds the largest difference at 18 uV, which keeps the release part of the step
+spread within 0.25 % of a step.
+
+The offsets (SP minus SN, in uV) from the same CI run, with the extracted core:
+
+| Release | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Window start at -0.4, 0, +0.4 V | -4.8, -4.7, -4.4 | -15.6, -8.7, -2.1 | -0.9, 2.2, 5.6 |
+| Refresh at -0.4 V, refresh at +0.4 V | -7.3, 1.2 | -13.8, -1.4 | 1.5, 6.6 |
+| Spread, refresh.offset_spread_uv | 8.5 | 14.2 | 7.4 |
+| step_level_uv from -0.4, 0, +0.4 V | 273.74, 273.70, 273.64 | 273.79, 273.69, 273.59 | 273.64, 273.63, 273.59 |
+
+Before the fix, on the schematic, the offsets were -23.7 and +23.9 uV from -0.4 and +0.4 V at tt, -82.8 and
++81.0 uV at ss_cold and -19.9 and +19.9 uV at ff_hot, and after a refresh at those levels -53.4 and +53.7 uV
+at ss_cold. The windows from -0.4 and +0.4 V then differed by 2.5 % at ss_cold, and they now differ by 0.1 %.
+The level part, the spread of step_level_uv over the three starts, is 0.10 uV at tt, 0.20 uV at ss_cold and
+0.05 uV at ff_hot. The offset itself moves between samples by tens of uV (-114 to +42 uV in four ss_cold
+samples from -0.4 V, schematic), and that part is the same at every level.
+
+The window post script also prints step_level_uv, the mean step less 0.0377 times the window's offset. Its
+spread over the three starts is the step's own dependence on the output level, which the model takes up.

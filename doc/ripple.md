@@ -1,0 +1,35 @@
+# Supply ripple
+
+The psr bench runs 16 steps without ripple and then with 30 mV of 1 MHz square ripple on VDD, present
+through reset and auto-zero, at each of four phases. The phases are the union of the worst ones that
+`make ripple-sweep` found without mismatch at tt and ss_cold and for mismatch sample 3 at tt, the worst of
+the six CI samples (seed 3). The sweep places the rising ripple edge at 100 delays over the clock period,
+every 2 ns within 20 ns of the CLK, phi1a and phi2a edges and every 25 ns elsewhere. Its tables
+(doc/ripple/*.csv) and plot (doc/ripple/sweep.png) are written by bench/ripple_sweep.py and
+bench/ripple_plot.py. They were made on the schematic of the core, with the second-stage loads on VBP but
+before the auto-zero release sequence changed. tt_sample_3_before.csv is the same sweep before the loads
+moved.
+
+![ripple sweep](ripple/sweep.png)
+
+| Run | Circuit | Worst phases (rising edge in ns: shift) or spread | Command |
+|---|---|---|---|
+| Sweep, tt sample 3, before the fix | schematic, loads on CMC2 | 994: -4.77 %, 996: -4.66 %, 494: +4.50 % | `bench/ripple_sweep.py run --corner tt --sample 3` |
+| Sweep, tt sample 3 | schematic, loads on VBP | 998: -0.38 %, 494: -0.33 %, 992: +0.32 % | `make ripple-sweep` |
+| Sweep, tt | same | 488: -0.0094 %, 486: -0.0090 % | same |
+| Sweep, ss_cold | same | 498: +0.0103 %, 998: -0.0097 % | same |
+| 30 samples at tt, seed 0, before the fix | schematic, loads on CMC2, edges 494 and 994 ns | 0.15 to 9.49 %, sigma 2.42 %, 19 over 2.5 %, 11 over 5 % | `signoff sim signoff/ramp.toml psr --corner tt --samples 30 --seed 0` |
+| 30 samples at tt, seed 0 | schematic, loads on VBP, edges 494, 994, 998 ns | 0.010 to 0.82 %, sigma 0.19 %, none over 2.5 % | `make ripple-mismatch` |
+| CI psr, edges 998, 494, 488, 498 ns | extracted core | 2.15 to 2.48 % at the three corners, 1.33 to 4.64 % over the six samples at tt | CI run of this commit |
+| 30 samples at tt, seed 0, edges 998, 494, 488, 498 ns | extracted core | 1.32 to 4.64 %, sigma 0.84 %, 14 over 2.5 %, none over 5 % | `make ripple-mismatch` |
+
+No step reversed in any of these runs. On the extracted core the step moves more than on the schematic
+even without mismatch, because the drawn amplifier inputs are not balanced (AN has 2.8 fF to VDD against
+0.57 fF for AP). Two rebalanced drawings cut that shift but broke the release-offset row or the loop's sign,
+so they were taken back (doc/failures.md). The 30-sample target of 2.5 % is met on the schematic and missed
+on the extracted core, where the row's own limit of 5 % holds. The item stays in signoff/pending.
+
+Before the fix the second-stage loads took their gate from CMC2, which sat on the CMFB hold capacitors and
+followed only half of a supply edge, so the output and summing-node common mode moved within nanoseconds of
+the edge and mismatch of the minimum top-plate switches turned that into step charge (doc/failures.md). The
+loads now take VBP and an NMOS pair on CMC2 sets the output common mode.
