@@ -19,6 +19,9 @@ EXPECTED = {
 }
 PSR_LEVELS = 17
 
+# The settling after a release compares the first step with the mean of the window's last steps.
+SETTLED_STEPS = 16
+
 # Controller-driven decks write, for every cycle k, the controls launched at fall k and the
 # held level late in phi1 of cycle k (sampled at k + 0.99 us). With one step always in flight a
 # leg over a 32-step code takes 32 to 36 steps.
@@ -87,7 +90,10 @@ def window_figures(segments):
         raise LevelError("mean step is not positive, so its deviation has no meaning")
     deviation = max(abs(step - step_mean) for step in steps) / step_mean * 100.0
     level_part = step_mean - CHARGE_GAIN * segments["offset"][0]
-    return {"step_mean_uv": step_mean, "step_dev_pct": deviation, "step_level_uv": level_part}
+    settled = mean(steps[-SETTLED_STEPS:])
+    settle = (steps[0] - settled) / settled * 100.0
+    return {"step_mean_uv": step_mean, "step_dev_pct": deviation, "step_level_uv": level_part,
+            "step_settle_pct": settle}
 
 
 def refresh_figures(segments):

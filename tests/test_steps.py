@@ -87,6 +87,19 @@ def test_window_level_part_takes_out_the_release_offset():
         assert figures["step_level_uv"] == pytest.approx(expected, abs=1e-6)
 
 
+def test_window_settling_keeps_its_sign():
+    # first step against the mean of the last 16: 3.7 uV above 258 is +1.434 %, and below is -1.434 %
+    for first, expected in ((261.7, 3.7 / 258.0 * 100.0), (254.3, -3.7 / 258.0 * 100.0)):
+        figures = steps.window_figures(window_run([first] + [250.0] * 47 + [258.0] * 16))
+        assert figures["step_settle_pct"] == pytest.approx(expected, rel=1e-9)
+
+
+def test_window_settling_reads_only_the_last_16():
+    # a slow start in steps 2 to 48 must not enter the reference mean
+    figures = steps.window_figures(window_run([260.0] + [200.0] * 47 + [260.0] * 16))
+    assert figures["step_settle_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
 def test_window_needs_the_offset():
     with pytest.raises(steps.LevelError):
         steps.window_figures({"run": staircase([260.0] * 64)})
@@ -103,6 +116,7 @@ def test_window_script_prints_figures(tmp_path):
     assert figures["step_mean_uv"] == pytest.approx(260.0, rel=1e-5)
     assert figures["step_dev_pct"] == pytest.approx(50.0, rel=1e-5)
     assert figures["step_level_uv"] == pytest.approx(261.885, rel=1e-5)
+    assert figures["step_settle_pct"] == pytest.approx(-50.0, rel=1e-5)
 
 
 # refresh
