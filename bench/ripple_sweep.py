@@ -49,6 +49,17 @@ def phase_grid(edges_ns=SWITCH_EDGES_NS, period=PERIOD_NS, coarse=COARSE_NS, fin
     return sorted(points)
 
 
+def edge_list(text):
+    """Switch edges in ns from a list such as '0,500'."""
+    try:
+        edges = [float(item) for item in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a list of edges in ns: {text}")
+    if any(edge < 0 or edge >= PERIOD_NS for edge in edges):
+        raise argparse.ArgumentTypeError(f"edges must lie within one period: {text}")
+    return edges
+
+
 def segment_edge(name):
     """The ripple delay in ns of a psr segment name such as ripple_495 or ripple_497.5."""
     match = re.fullmatch(r"ripple_(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)", name)
@@ -189,7 +200,7 @@ def run_worker(folder):
 
 
 def sweep(args):
-    grid = phase_grid()
+    grid = phase_grid(edges_ns=args.edges, coarse=args.coarse, reach=args.reach)
     out = os.path.abspath(args.out)
     if os.path.isdir(out):
         shutil.rmtree(out)
@@ -238,6 +249,10 @@ def main(argv):
     run.add_argument("--jobs", type=int, default=4)
     run.add_argument("--out", required=True)
     run.add_argument("--table", required=True)
+    run.add_argument("--edges", type=edge_list, default=SWITCH_EDGES_NS,
+                     help="switch edges in ns, with commas, that get the fine lattice")
+    run.add_argument("--coarse", type=float, default=COARSE_NS, help="coarse lattice in ns")
+    run.add_argument("--reach", type=float, default=REACH_NS, help="reach of the fine lattice in ns")
     worst = commands.add_parser("worst", help="worst phases of a table")
     worst.add_argument("table")
     worst.add_argument("--count", type=int, default=2)

@@ -53,6 +53,22 @@ def test_grid_small_case():
 
 # shift per phase
 
+def test_clock_edge_grid():
+    # fine points within 20 ns of the CLK edges only, coarse every 50 ns elsewhere
+    grid = ripple_sweep.phase_grid(edges_ns=[0.0, 500.0], coarse=50.0, reach=20.0)
+    assert 480.0 in grid and 520.0 in grid and 980.0 in grid and 20.0 in grid and 0.0 in grid
+    assert 478.0 not in grid and 522.0 not in grid and 24.0 not in grid and 250.0 in grid
+    # 20 coarse points and 42 fine ones (0 to 20, 480 to 520, 980 to 998), two of them shared
+    assert len(grid) == len(set(grid)) == 60
+
+
+def test_edge_list_option():
+    assert ripple_sweep.edge_list("0,500") == [0.0, 500.0]
+    for text in ("0,x", "1000", "-5", ""):
+        with pytest.raises(Exception):
+            ripple_sweep.edge_list(text)
+
+
 def test_shift_signs_and_size():
     rows = ripple_sweep.phase_shifts({
         "quiet": staircase(300.0),
