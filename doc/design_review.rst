@@ -218,10 +218,10 @@ yet, and stand in signoff/pending until they are.
        of the drawn amplifier inputs add up to 2.5 % without mismatch (signoff/pending,
        ripple_extracted_asymmetry).
 
-Review of the architecture changes of this issue
-------------------------------------------------
+Review of the release sequence and the second-stage loads
+---------------------------------------------------------
 
-Two changes of this issue alter the architecture: the release sequence of auto-zero (finding 11) and the
+Two changes alter the architecture: the release sequence of auto-zero (finding 11) and the
 second-stage common-mode control (finding 20). One reviewer with no part in them read both against the
 specification and the plan, and ran short scratch simulations on the schematic. Headroom of the NMOS pair
 and the loads (at least 0.32 V above Vdsat at ss_cold, ff_hot, ff at 1.71 V and ss with res and cap low),
@@ -257,3 +257,54 @@ entering order of auto-zero, and power (0.67 mW at tt) held.
      - degrades margin
      - bench/core_gain.sp closes CMC2 about VBN, as bench/state.inc does.
      - ``signoff run signoff/ramp_core.toml``, row core_gain.
+
+Findings on the work beyond the specification
+---------------------------------------------
+
+The extraction of the drawn core was read pair by pair, and the plan's section on the work beyond the
+specification (symmetric core, switch network drawn, self-timed release, many-column search mode) was worked
+through by hand. Findings 25, 26, 28 and 29 belong to the many-column search mode, which is not built yet,
+so each stands with its fix in the plan and no run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 25
+     - A group of 64 columns in 2 pF leaves 31 fF a side a column, whose kT/C is 0.72 LSB rms at 85 C.
+       Columns of 194 fF load each output with about 13 pF, and the phase margins fall to about 41 to 54
+       degrees, or the second stage needs about 1.8 mW.
+     - blocks the design
+     - In the plan: 125 fF a side a column, a group of 2 pF over that, 16 columns. A larger group is a
+       separate mode with a stronger output stage and rows of its own.
+     - Not built yet. A whole-circuit deck with 16 switched column sampling capacitors in place of the 2 pF,
+       and the array bench with 16 columns, come with the mode.
+   * - 26
+     - One dead column at target 511 keeps the ramp going to the 6,400-step limit, about 8,000 cycles
+       against about 240 for a target, and with the stuck flag cleared per target this repeats for every
+       target, about 320,000 cycles.
+     - misses a figure
+     - In the plan: a calibration traverse marks dead columns for the whole run, and a search excursion
+       reverses at most 96 steps after half the columns have passed and marks the rest stuck.
+     - Not built yet. Array bench cases with a column stuck at code 0, one at 1023 and one 40 LSB off, each
+       with its test time.
+   * - 28
+     - With target 600 run for 8 excursions, the ramp ends below the lowest column's code 600, and a next
+       target of 596 finds a third of the columns already past it, so code 596 reads 12.5 % narrow. An odd
+       count of excursions or an unsorted list does the same.
+     - misses a figure
+     - In the plan: the controller rejects an empty or unsorted list and an odd count, and before each target
+       moves without counting until every enabled column reads below it.
+     - Not built yet. Array bench cases with a descending list, an odd count and adjacent targets 600 and 601.
+   * - 29
+     - Shadows taken at each change of target leave the last target's counts in the live counters, so a
+       one-code list reads out nothing.
+     - misses a figure
+     - In the plan: shadows are taken at the last reversal of every target, the last included, and done rises
+       only after the last shadow is shifted out.
+     - Not built yet. Array bench with a one-code list and a readout slowed so that the ramp must hold.
