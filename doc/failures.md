@@ -136,3 +136,26 @@ moves the step from 263 to 284 uV between -0.4 and +0.4 V at tt (ts_wide_with_du
 less than the 238 to 307 uV written above, because the auto-zero release and the second stage have changed
 since. It bends the model's ramp by 7.5 mV at tt and by 1.8 mV at ss_cold, so ramp_inl still fails at every
 corner.
+
+## Summing-node common mode that jumps at the release
+
+A 30-sample window run at tt on the extracted core, with another seed than CI's, had its lowest sample's step
+grow from 186.8 to 190.5 uV over the window. Sample 3 of the CI seed from -0.4 V shows the same shape: the
+first step is 261.0 uV, the steps fall to 257.6 uV over about 8 cycles and then creep up to 258.4 uV, so the
+first step sits 1.0 % above the mean of the last 16 (0.06 % at nominal). Scratch runs of that sample's deck
+with every node of the loop saved showed the cause. The second-stage CMFB holds the output common mode at
+VCM plus (CMC2 - VBN), which mismatch moves, to 0.871 V in this sample and 0.891 V at nominal. F is preset
+about VCM, so when RUN joins F to the outputs at the release, the floating summing-node island follows F's
+common mode down, by 35 mV in the sample and 11.5 mV at nominal. Only the top plates, reset to VCM in every
+phi1, pull it back, about 3 % of the way a cycle, and the amplifier's input common mode moves with it.
+Mismatch turns the input common-mode change into a differential summing-node offset (-191 uV in the hold
+cycle, -113 uV at the end of the window, about 2.5 uV per mV), and each step carries 0.038 of it. Neither
+C_AZ through the off switches nor a CMFB hold node settles there: CMC2 moves by under 1 mV after the release.
+
+One mend was tried in a scratch run of the same sample: the charge capacitors of the second-stage CMFB
+took CMC2 in place of VBN in phi1, meant to null the common-mode error. With no reference left in the loop
+the output common mode was set by the starting charge, at 0.846 V, and the first step sat 3.0 % above the
+last 16. The circuit is not mended yet. It needs the output common mode held at the preset's common mode,
+for example by a CMFB reference that follows the level its control devices need, and the item stands in
+signoff/pending (release_common_mode_step). The window bench prints step_settle_pct, the first step against
+the mean of the last 16, for every run.
