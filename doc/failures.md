@@ -139,8 +139,8 @@ corner.
 
 ## Summing-node common mode that jumps at the release
 
-A 30-sample window run at tt on the extracted core, with another seed than CI's, had its lowest sample's step
-grow from 186.8 to 190.5 uV over the window. Sample 3 of the CI seed from -0.4 V shows the same shape: the
+In the design review's 30-sample window run at tt on the extracted core, with another seed than CI's, the
+lowest sample's step grew from 186.8 to 190.5 uV over the window (that run was not repeated). Sample 3 of the CI seed from -0.4 V shows the same shape: the
 first step is 261.0 uV, the steps fall to 257.6 uV over about 8 cycles and then creep up to 258.4 uV, so the
 first step sits 1.0 % above the mean of the last 16 (0.06 % at nominal). Scratch runs of that sample's deck
 with every node of the loop saved showed the cause. The second-stage CMFB holds the output common mode at
