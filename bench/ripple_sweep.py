@@ -159,8 +159,10 @@ def sample_shifts(folders):
 
 def base_run(config, corner, sample, first_edge, out, jobs):
     """One signoff run of the psr deck, which leaves the deck and netlist of this corner and sample."""
+    # every other phase of the deck is switched off, so the base run holds the first edge alone
+    unused = [argument for index in range(2, EDGES_PER_RUN + 1) for argument in ("--at", f"ripple_edge{index}=-1")]
     command = ["signoff", "sim", config, "psr", "--corner", corner, "-j", str(jobs), "--out", out,
-               "--samples", str(sample), "--at", f"ripple_edge1={first_edge:g}n", "--at", "ripple_edge2=-1"]
+               "--samples", str(sample), "--at", f"ripple_edge1={first_edge:g}n", *unused]
     print(" ".join(command), flush=True)
     result = subprocess.run(command, capture_output=True, text=True)
     runs = os.path.join(out, "spec", "psr")
