@@ -92,10 +92,10 @@ def total(couplings, net):
     return sum(value for key, value in couplings.items() if net in key)
 
 
-def twin_pairs(couplings):
-    """The listed pairs, and any other NETP/NETN couple of nets that are not shared."""
+def twin_pairs(couplings, required=PAIRS):
+    """The required pairs, and any other NETP/NETN couple of nets that are not shared."""
     nets = {net for key in couplings for net in key}
-    pairs = list(PAIRS)
+    pairs = list(required)
     listed = {net for pair in PAIRS for net in pair} | set(SHARED)
     for net in sorted(nets):
         if net.endswith("P") and net not in listed:
@@ -109,10 +109,10 @@ def tolerance(first, second):
     return max(RELATIVE_TOLERANCE * (first + second) / 2, ABSOLUTE_TOLERANCE)
 
 
-def pair_table(couplings):
+def pair_table(couplings, required=PAIRS):
     """Rows (pair, entry, P value, N value, difference, tolerance) for every pair."""
     nets = {net for key in couplings for net in key}
-    pairs = twin_pairs(couplings)
+    pairs = twin_pairs(couplings, required)
     missing = [net for pair in pairs for net in pair if net not in nets]
     if missing:
         raise NetlistError("no capacitors on " + ", ".join(missing))
@@ -147,11 +147,17 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist")
     parser.add_argument("--cell", default="ramp_core")
+    parser.add_argument("--pairs", help="required pairs instead of the core's, as AP/AN,SP/SN")
     parser.add_argument("--all", action="store_true", help="print entries within tolerance too")
     arguments = parser.parse_args()
 
+    required = PAIRS
+    if arguments.pairs:
+        required = [tuple(pair.upper().split("/")) for pair in arguments.pairs.split(",")]
+        if any(len(pair) != 2 for pair in required):
+            sys.exit(f"pairs.py: pairs are written P/N: {arguments.pairs}")
     try:
-        rows = pair_table(read_couplings(arguments.netlist, arguments.cell))
+        rows = pair_table(read_couplings(arguments.netlist, arguments.cell), required)
     except NetlistError as error:
         sys.exit(f"pairs.py: {error}")
 
