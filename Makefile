@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all test unit pending signoff cosim layout picture staircase bench tolerance crossings ripple-sweep \
+.PHONY: all test unit pending signoff cosim layout picture pairs staircase bench tolerance crossings ripple-sweep \
   ripple-mismatch flow datasheet clean
 
 all: unit
@@ -41,6 +41,11 @@ layout:
 
 picture: layout
 	$(PYTHON_EXE) layout/render.py build/layout/ramp_core.gds doc/ramp_core.png
+
+# P/N pair table of the drawn core's extraction
+pairs: layout
+	signoff extract signoff/ramp_core.toml ramp_core
+	$(PYTHON) layout/pairs.py build/extracted/ramp_core.spice
 
 # main job: the whole circuit's staircase at typical, with its steps
 staircase:

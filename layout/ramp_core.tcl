@@ -241,12 +241,8 @@ proc mos_row {name type w l y0 units buses {inner {}}} {
     return [expr {$bus([lindex $buses end]) + 1.6}]
 }
 
-proc repeat {count unit} {
-    return [lrepeat $count $unit]
-}
-
 set y 0.0
-set y [mos_row tail sky130_fd_pr__nfet_01v8 2 2 $y [repeat 2 {TAIL VBN VSS}] {VSS TAIL VBN}]
+set y [mos_row tail sky130_fd_pr__nfet_01v8 2 2 $y [lrepeat 2 {TAIL VBN VSS}] {VSS TAIL VBN}]
 port_label VBN m3 0 $bus_y(tail,VBN)
 
 # input pair: a common-centroid quad across the axis
@@ -261,47 +257,47 @@ set g1 0.6
 set g2 1.4
 set g3 4.2
 set g4 5.0
-set y [mos_row pair_low sky130_fd_pr__nfet_01v8_lvt 2 1 $y [repeat 1 {XP AN TAIL}] \
+set y [mos_row pair_low sky130_fd_pr__nfet_01v8_lvt 2 1 $y [lrepeat 1 {XP AN TAIL}] \
     {VSS TAIL AN XP - - - - - - -} [dict create AN [expr {$g2 - 0.25}] XP [expr {$g4 - 0.25}]]]
-set y [mos_row pair_high sky130_fd_pr__nfet_01v8_lvt 2 1 $y [repeat 1 {XN AP TAIL}] \
+set y [mos_row pair_high sky130_fd_pr__nfet_01v8_lvt 2 1 $y [lrepeat 1 {XN AP TAIL}] \
     {VSS TAIL AP XN} [dict create AP [expr {$g1 - 0.25}] XN [expr {$g3 - 0.25}]]]
 
 proc crossing {top_y bottom_y net_y other_y upper lower} {
-    set ::mirror 1
     foreach x [list $upper $lower] {
         rect m2 [expr {-$x - 0.15}] $bottom_y [expr {-$x + 0.15}] $top_y
     }
     via2 -$upper $top_y
     via2 $lower $bottom_y
-    set ::mirror 0
-    rect m3 [expr {-$upper - 0.25}] [expr {$net_y - 0.25}] [expr {$lower + 0.25}] [expr {$net_y + 0.25}]
-    rect m3 [expr {-$lower - 0.25}] [expr {$other_y - 0.25}] [expr {$upper + 0.25}] [expr {$other_y + 0.25}]
-    foreach {x y} [list -$upper $net_y $lower $net_y $upper $other_y -$lower $other_y] {
-        via2 $x $y
+    unmirrored {
+        rect m3 [expr {-$upper - 0.25}] [expr {$net_y - 0.25}] [expr {$lower + 0.25}] [expr {$net_y + 0.25}]
+        rect m3 [expr {-$lower - 0.25}] [expr {$other_y - 0.25}] [expr {$upper + 0.25}] [expr {$other_y + 0.25}]
+        foreach {x y} [list -$upper $net_y $lower $net_y $upper $other_y -$lower $other_y] {
+            via2 $x $y
+        }
     }
 }
 
+# The horizontals are 2.6 um apart: at 1.3 um the unmirrored part alone left AP 0.06 fF
+# more coupling to XP than AN has to XN.
 set channel [expr {$bus_y(pair_low,XP) + 1.3}]
-unmirrored {
-    crossing $bus_y(pair_high,AP) $bus_y(pair_low,AN) [expr {$channel + 7.8}] $channel $g1 $g2
-    crossing $bus_y(pair_high,XN) $bus_y(pair_low,XP) [expr {$channel + 5.2}] [expr {$channel + 2.6}] $g3 $g4
-}
+crossing $bus_y(pair_high,AP) $bus_y(pair_low,AN) [expr {$channel + 7.8}] $channel $g1 $g2
+crossing $bus_y(pair_high,XN) $bus_y(pair_low,XP) [expr {$channel + 5.2}] [expr {$channel + 2.6}] $g3 $g4
 port_label AP m3 [expr {$row_outer(pair_high) - 0.5}] $bus_y(pair_high,AP)
 
-set y [mos_row sink sky130_fd_pr__nfet_01v8 2 2 $y [repeat 8 {YP CMC1 VSS}] {CMC1 VSS YP}]
+set y [mos_row sink sky130_fd_pr__nfet_01v8 2 2 $y [lrepeat 8 {YP CMC1 VSS}] {CMC1 VSS YP}]
 port_label CMC1 m3 0 $bus_y(sink,CMC1)
-set y [mos_row ncasc sky130_fd_pr__nfet_01v8 6 1 $y [repeat 2 {O1P VBNC YP}] {VSS YP VBNC O1P}]
+set y [mos_row ncasc sky130_fd_pr__nfet_01v8 6 1 $y [lrepeat 2 {O1P VBNC YP}] {VSS YP VBNC O1P}]
 port_label VBNC m3 0 $bus_y(ncasc,VBNC)
-set y [mos_row driver sky130_fd_pr__nfet_01v8 2.5 0.5 $y [repeat 8 {OP O1P VSS}] {O1P VSS OP}]
+set y [mos_row driver sky130_fd_pr__nfet_01v8 2.5 0.5 $y [lrepeat 8 {OP O1P VSS}] {O1P VSS OP}]
 set driver_vss $bus_y(driver,VSS)
-set y [mos_row cmctl sky130_fd_pr__nfet_01v8 4 2 $y [repeat 4 {OP CMC2 VSS}] {CMC2 VSS OP}]
+set y [mos_row cmctl sky130_fd_pr__nfet_01v8 4 2 $y [lrepeat 4 {OP CMC2 VSS}] {CMC2 VSS OP}]
 port_label CMC2 m3 0 $bus_y(cmctl,CMC2)
 set y [expr {$y + 1.0}]
-set y [mos_row source sky130_fd_pr__pfet_01v8 2 1 $y [repeat 10 {XP VBP VDD}] {VBP VDD XP}]
-set y [mos_row pcasc sky130_fd_pr__pfet_01v8_lvt 6 1 $y [repeat 4 {O1P VBPC XP}] {VDD XP VBPC O1P}]
+set y [mos_row source sky130_fd_pr__pfet_01v8 2 1 $y [lrepeat 10 {XP VBP VDD}] {VBP VDD XP}]
+set y [mos_row pcasc sky130_fd_pr__pfet_01v8_lvt 6 1 $y [lrepeat 4 {O1P VBPC XP}] {VDD XP VBPC O1P}]
 port_label VBPC m3 0 $bus_y(pcasc,VBPC)
-set y [mos_row load_low sky130_fd_pr__pfet_01v8 2 1 $y [repeat 12 {OP VBP VDD}] {VBP VDD OP}]
-set y [mos_row load_high sky130_fd_pr__pfet_01v8 2 1 $y [repeat 12 {OP VBP VDD}] {VBP VDD OP}]
+set y [mos_row load_low sky130_fd_pr__pfet_01v8 2 1 $y [lrepeat 12 {OP VBP VDD}] {VBP VDD OP}]
+set y [mos_row load_high sky130_fd_pr__pfet_01v8 2 1 $y [lrepeat 12 {OP VBP VDD}] {VBP VDD OP}]
 set transistor_top $y
 
 # MIM units
