@@ -284,6 +284,23 @@ crossing $bus_y(pair_high,AP) $bus_y(pair_low,AN) [expr {$channel + 7.8}] $chann
 crossing $bus_y(pair_high,XN) $bus_y(pair_low,XP) [expr {$channel + 5.2}] [expr {$channel + 2.6}] $g3 $g4
 port_label AP m3 [expr {$row_outer(pair_high) - 0.5}] $bus_y(pair_high,AP)
 
+# output-to-input cross coupling
+#
+# Each output still reaches its own input through its open auto-zero switch. With nothing
+# from each output to the other input, the offset left at release moved with the level at
+# which auto-zero ended, 18 uV over the refresh bench's 0.8 V at tt. AN is carried out
+# below the pair to end 0.4 um short of the OP trunk, which comes down to meet it, and by
+# the mirror AP meets ON. The 0.033 fF that the gap gives brings the spread to 5 uV.
+
+set cross_gap 0.4
+set gate_y $bus_y(pair_low,AN)
+set cross_y [expr {$gate_y - 2.6}]
+set jog_x [expr {$row_outer(pair_low) - 2.0}]
+rect m3 [expr {$jog_x - 0.3}] [expr {$gate_y - 0.3}] [expr {$row_outer(pair_low) - 0.9}] [expr {$gate_y + 0.3}]
+rect m3 [expr {$jog_x - 0.3}] [expr {$cross_y - 0.3}] [expr {$jog_x + 0.3}] [expr {$gate_y + 0.3}]
+rect m3 [expr {$trunk(OP) + 0.4 + $cross_gap}] [expr {$cross_y - 0.3}] [expr {$jog_x + 0.3}] [expr {$cross_y + 0.3}]
+set trunk_bottom(OP) [expr {$cross_y + 0.2}]
+
 set y [mos_row sink sky130_fd_pr__nfet_01v8 2 2 $y [lrepeat 8 {YP CMC1 VSS}] {CMC1 VSS YP}]
 port_label CMC1 m3 0 $bus_y(sink,CMC1)
 set y [mos_row ncasc sky130_fd_pr__nfet_01v8 6 1 $y [lrepeat 2 {O1P VBNC YP}] {VSS YP VBNC O1P}]
