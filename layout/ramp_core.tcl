@@ -289,10 +289,12 @@ port_label AP m3 [expr {$row_outer(pair_high) - 0.5}] $bus_y(pair_high,AP)
 # Each output still reaches its own input through its open auto-zero switch. With nothing
 # from each output to the other input, the offset left at release moved with the level at
 # which auto-zero ended, 18 uV over the refresh bench's 0.8 V at tt. AN is carried out
-# below the pair to end 0.4 um short of the OP trunk, which comes down to meet it, and by
-# the mirror AP meets ON. The 0.033 fF that the gap gives brings the spread to 5 uV.
+# below the pair to end short of the OP trunk, which comes down to meet it, and by the
+# mirror AP meets ON. The 0.8 um gap gives 0.020 fF and a spread of 10 uV. Keep it under
+# 0.027 fF: the loop bench breaks the outputs outside the core, so this coupling closes a
+# positive loop around the amplifier there, and at 0.033 fF it read pm_deg -180.
 
-set cross_gap 0.4
+set cross_gap 0.8
 set gate_y $bus_y(pair_low,AN)
 set cross_y [expr {$gate_y - 2.6}]
 set jog_x [expr {$row_outer(pair_low) - 2.0}]
