@@ -28,7 +28,8 @@ proc fail {message} {
 # The core is drawn mirror-symmetric about x = 0, P side left. While ::mirror is set, every
 # shape, device and label is drawn twice, the second time at -x with its P net named after
 # the N twin. Shapes of shared nets are drawn symmetric, so their second copy lands on the
-# first. Only the input-pair crossings, the CF lines and the Ci quad are drawn with it off.
+# first. Only the crossings of the input pair, the CF bridges and the Ci quad are drawn
+# with it off.
 
 set mirror 1
 set shared_nets {VSS VDD TAIL VBN VBP VBNC VBPC CMC1 CMC2}
@@ -131,6 +132,7 @@ proc device {name type x y args} {
     select cell $name
     lassign [box values] left bottom right top
     select clear
+    # internal units of 5 nm
     set scale 0.005
     set twin_x [expr {-$right*$scale - ($left*$scale - $x)}]
     generate ${name}_n $type $twin_x $y $args
