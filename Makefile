@@ -94,7 +94,7 @@ ripple-sweep: layout
 	  "tt sample 3=$(SWEEP)/tt_sample_3.csv" $(if $(wildcard $(SWEEP)/tt_sample_3_before.csv),"tt sample 3 before the fix=$(SWEEP)/tt_sample_3_before.csv")
 
 # 30 mismatch samples at tt (seed 0, so samples 1 to 30) at the worst ripple phases of the sweep
-RIPPLE_EDGES ?= ripple_edge1=998n ripple_edge2=494n ripple_edge3=488n ripple_edge4=498n
+RIPPLE_EDGES ?= ripple_edge1=998n ripple_edge2=498n ripple_edge3=486n ripple_edge4=986n
 RIPPLE_RUN := build/ripple_mismatch
 ripple-mismatch: layout
 	signoff sim signoff/ramp.toml psr --corner tt --samples 30 --seed 0 -j $(SWEEP_JOBS) --out $(RIPPLE_RUN) \

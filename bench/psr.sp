@@ -11,10 +11,9 @@ VUP up_s 0 {vdd}
 
 * ripple phases, as the delay of the rising ripple edge after time 0 (the falling edge
 * follows 500 ns later); a negative delay is not run
-* The worst phases of `make ripple-sweep` (doc/ripple/), on the schematic with the second-stage loads
-* on VBP: 998 ns (-0.38 %) and 494 ns (-0.33 %) for mismatch sample 3 at tt, 488 ns (-0.009 %)
-* without mismatch at tt and 498 ns (+0.010 %) at ss_cold.
-.param ripple_edge1=998n ripple_edge2=494n ripple_edge3=488n ripple_edge4=498n
+* The worst phases of the sweep on the extracted symmetric core at tt (doc/ripple/tt_extracted.csv):
+* 998 ns (-0.013 %), 498 ns (+0.012 %), 486 ns (-0.010 %) and 986 ns (+0.010 %).
+.param ripple_edge1=998n ripple_edge2=498n ripple_edge3=486n ripple_edge4=986n
 .csparam ripple_edge1={ripple_edge1}
 .csparam ripple_edge2={ripple_edge2}
 .csparam ripple_edge3={ripple_edge3}
