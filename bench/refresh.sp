@@ -13,8 +13,21 @@ VAZ az_s 0 pwl(0 {vdd} 24u {vdd} 24.001u 0 25u 0 25.001u {vdd} 27u {vdd} 27.001u
 VSTEP step_s 0 pwl(0 0 35u 0 35.001u {vdd} 43u {vdd} 43.001u 0)
 VUP up_s 0 {vdd}
 
+* threshold probes, one pair a switch with its finger and its channel on the VCM level
+VPROBE probe 0 0.9
+XPROBE_AZA_N probe probe probe vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XPROBE_AZA_P probe probe probe vddb sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XPROBE_AZS_N probe probe probe vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XPROBE_AZS_P probe probe probe vddb sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XPROBE_RUN_N probe probe probe vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XPROBE_RUN_P probe probe probe vddb sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+
 .control
 save v(outp) v(outn) v(xdut.sp) v(xdut.sn)
+save v(xdut.aza) v(xdut.azab) v(xdut.azs) v(xdut.azsb) v(xdut.run) v(xdut.runb)
+save @m.xprobe_aza_n.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xprobe_aza_p.msky130_fd_pr__pfet_01v8_lvt[vth]
+save @m.xprobe_azs_n.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xprobe_azs_p.msky130_fd_pr__pfet_01v8_lvt[vth]
+save @m.xprobe_run_n.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xprobe_run_p.msky130_fd_pr__pfet_01v8_lvt[vth]
 tran 1n 44u 0 100n
 let vd = v(outp) - v(outn)
 let vs = v(xdut.sp) - v(xdut.sn)
@@ -61,6 +74,60 @@ while k <= 43
   let index = k - 35
   echo "after $&index $&rel" >> levels.txt
   let k = k + 1
+end
+
+* release crossings at the switch gates
+* An NMOS gate crosses where the device with its channel on VCM turns on or off, VCM plus its
+* threshold, and a PMOS gate VCM less its threshold. Each crossing starts out of range, so one that
+* is not found is refused by the post script.
+let vth = vector(6)
+let vth[0] = @m.xprobe_aza_n.msky130_fd_pr__nfet_01v8_lvt[vth][0]
+let vth[1] = @m.xprobe_aza_p.msky130_fd_pr__pfet_01v8_lvt[vth][0]
+let vth[2] = @m.xprobe_azs_n.msky130_fd_pr__nfet_01v8_lvt[vth][0]
+let vth[3] = @m.xprobe_azs_p.msky130_fd_pr__pfet_01v8_lvt[vth][0]
+let vth[4] = @m.xprobe_run_n.msky130_fd_pr__nfet_01v8_lvt[vth][0]
+let vth[5] = @m.xprobe_run_p.msky130_fd_pr__pfet_01v8_lvt[vth][0]
+let aza_level = 0.9 + abs(vth[0])
+let azab_level = 0.9 - abs(vth[1])
+let azs_level = 0.9 + abs(vth[2])
+let azsb_level = 0.9 - abs(vth[3])
+let run_level = 0.9 + abs(vth[4])
+let runb_level = 0.9 - abs(vth[5])
+echo "# release crossings: release, line, gate level in V, crossing time in ns after the CLK rise" > release.txt
+let releases = vector(4)
+let releases[0] = 24.5
+let releases[1] = 27.5
+let releases[2] = 31.5
+let releases[3] = 34.5
+let r = 0
+while r < 4
+  let t0 = releases[r]*1u
+  let t1 = t0 + 200n
+  let t_cross = -1
+  meas tran t_cross when v(xdut.aza)=$&aza_level fall=1 from=$&t0 to=$&t1
+  let t_ns = (t_cross - t0)*1e9
+  echo "$&r aza $&aza_level $&t_ns" >> release.txt
+  let t_cross = -1
+  meas tran t_cross when v(xdut.azab)=$&azab_level rise=1 from=$&t0 to=$&t1
+  let t_ns = (t_cross - t0)*1e9
+  echo "$&r azab $&azab_level $&t_ns" >> release.txt
+  let t_cross = -1
+  meas tran t_cross when v(xdut.azs)=$&azs_level fall=1 from=$&t0 to=$&t1
+  let t_ns = (t_cross - t0)*1e9
+  echo "$&r azs $&azs_level $&t_ns" >> release.txt
+  let t_cross = -1
+  meas tran t_cross when v(xdut.azsb)=$&azsb_level rise=1 from=$&t0 to=$&t1
+  let t_ns = (t_cross - t0)*1e9
+  echo "$&r azsb $&azsb_level $&t_ns" >> release.txt
+  let t_cross = -1
+  meas tran t_cross when v(xdut.run)=$&run_level rise=1 from=$&t0 to=$&t1
+  let t_ns = (t_cross - t0)*1e9
+  echo "$&r run $&run_level $&t_ns" >> release.txt
+  let t_cross = -1
+  meas tran t_cross when v(xdut.runb)=$&runb_level fall=1 from=$&t0 to=$&t1
+  let t_ns = (t_cross - t0)*1e9
+  echo "$&r runb $&runb_level $&t_ns" >> release.txt
+  let r = r + 1
 end
 .endc
 .end

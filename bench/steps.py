@@ -19,6 +19,13 @@ EXPECTED = {
 }
 PSR_LEVELS = 17
 
+# Gate crossings that the refresh deck writes for each of its releases, in ns after the CLK rise
+# that ends auto-zero. A switch is open once the later of its two gates has crossed, and RUN starts
+# to close at the earlier of its two.
+RELEASE_LINES = ("aza", "azab", "azs", "azsb", "run", "runb")
+RELEASE_COUNT = 4
+RELEASE_WINDOW_NS = 200.0
+
 # Controller-driven decks write, for every cycle k, the controls launched at fall k and the
 # held level late in phi1 of cycle k (sampled at k + 0.99 us). With one step always in flight a
 # leg over a 32-step code takes 32 to 36 steps.
@@ -96,6 +103,59 @@ def refresh_figures(segments):
     if step_mean <= 0:
         raise LevelError("mean step after the refresh is not positive")
     return {"step_mean_uv": step_mean}
+
+
+def read_crossings(path):
+    """Return one {line: time in ns} for each release, from lines 'release line level time'."""
+    if not os.path.isfile(path):
+        raise LevelError(f"no crossing file {path}")
+    releases = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            text = line.strip()
+            if not text or text.startswith("#"):
+                continue
+            fields = text.split()
+            if len(fields) != 4:
+                raise LevelError(f"{path}:{number}: expected 'release line level time'")
+            release, name, level, time = fields
+            try:
+                release = int(release)
+                level = float(level)
+                time = float(time)
+            except ValueError:
+                raise LevelError(f"{path}:{number}: not a number")
+            if name not in RELEASE_LINES:
+                raise LevelError(f"{path}:{number}: unknown line {name}")
+            if not 0.0 < level < 2.0:
+                raise LevelError(f"{path}:{number}: gate level {level} V out of range")
+            if not 0.0 < time <= RELEASE_WINDOW_NS:
+                raise LevelError(f"{path}:{number}: {name} did not cross within the release")
+            crossings = releases.setdefault(release, {})
+            if name in crossings:
+                raise LevelError(f"{path}:{number}: {name} given twice for release {release}")
+            crossings[name] = time
+    if sorted(releases) != list(range(RELEASE_COUNT)):
+        raise LevelError(f"{path}: releases {sorted(releases)}, expected 0 to {RELEASE_COUNT - 1}")
+    for release, crossings in releases.items():
+        missing = [name for name in RELEASE_LINES if name not in crossings]
+        if missing:
+            raise LevelError(f"{path}: release {release} has no {', '.join(missing)}")
+    return [releases[release] for release in range(RELEASE_COUNT)]
+
+
+def release_gaps(releases):
+    """Smallest gaps over the releases: AZA switch open to AZS switch open, and AZS open to RUN on."""
+    aza_azs = []
+    azs_run = []
+    for crossings in releases:
+        aza_open = max(crossings["aza"], crossings["azab"])
+        azs_open = max(crossings["azs"], crossings["azsb"])
+        run_on = min(crossings["run"], crossings["runb"])
+        aza_azs.append(azs_open - aza_open)
+        azs_run.append(run_on - azs_open)
+    return {"aza_azs_gap_ns": min(aza_azs), "azs_run_gap_ns": min(azs_run),
+            "release_gap_ns": min(aza_azs + azs_run)}
 
 
 def psr_figures(segments):
@@ -292,6 +352,9 @@ def main(argv):
         path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "levels.txt")
     try:
         figures = FIGURES[argv[1]](read_levels(path))
+        if argv[1] == "refresh":
+            crossings = os.path.join(os.path.dirname(path), "release.txt")
+            figures.update(release_gaps(read_crossings(crossings)))
     except LevelError as error:
         print(f"steps.py: {error}", file=sys.stderr)
         return 1

@@ -121,15 +121,104 @@ def test_refresh_refuses_bad_segments():
         steps.refresh_figures({"run": staircase([260.0] * 8)})
 
 
-def test_refresh_script_prints_figures(tmp_path):
-    path = tmp_path / "levels.txt"
-    write_levels(path, {"after": staircase([271.5] * 8)})
-    result = run_script("refresh", str(path))
-    assert result.returncode == 0
-    assert figures_of(result.stdout) == {"step_mean_uv": pytest.approx(271.5, rel=1e-5)}
+def test_refresh_script_refuses_garbled_levels():
     garbled = run_script("refresh", os.path.join(CASES, "garbled_value.txt"))
     assert garbled.returncode != 0
     assert garbled.stdout == ""
+
+
+# release gaps of the refresh deck
+
+def release(aza=7.0, azab=7.9, azs=9.1, azsb=9.3, run=10.8, runb=10.4):
+    return {"aza": aza, "azab": azab, "azs": azs, "azsb": azsb, "run": run, "runb": runb}
+
+
+def write_crossings(path, releases):
+    levels = {"aza": 1.524, "azab": 0.604, "azs": 1.524, "azsb": 0.604, "run": 1.524, "runb": 0.604}
+    with open(path, "w") as handle:
+        handle.write("# release crossings\n")
+        for index, crossings in enumerate(releases):
+            for name, time in crossings.items():
+                handle.write(f"{index} {name} {levels[name]} {time}\n")
+
+
+def test_release_gaps_known_answer():
+    # AZA open at 7.9 (AZAB), AZS open at 9.3 (AZSB), RUN on at 10.4 (RUNB)
+    figures = steps.release_gaps([release()] * 4)
+    assert figures["aza_azs_gap_ns"] == pytest.approx(1.4, abs=1e-9)
+    assert figures["azs_run_gap_ns"] == pytest.approx(1.1, abs=1e-9)
+    assert figures["release_gap_ns"] == pytest.approx(1.1, abs=1e-9)
+
+
+def test_release_gaps_take_the_later_off_and_the_earlier_on_either_order():
+    # the later of the two gates opens a switch, the earlier of RUN and RUNB closes RUN
+    swapped = release(aza=7.9, azab=7.0, azs=9.3, azsb=9.1, run=10.4, runb=10.8)
+    assert steps.release_gaps([swapped] * 4) == steps.release_gaps([release()] * 4)
+    late_aza = release(aza=8.6)
+    assert steps.release_gaps([late_aza] * 4)["aza_azs_gap_ns"] == pytest.approx(0.7, abs=1e-9)
+    early_run = release(run=9.8)
+    assert steps.release_gaps([early_run] * 4)["azs_run_gap_ns"] == pytest.approx(0.5, abs=1e-9)
+
+
+def test_release_gaps_smallest_release_either_order():
+    tight_first = release(azs=8.4, azsb=8.3)
+    tight_last = release(run=9.6, runb=9.9)
+    for releases in ([tight_first, release(), release(), tight_last],
+                     [tight_last, release(), release(), tight_first]):
+        figures = steps.release_gaps(releases)
+        assert figures["aza_azs_gap_ns"] == pytest.approx(0.5, abs=1e-9)
+        assert figures["azs_run_gap_ns"] == pytest.approx(0.3, abs=1e-9)
+        assert figures["release_gap_ns"] == pytest.approx(0.3, abs=1e-9)
+
+
+def test_release_gaps_keep_the_sign_of_a_broken_order():
+    # AZS open before the AZA switch, and RUN on before AZS is open
+    figures = steps.release_gaps([release(azs=7.5, azsb=7.6, run=7.2, runb=7.4)] * 4)
+    assert figures["aza_azs_gap_ns"] == pytest.approx(-0.3, abs=1e-9)
+    assert figures["azs_run_gap_ns"] == pytest.approx(-0.4, abs=1e-9)
+    assert figures["release_gap_ns"] == pytest.approx(-0.4, abs=1e-9)
+
+
+def test_read_crossings_round_trip(tmp_path):
+    path = tmp_path / "release.txt"
+    releases = [release(), release(azs=8.4), release(), release(runb=9.9)]
+    write_crossings(path, releases)
+    assert steps.read_crossings(str(path)) == releases
+
+
+@pytest.mark.parametrize("name", ["release_missing_line.txt", "release_garbled.txt",
+                                  "release_not_crossed.txt", "empty.txt"])
+def test_read_crossings_refuses_bad_files(name):
+    with pytest.raises(steps.LevelError):
+        steps.read_crossings(os.path.join(CASES, name))
+
+
+def test_read_crossings_refuses_missing_file_and_repeats(tmp_path):
+    with pytest.raises(steps.LevelError):
+        steps.read_crossings(str(tmp_path / "release.txt"))
+    path = tmp_path / "release.txt"
+    write_crossings(path, [release()] * 3)
+    with pytest.raises(steps.LevelError):
+        steps.read_crossings(str(path))
+    with open(path, "a") as handle:
+        handle.write("2 azs 1.524 9.2\n")
+    with pytest.raises(steps.LevelError):
+        steps.read_crossings(str(path))
+
+
+def test_refresh_script_prints_release_gaps(tmp_path):
+    write_levels(tmp_path / "levels.txt", {"after": staircase([271.5] * 8)})
+    write_crossings(tmp_path / "release.txt", [release(), release(), release(azsb=9.6), release()])
+    result = run_script("refresh", str(tmp_path / "levels.txt"))
+    assert result.returncode == 0
+    assert figures_of(result.stdout) == {"step_mean_uv": pytest.approx(271.5, rel=1e-5),
+                                         "aza_azs_gap_ns": pytest.approx(1.4, abs=1e-5),
+                                         "azs_run_gap_ns": pytest.approx(0.8, abs=1e-5),
+                                         "release_gap_ns": pytest.approx(0.8, abs=1e-5)}
+    os.remove(tmp_path / "release.txt")
+    missing = run_script("refresh", str(tmp_path / "levels.txt"))
+    assert missing.returncode != 0
+    assert missing.stdout == ""
 
 
 # psr
