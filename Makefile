@@ -65,11 +65,13 @@ tolerance:
 
 # shortest bench of each block at the crossings of the supply, temperature and passive ranges, outside CI
 CROSSINGS := ss_cold,ff_hot_low,ss_cold_rc_low,ff_hot_rc_high
+CROSSING_JOBS ?= 4
 crossings: layout
-	signoff sim sweeps/crossings.toml loop --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings/loop
-	signoff sim sweeps/crossings.toml window --corner $(CROSSINGS) --at vstart=-0.4,0.4 --samples 0 -j 4 \
-	  --out build/crossings/window
-	signoff sim sweeps/crossings.toml refresh --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings/refresh
+	signoff sim sweeps/crossings.toml loop --corner $(CROSSINGS) --samples 0 -j $(CROSSING_JOBS) --out build/crossings/loop
+	signoff sim sweeps/crossings.toml window --corner $(CROSSINGS) --at vstart=-0.4,0.4 --samples 0 \
+	  -j $(CROSSING_JOBS) --out build/crossings/window
+	signoff sim sweeps/crossings.toml refresh --corner $(CROSSINGS) --samples 0 -j $(CROSSING_JOBS) \
+	  --out build/crossings/refresh
 	@cat build/crossings/loop/spec/values.csv build/crossings/window/spec/values.csv build/crossings/refresh/spec/values.csv
 
 # Ripple phase sweep of the psr deck, outside CI: tt and ss_cold without mismatch, and the worst

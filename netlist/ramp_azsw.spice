@@ -63,4 +63,18 @@ XMPR6 FP PRE FP VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.
 XMPR7 FN PREB FN VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMPR8 FN PRE FN VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
+* wire estimates to the floorplan sketch, 0.1 fF per um, until the block is drawn
+* The summing-node and F runs cross ramp_inswitch to the core's south edge. The A and O runs go on to
+* the amplifier's inputs and outputs in the core's north half.
+CWSP SP VSS 8f
+CWSN SN VSS 8f
+CWFP FP VSS 8f
+CWFN FN VSS 8f
+CWAP AP VSS 23f
+CWAN AN VSS 23f
+CWOP OP VSS 28f
+CWON ON VSS 28f
+CWVCM VCM VSS 10f
+CWVPREP VPREP VSS 10f
+CWVPREN VPREN VSS 10f
 .ends ramp_azsw

@@ -23,4 +23,13 @@ XMB6 VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.
 XMB71 VCM1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB72 VCM1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB8 VCM1 VCM1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+* wire estimates to the floorplan sketch, 0.1 fF per um, until the block is drawn
+* The block sits north of the core beside ramp_cmfb, with the IBIAS pin on that edge. VBP and
+* IBIAS (VBN) run to both the core and ramp_cmfb.
+CWIBIAS IBIAS VSS 10f
+CWVBP VBP VSS 6f
+CWVBNC VBNC VSS 3f
+CWVBPC VBPC VSS 3f
+CWVCM1 VCM1 VSS 3f
 .ends ramp_bias

@@ -92,10 +92,10 @@ XM71 aza_int_n_n0 az1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as
 XM72 aza_int_n az2 aza_int_n_n0 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XM73 aza_int_n az1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XM74 aza_int_n az2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM75 run_int_p0 az1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XM76 run_int az2 run_int_p0 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XM77 run_int az1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM78 run_int az2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM75 run_request_p0 az1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XM76 run_request az2 run_request_p0 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XM77 run_request az1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM78 run_request az2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM79 pre_int_n_n0 rst1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XM80 pre_int_n_n1 rst2 pre_int_n_n0 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XM81 pre_int_n aza_int pre_int_n_n1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -136,70 +136,201 @@ XM110 bb_int_n up1 phi1_n VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * output pairs
 * The 1/2 um stages switch 100 fF of switch gates in about 0.3 ns. The true output of a pair takes one
 * small stage more than its complement, which keeps the crossings within about 0.15 ns.
-XM111 P1 phi1_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM112 P1 phi1_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM113 P1B phi1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM114 P1B phi1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM115 P2B phi2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM116 P2B phi2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM117 P2 phi2_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM118 P2 phi2_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM119 BA ba_int_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM120 BA ba_int_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM111 p1_drive phi1_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM112 p1_drive phi1_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM113 p1b_drive phi1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM114 p1b_drive phi1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM115 p2b_drive phi2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM116 p2b_drive phi2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM117 p2_drive phi2_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM118 p2_drive phi2_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM119 ba_drive ba_int_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM120 ba_drive ba_int_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM121 ba_int ba_int_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM122 ba_int ba_int_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM123 BAB ba_int VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM124 BAB ba_int VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM125 BB bb_int_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM126 BB bb_int_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM123 bab_drive ba_int VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM124 bab_drive ba_int VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM125 bb_drive bb_int_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM126 bb_drive bb_int_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM127 bb_int bb_int_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM128 bb_int bb_int_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM129 BBB bb_int VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM130 BBB bb_int VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM131 TV tv_int_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM132 TV tv_int_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM129 bbb_drive bb_int VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM130 bbb_drive bb_int VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM131 tv_drive tv_int_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM132 tv_drive tv_int_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM133 tv_int tv_int_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM134 tv_int tv_int_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM135 TVB tv_int VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM136 TVB tv_int VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM137 TSB ts_int VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM138 TSB ts_int VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM135 tvb_drive tv_int VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM136 tvb_drive tv_int VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM137 tsb_drive ts_int VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM138 tsb_drive ts_int VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM139 ts_int_n ts_int VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM140 ts_int_n ts_int VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM141 TS ts_int_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM142 TS ts_int_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM141 ts_drive ts_int_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM142 ts_drive ts_int_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * AZA and AZAB open the amplifier-side auto-zero switches with slowed edges. Part of the switch charge
 * reaches the summing node through C_AZ, so the offset left by the release depends on this edge. Of the
 * lengths we tried, 0.45 um left the smallest offset over the three corners.
-XM143 AZA aza_int_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM144 AZA aza_int_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.45 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM143 aza_drive aza_int_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM144 aza_drive aza_int_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.45 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XM145 aza_int aza_int_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM146 aza_int aza_int_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM147 AZAB aza_int VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM148 AZAB aza_int VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.45 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM149 RUNB run_int VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM150 RUNB run_int VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM151 run_int_n run_int VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM152 run_int_n run_int VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM153 RUN run_int_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM154 RUN run_int_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM155 PRE pre_int_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM156 PRE pre_int_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM157 pre_int pre_int_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM158 pre_int pre_int_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM159 PREB pre_int VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM160 PREB pre_int VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM147 azab_drive aza_int VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM148 azab_drive aza_int VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.45 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* summing-node auto-zero switches, one slow stage behind AZA
-* The summing nodes must stay on VCM until the amplifier-side switches are fully open, so the release
-* edge of AZS comes about 2 ns after that of AZA at ss, still ahead of RUN.
-XM161 azs_int_n aza_int VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM162 azs_int_n aza_int VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM163 AZS azs_int_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM164 AZS azs_int_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* self-timed release
+* AZS opens only once the far ends of AZA and AZAB have both passed the switch thresholds, and RUN
+* closes only once those of AZS and AZSB have. The AZAB and AZSB sense inverters switch near 1.2 V and
+* the NOR inputs on AZA and AZS near 0.6 V, beyond where the switches turn off, and a slow pair behind
+* each NOR adds margin on the release edge alone. RUN is gated, not derived, so it still opens first on
+* entering auto-zero.
+
+* AZA switch open
+XM169 azab_far_n azab_sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM170 azab_far_n azab_sense VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XM171 aza_open aza_sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM172 aza_open azab_far_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM173 aza_open_p0 aza_sense VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM174 aza_open azab_far_n aza_open_p0 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM175 aza_open_n aza_open VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM176 aza_open_n aza_open VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM161 azs_int_n aza_open_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM162 azs_int_n aza_open_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* summing-node auto-zero switch drivers
+XM163 azs_drive azs_int_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM164 azs_drive azs_int_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM165 azs_int azs_int_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM166 azs_int azs_int_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM167 AZSB azs_int VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM168 AZSB azs_int VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM167 azsb_drive azs_int VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM168 azsb_drive azs_int VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* AZS switch open
+XM177 azsb_far_n azsb_sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM178 azsb_far_n azsb_sense VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XM179 azs_open azs_sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM180 azs_open azsb_far_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM181 azs_open_p0 azs_sense VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM182 azs_open azsb_far_n azs_open_p0 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM183 azs_open_n azs_open VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM184 azs_open_n azs_open VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM185 azs_open_late azs_open_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM186 azs_open_late azs_open_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* run gate and drivers
+XM187 run_gate_n_n0 azs_open_late VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM188 run_gate_n run_request run_gate_n_n0 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM189 run_gate_n azs_open_late VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM190 run_gate_n run_request VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM151 run_int run_gate_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM152 run_int run_gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM153 run_drive run_gate_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM154 run_drive run_gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM149 runb_drive run_int VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM150 runb_drive run_int VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* preset drivers
+* These are twice the other output pairs. With the 1/2 um pair behind the PRE lines' wire, the offset
+* left by a release after reset moved by up to 30 uV at ss_cold, so PRE must open with its old edge.
+XM155 pre_drive pre_int_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM156 pre_drive pre_int_n VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM157 pre_int pre_int_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM158 pre_int pre_int_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XM159 preb_drive pre_int VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM160 preb_drive pre_int VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* switch gate lines, wire estimates
+* Each line is its metal2 run from the driver to the switch gates, 0.1 fF per um split between both
+* ends with the kit's metal2 resistor between them, so the port is the far end at the switch gates.
+* The lengths come from the floorplan sketch: the lines to ramp_azsw run 40 um to the block and
+* 80 um along it to each of the mirrored P and N switches, those to ramp_inswitch 40 um more past
+* ramp_azsw, and those to ramp_cmfb 450 um around the core.
+
+* to ramp_cmfb, 450 um each
+CWP11 p1_drive VSS 22.5f
+RWP1 p1_drive P1 sky130_fd_pr__res_generic_m2 w=0.14 l=450
+CWP12 P1 VSS 22.5f
+CWP1B1 p1b_drive VSS 22.5f
+RWP1B p1b_drive P1B sky130_fd_pr__res_generic_m2 w=0.14 l=450
+CWP1B2 P1B VSS 22.5f
+CWP21 p2_drive VSS 22.5f
+RWP2 p2_drive P2 sky130_fd_pr__res_generic_m2 w=0.14 l=450
+CWP22 P2 VSS 22.5f
+CWP2B1 p2b_drive VSS 22.5f
+RWP2B p2b_drive P2B sky130_fd_pr__res_generic_m2 w=0.14 l=450
+CWP2B2 P2B VSS 22.5f
+
+* to ramp_inswitch, 240 um each
+CWBA1 ba_drive VSS 12f
+RWBA ba_drive BA sky130_fd_pr__res_generic_m2 w=0.14 l=240
+CWBA2 BA VSS 12f
+CWBAB1 bab_drive VSS 12f
+RWBAB bab_drive BAB sky130_fd_pr__res_generic_m2 w=0.14 l=240
+CWBAB2 BAB VSS 12f
+CWBB1 bb_drive VSS 12f
+RWBB bb_drive BB sky130_fd_pr__res_generic_m2 w=0.14 l=240
+CWBB2 BB VSS 12f
+CWBBB1 bbb_drive VSS 12f
+RWBBB bbb_drive BBB sky130_fd_pr__res_generic_m2 w=0.14 l=240
+CWBBB2 BBB VSS 12f
+CWTV1 tv_drive VSS 12f
+RWTV tv_drive TV sky130_fd_pr__res_generic_m2 w=0.14 l=240
+CWTV2 TV VSS 12f
+CWTVB1 tvb_drive VSS 12f
+RWTVB tvb_drive TVB sky130_fd_pr__res_generic_m2 w=0.14 l=240
+CWTVB2 TVB VSS 12f
+CWTS1 ts_drive VSS 12f
+RWTS ts_drive TS sky130_fd_pr__res_generic_m2 w=0.14 l=240
+CWTS2 TS VSS 12f
+CWTSB1 tsb_drive VSS 12f
+RWTSB tsb_drive TSB sky130_fd_pr__res_generic_m2 w=0.14 l=240
+CWTSB2 TSB VSS 12f
+
+* to ramp_azsw, 200 um each
+CWAZA1 aza_drive VSS 10f
+RWAZA aza_drive AZA sky130_fd_pr__res_generic_m2 w=0.14 l=200
+CWAZA2 AZA VSS 10f
+CWAZAB1 azab_drive VSS 10f
+RWAZAB azab_drive AZAB sky130_fd_pr__res_generic_m2 w=0.14 l=200
+CWAZAB2 AZAB VSS 10f
+CWAZS1 azs_drive VSS 10f
+RWAZS azs_drive AZS sky130_fd_pr__res_generic_m2 w=0.14 l=200
+CWAZS2 AZS VSS 10f
+CWAZSB1 azsb_drive VSS 10f
+RWAZSB azsb_drive AZSB sky130_fd_pr__res_generic_m2 w=0.14 l=200
+CWAZSB2 AZSB VSS 10f
+CWRUN1 run_drive VSS 10f
+RWRUN run_drive RUN sky130_fd_pr__res_generic_m2 w=0.14 l=200
+CWRUN2 RUN VSS 10f
+CWRUNB1 runb_drive VSS 10f
+RWRUNB runb_drive RUNB sky130_fd_pr__res_generic_m2 w=0.14 l=200
+CWRUNB2 RUNB VSS 10f
+CWPRE1 pre_drive VSS 10f
+RWPRE pre_drive PRE sky130_fd_pr__res_generic_m2 w=0.14 l=200
+CWPRE2 PRE VSS 10f
+CWPREB1 preb_drive VSS 10f
+RWPREB preb_drive PREB sky130_fd_pr__res_generic_m2 w=0.14 l=200
+CWPREB2 PREB VSS 10f
+
+* sense lines back from the switch gates, beside their drive lines, 200 um each
+CWSAZA1 AZA VSS 10f
+RWSAZA AZA aza_sense sky130_fd_pr__res_generic_m2 w=0.14 l=200
+CWSAZA2 aza_sense VSS 10f
+CWSAZAB1 AZAB VSS 10f
+RWSAZAB AZAB azab_sense sky130_fd_pr__res_generic_m2 w=0.14 l=200
+CWSAZAB2 azab_sense VSS 10f
+CWSAZS1 AZS VSS 10f
+RWSAZS AZS azs_sense sky130_fd_pr__res_generic_m2 w=0.14 l=200
+CWSAZS2 azs_sense VSS 10f
+CWSAZSB1 AZSB VSS 10f
+RWSAZSB AZSB azsb_sense sky130_fd_pr__res_generic_m2 w=0.14 l=200
+CWSAZSB2 azsb_sense VSS 10f
+
+
+* control inputs from the pins below the block, 40 um each
+CWCLK CLK VSS 4f
+CWRST RST VSS 4f
+CWAZ AZ VSS 4f
+CWSTEP STEP VSS 4f
+CWUP UP VSS 4f
 .ends ramp_clkgen

@@ -51,4 +51,15 @@ XM2G S2N P2 ON VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218
 XM2GP S2N P2B ON VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM2H R2N P2 CMC2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM2HP R2N P2B CMC2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wire estimates to the floorplan sketch, 0.1 fF per um, until the block is drawn
+* The block sits north of the core, beside the amplifier. VCM comes around the core from the
+* switches, and VBN, VBP and VCM1 are counted in ramp_bias, which drives them.
+CWO1P O1P VSS 4f
+CWO1N O1N VSS 4f
+CWOP OP VSS 4f
+CWON ON VSS 4f
+CWCMC1 CMC1 VSS 4f
+CWCMC2 CMC2 VSS 4f
+CWVCM VCM VSS 40f
 .ends ramp_cmfb

@@ -42,4 +42,19 @@ XMTS1 SP TS TP VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218
 XMTS2 SP TSB TP VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMTS3 SN TS TN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMTS4 SN TSB TN VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wire estimates to the floorplan sketch, 0.1 fF per um, until the block is drawn
+* The block sits between the Ci quad and ramp_azsw, so its plate and summing-node runs are short.
+* The reference and VCM runs come from the pins past ramp_clkgen and ramp_azsw.
+CWB1P B1P VSS 4f
+CWB2P B2P VSS 4f
+CWB1N B1N VSS 4f
+CWB2N B2N VSS 4f
+CWTP TP VSS 4f
+CWTN TN VSS 4f
+CWSP SP VSS 4f
+CWSN SN VSS 4f
+CWVREFP VREFP VSS 16f
+CWVREFN VREFN VSS 16f
+CWVCM VCM VSS 16f
 .ends ramp_inswitch
