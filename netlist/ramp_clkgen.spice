@@ -196,10 +196,10 @@ XM148 azab_drive aza_int VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.45 ad=0.2436
 
 * self-timed release
 * AZS opens only once the far ends of AZA and AZAB have both passed the switch thresholds, and RUN
-* closes only once those of AZS and AZSB have. The AZAB and AZSB sense inverters switch near 1.2 V and
-* the NOR inputs on AZA and AZS near 0.6 V, beyond where the switches turn off, and a slow pair behind
-* each NOR adds margin on the release edge alone. RUN is gated, not derived, so it still opens first on
-* entering auto-zero.
+* closes only once those of AZS and AZSB have. The senses switch at 0.83 to 1.14 V over the corners,
+* beyond the 1.52 to 1.67 V where the NMOS switches turn off and the 0.25 to 0.60 V where the PMOS
+* ones do, and a slow pair behind each NOR adds margin on the release edge alone. RUN is gated, not
+* derived, so it still opens first on entering auto-zero.
 
 * AZA switch open
 XM169 azab_far_n azab_sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
