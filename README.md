@@ -68,7 +68,11 @@ controller launches them from the falling edge of CLK. RST forces the preset and
 STEP say. A window starts with RST and AZ high for 3 cycles, one cycle with STEP low, then the steps. After
 power-up RST and AZ must stay high for 32 cycles, which ramp_ctrl does (see Servo-loop controller below).
 
-The release sequence of auto-zero is described in doc/release_offset.md.
+Auto-zero is released in order after the CLK rise that ends it, and each switch waits for the one before.
+PRE opens first, then the switch from AP to OP (AZA). AZS, which holds the summing node on VCM, opens only
+once sense lines from the far ends of the AZA and AZAB gate lines show that switch open, and RUN closes only
+once those of AZS and AZSB do. Entering auto-zero, RUN opens before either auto-zero switch closes
+(doc/release_offset.md).
 
 ### ramp_ctrl
 
@@ -85,25 +89,16 @@ The release sequence of auto-zero is described in doc/release_offset.md.
 | limit_hit | out | The run ended because one traverse reached STEP_LIMIT steps without passing the target |
 | hits[HIT_BITS-1:0] | out | Levels read on the target code over the run. Saturates |
 
-| Parameter | Default | Meaning |
-|---|---|---|
-| HOLD_CYCLES | 32 | Whole clock cycles of RST and AZ at the ramp after reset |
-| REFRESH_CYCLES | 2 | Length of an auto-zero refresh |
-| STEP_LIMIT | 6400 | Steps allowed in one traverse |
-| HIT_BITS | 16 | Width of hits |
+The parameters of ramp_ctrl are listed in doc/controller.md.
 
 ## Results
 
-The figures below come from the CI sign-off run of this commit (`signoff run signoff/ramp.toml` in `.ci/run`
-on a clean clone), with ramp_core simulated from the extraction of its drawn layout (capacitance only) and
-the other five blocks from their schematics. signoff's own table words the status as "met on the
-schematic" because the run mixes the two. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C, res and
-cap high) and ff_hot (1.89 V, 85 C, res and cap low). The mismatch run is six fixed-seed samples at tt.
-The model rows come from the real-number model, whose parameters the model bench takes from block runs at
-each corner (extracted core). The logic rows come from Icarus and the stock flow, with no transistor corner.
-Every row of the specification is met and every planted fault is caught, and both configurations end in
-SIGNOFF PASS. The project's own open items in signoff/pending (no row of the specification among them) are
-printed by every run.
+The figures come from the CI sign-off run of this commit (`.ci/run` on a clean clone), with ramp_core
+simulated from the extraction of its layout (capacitance only) and the other blocks from their schematics,
+which is why signoff's own table says "met on the schematic". The corners are tt (1.8 V, 27 C), ss_cold
+(1.71 V, 0 C, res and cap high) and ff_hot (1.89 V, 85 C, res and cap low), and the mismatch run is six
+fixed-seed samples at tt. The model rows come from the real-number model with parameters from block runs at
+each corner, and the logic rows from Icarus and the stock flow.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -130,16 +125,53 @@ printed by every run.
 | Worst setup slack, slow and fast, 5 % derate (ns) | at least 0 | 194.2 | | | OpenSTA |
 | Worst hold slack, slow and fast, 5 % derate (ns) | at least 0 | 0.107 | | | OpenSTA |
 
-The top and startup decks run ramp_ctrl inside ngspice (d_cosim with Icarus, bench/controller.inc) with a
-bench quantizer on OUTP minus OUTN whose code is 32 steps wide, so the controller holds the reset, steps
-up 33 times, refreshes the auto-zero for 2 cycles and steps down 35 times. bench/steps.py takes each leg from
-the controller's recorded STEP and UP and accepts 32 to 36 steps a leg. The power at ss_cold and ff_hot is
-printed by the same top bench but judged at tt only. The start-up figure is set by the schedule, RST and AZ
-high for 32 cycles after the 10 us supply ramp, where the controller's reset is released. The startup bench
-also prints cm_settle_us, from which both common modes stay within 2 mV of their final values.
+The top and startup decks run ramp_ctrl inside ngspice with a bench quantizer (doc/controller.md). The step
+noise is an estimate from .noise and the sampled kT/C, since ngspice has no periodic noise analysis.
 
-The step noise is an estimate from .noise and the sampled kT/C, since ngspice has no periodic noise analysis
-(doc/datasheet.md, Noise).
+## Floorplan and wire estimates
+
+ramp_core is drawn. The other five blocks are still schematics, and every net that leaves them and every
+switch gate line carries a wire estimate of 0.1 fF per um of metal, with the lengths below (um). A gate line is
+its capacitance split between its two ends, with the kit's metal2 resistor between them, so the sense lines of
+the self-timed release read the far end at the switch gates.
+
+```
+      +-----------------+-----------------+
+      |    ramp_bias    |    ramp_cmfb    |   VBP 60, VBNC VBPC VCM1 30, IBIAS 100,
+      +-----------------+-----------------+   O1 O CMC 40 each, VCM 400
+   +---------------------------------------+
+   |   ramp_core, mirrored about its axis  |   about 290 um square
+   |   amplifier, CF array, Ci quad and    |
+   |   F plate lines at the south edge     |
+   +---------------------------------------+   B T S 40, F 80, A 230, O 280 each
+   |  ramp_inswitch P  |  ramp_inswitch N  |   40 um tall
+   |  ramp_azsw P      |  ramp_azsw N      |   40 um tall
+   +---------------------------------------+   gate lines: ramp_azsw 200, ramp_inswitch 240,
+             |     ramp_clkgen     |            P1 P1B P2 P2B 450, sense lines 200 back
+             +---------------------+
+```
+
+## Pair table of the drawn core
+
+layout/pairs.py reads the extracted core and compares each P net with its N twin: the total capacitance and
+the coupling to VDD, VSS, each bias net and each net of the other pairs. The target is 2 % or 0.05 fF,
+whichever is larger, and the project row core_pair_balance in signoff/ramp_core.toml holds the worst entry
+to it. Before is the first drawing (extraction of the sign-off run of cf60a00), after is the mirror-symmetric
+one (extraction of the CI run of this commit). The worst entry is the one furthest over its tolerance (fF).
+
+| Pair | Total P / N, before | Worst entry, before | Total P / N, after | Worst entry, after |
+|---|---|---|---|---|
+| AP/AN | 33.85 / 31.95 | XN vs XP: 7.24 / 1.17 | 15.72 / 15.71 | XP vs XN: 0.62 / 0.57 |
+| SP/SN | 522.95 / 539.16 | FN vs FP: 13.92 / 17.28 | 599.60 / 599.70 | FN vs FP: 14.68 / 14.78 |
+| FP/FN | 597.92 / 602.51 | SN vs SP: 17.28 / 13.92 | 673.95 / 673.80 | SN vs SP: 14.78 / 14.68 |
+| O1P/O1N | 98.53 / 100.03 | YN vs YP: 12.96 / 0.90 | 41.68 / 41.68 | all equal |
+| OP/ON | 260.70 / 268.85 | VBN: 0.31 / 7.56 | 200.19 / 200.19 | all equal |
+| XP/XN | 83.54 / 86.39 | YN vs YP: 0.27 / 6.23 | 50.28 / 50.30 | AP vs AN: 0.62 / 0.57 |
+| YP/YN | 54.96 / 59.15 | XN vs XP: 6.23 / 0.27 | 22.35 / 22.35 | all equal |
+| ZP/ZN | 125.22 / 128.34 | ON vs OP: 2.23 / 1.42 | 111.18 / 111.18 | all equal |
+| TP/TN, B1, B2 | equal | | equal | |
+
+Before, 66 of 134 entries were over their tolerance, and after, none of 88.
 
 ## Documents
 
@@ -160,36 +192,19 @@ The step noise is an estimate from .noise and the sampled kT/C, since ngspice ha
 ## Running it
 
 On a fresh machine with the tools below, these two commands fetch the project and run the whole check, as
-CI does. .ci/run installs make and Python's venv from apt, puts pytest into build/venv and calls `make test`:
+CI does. .ci/run installs make and Python's venv from apt, puts pytest into build/venv and calls `make test`,
+which runs the unit tests, prints the open items of signoff/pending, builds the core's GDS and the
+controller for the decks, and runs `signoff run` on every configuration in signoff/:
 
     git clone <this repository> maar-slope && cd maar-slope
     bash .ci/run
 
-`make test` runs the unit tests, prints the open items of signoff/pending and runs `signoff run` on every
-configuration in signoff/ (ramp.toml for the whole ramp, ramp_core.toml for the drawn core), after building
-the core's GDS and compiling the controller for the decks. `signoff` is the project's sign-off tool. Only a
-run whose last line is SIGNOFF PASS is signed off: every check passed or had nothing to judge, with every
-row of the specification met at every corner, on the extracted core where it is drawn, and every planted
-fault caught. SIGNOFF OPEN means that everything that failed stands in signoff/pending, and SIGNOFF FAIL that
-something else failed.
-
-The main job, the whole-circuit staircase at typical with the controller in the loop (33 steps up, a
-2-cycle auto-zero refresh, 35 down), prints each held level and step:
-
-    make staircase
-
-One bench at one corner while designing: `make bench BENCH=window CORNER=tt`. The core's GDS alone:
-`make layout`, and its picture: `make picture`. The controller through the stock flow alone: `make flow`.
-The datasheet's curves from the last sign-off run in build/signoff/ramp: `make datasheet` (it installs
-matplotlib from PyPI into build/venv).
-
-Runs outside CI whose results are recorded above: the ripple phase sweep (about 35 min for each of its three
-configurations on 2 workers, SWEEP_JOBS sets more; it installs matplotlib from PyPI into build/venv for the
-plot), the 30-sample ripple run at the worst phases (seed 0, so samples 1 to 30), and the crossings:
-
-    make ripple-sweep
-    make ripple-mismatch
-    make crossings
+`signoff` is the project's sign-off tool, and only a run whose last line is SIGNOFF PASS is signed off: every
+check passed or had nothing to judge, every row of the specification is met at every corner, on the
+extracted core where it is drawn, and every planted fault is caught. SIGNOFF OPEN means that everything that
+failed stands in signoff/pending. The main job, the whole-circuit staircase at typical with the controller in
+the loop, is `make staircase`. The other make targets, and the runs outside CI whose results are recorded in
+doc/, are listed in doc/runtime.md.
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic 8.3, netgen, KLayout, Yosys with
 read_slang, OpenROAD and the stock flow (OpenROAD-flow-scripts) under $FLOW_HOME, the SKY130 PDK under

@@ -13,6 +13,14 @@ read at fall k + 2. When the code passes the target, the step launched one fall 
 so the ramp overshoots by one level before it comes back. For example, with a code 32 steps wide a leg
 takes about 34 steps up and 35 down.
 
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| HOLD_CYCLES | 32 | Whole clock cycles of RST and AZ at the ramp after reset |
+| REFRESH_CYCLES | 2 | Length of an auto-zero refresh |
+| STEP_LIMIT | 6400 | Steps allowed in one traverse |
+| HIT_BITS | 16 | Width of hits |
+
 ## Operation
 
 After reset RST and AZ stay high for 32 whole clock cycles at the ramp. The count starts at the first CLK
@@ -106,3 +114,13 @@ The CI run of this commit gives failures = 0 and unknown_outputs = 0.
 tests/faults/reverse_on_leaving_target.patch makes the controller reverse when the code leaves the
 target instead of when it passes it. A missing target code is then never left, so the missing case runs
 on to the step limit with no reversal, and logic_bench fails with 3 failed checks.
+
+## Controller in the whole circuit
+
+The top and startup decks run ramp_ctrl inside ngspice (d_cosim with Icarus, bench/controller.inc) with a
+bench quantizer on OUTP minus OUTN whose code is 32 steps wide, so the controller holds the reset, steps
+up 33 times, refreshes the auto-zero for 2 cycles and steps down 35 times. bench/steps.py takes each leg from
+the controller's recorded STEP and UP and accepts 32 to 36 steps a leg. The power at ss_cold and ff_hot is
+printed by the same top bench but judged at tt only. The start-up figure is set by the schedule, RST and AZ
+high for 32 cycles after the 10 us supply ramp, where the controller's reset is released. The startup bench
+also prints cm_settle_us, from which both common modes stay within 2 mV of their final values.

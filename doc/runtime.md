@@ -29,3 +29,23 @@ The window run is inside its 3-minute budget, and so are psr and the model bench
 where it had 73, and d_cosim adds its own events. The whole .ci/run on a clean clone with an empty HOME took
 26 min 44 s of wall time and 153 CPU minutes on 8 cores, including signoff/ramp_core.toml and the four
 planted faults (about 7.5 min of the wall time). The ripple sweep and the crossings are outside it.
+
+## Make targets
+
+The main job, the whole-circuit staircase at typical with the controller in the loop (33 steps up, a
+2-cycle auto-zero refresh, 35 down), prints each held level and step:
+
+    make staircase
+
+One bench at one corner while designing: `make bench BENCH=window CORNER=tt`. The core's GDS alone:
+`make layout`, and its picture: `make picture`. The controller through the stock flow alone: `make flow`.
+The datasheet's curves from the last sign-off run in build/signoff/ramp: `make datasheet` (it installs
+matplotlib from PyPI into build/venv).
+
+Runs outside CI whose results are recorded above: the ripple phase sweep (about 35 min for each of its three
+configurations on 2 workers, SWEEP_JOBS sets more; it installs matplotlib from PyPI into build/venv for the
+plot), the 30-sample ripple run at the worst phases (seed 0, so samples 1 to 30), and the crossings:
+
+    make ripple-sweep
+    make ripple-mismatch
+    make crossings
