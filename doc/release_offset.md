@@ -1,11 +1,27 @@
 # Window start, release sequence and release offset
 
-Auto-zero is released in a fixed order after the CLK rise that ends it. PRE opens first, then the switch
-from AP to OP (AZA) with gate edges slowed to about 1 ns, then, about 2 ns later at ss, the wide switch that
-holds the summing node on VCM (AZS), and RUN closes at phi1. The summing node is held firmly while AZA opens,
-so the charge that AZA sends through C_AZ does not depend on the level of F, and the offset that auto-zero
-leaves on the summing nodes is the same at every start and refresh level. Entering auto-zero, RUN opens
-before either auto-zero switch closes.
+Auto-zero is released in order after the CLK rise that ends it, and each switch waits for the one before.
+PRE opens first. After a reset the AZA release waits about 2 ns (tt) behind PRE through a slow pair on the
+near end of the PRE drivers, and its gate edges are slowed to about 1 ns. AZS, the wide switch that holds the
+summing node on VCM, opens only once sense lines from the far ends of the AZA and AZAB gate lines both show
+the AZA switch open (a NOR of the AZA sense and of an inverter on the AZAB sense), and RUN closes only once
+those of AZS and AZSB show AZS open. RUN is a NAND of its own request and "AZS open", so it is gated by AZS
+and not derived from it, and entering auto-zero RUN still opens before either auto-zero switch closes. Each
+sense line runs 200 um back from the switch gates. The senses switch at 0.83 to 1.14 V over the corners, past
+the levels at which the switches turn off.
+
+The summing node is held firmly while AZA opens, so the charge that AZA sends through C_AZ does not depend
+on the level of F, and the offset that auto-zero leaves on the summing nodes is the same at every start and
+refresh level. PRE's own channel charge lands on F, where it differs between FP and FN with the level, and
+reaches the amplifier inputs while AZA is still closed. That is why AZA waits behind PRE after a reset
+(doc/failures.md).
+
+The refresh bench prints each gap of the release: from the gate crossing at which the AZA switch's last
+device turns off to the one at which the AZS switch's last device turns off (aza_azs_gap_ns), and from there
+to the crossing at which RUN's first device turns on (azs_run_gap_ns). Each crossing is taken at the far end of
+the gate line, at VCM plus or minus the threshold of the switch device at that corner, read from probe devices
+in the deck. The project row release_gap holds the smaller of the two, over the bench's four releases, to at
+least 1 ns.
 
 Every window deck holds RST and AZ for 24 cycles before its hold cycle, because it starts from estimated
 levels and not from settled ones (a running part needs 3). window.cm_move_uv, the movement of both common
