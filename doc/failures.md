@@ -159,3 +159,17 @@ last 16. The circuit is not mended yet. It needs the output common mode held at 
 for example by a CMFB reference that follows the level its control devices need, and the item stands in
 signoff/pending (release_common_mode_step). The window bench prints step_settle_pct, the first step against
 the mean of the last 16, for every run.
+
+## Release offset moved by the preset's gate wire
+
+With the wire estimate of its gate line (20 fF and the metal2 resistor) on PRE and PREB, the offsets left
+after a reset followed the level, while those after a refresh stayed put. At ss_cold they read +9.7 and
+-30.8 uV after a start at -0.4 and +0.4 V, against -14.8 and -7.2 uV after a refresh, so
+refresh.offset_spread_uv rose to 40.5 uV (7.0 uV with the same circuit and no PRE wires). PRE's channel
+charge lands on F, where it differs between FP and FN with the level, and reaches the amplifier inputs
+through CF, the summing nodes and C_AZ while AZA is still closed. A slower PRE edge or an earlier AZA leaves
+that disturbance less time to settle. Gating AZA on far-end PRE sense lines, which add another 20 fF, gave
+76 uV. Doubling the PRE drivers gave 8.5 uV at ss_cold but 15.5 uV at tt, and wider AZA drivers made it
+worse (19.7 and 36.6 uV at tt). The PRE drivers are now doubled, and after a reset the AZA release waits
+about 2 ns behind PRE through a slow pair on the near end of the PRE drivers. The spread is 10.4, 8.0 and
+9.3 uV at tt, ss_cold and ff_hot (schematic switches, first drawing of the core, refresh bench).
