@@ -5,7 +5,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
 .PHONY: all test unit pending signoff cosim layout picture staircase bench tolerance crossings ripple-sweep \
-  ripple-mismatch flow datasheet clean
+  ripple-mismatch flow datasheet traverse clean
 
 all: unit
 
@@ -108,6 +108,31 @@ datasheet:
 	$(VENV)/bin/python -c "import matplotlib" 2>/dev/null || $(VENV)/bin/pip install -q matplotlib
 	$(VENV)/bin/python doc/datasheet_plots.py --run $(SIGNOFF_RUN) --out doc/datasheet \
 	  --ripple tt=$(SWEEP)/tt.csv ss_cold=$(SWEEP)/ss_cold.csv "tt sample 3=$(SWEEP)/tt_sample_3.csv"
+
+# Whole-span traverse on the transistors at one corner, outside CI: reset at -0.4 V and 2,930 steps up,
+# about 2 h of one core. A signoff sim run stops at 30 minutes, so a short run of the deck gives the
+# deck and cells and ngspice runs the whole count on them. The model bench then runs at the same corner
+# and bench/traverse.py compares the two. The traverse is kept once made; delete its folder to redo it.
+TRAVERSE_STEPS := 2930
+TRAVERSE := build/traverse/$(CORNER)
+traverse: $(TRAVERSE)/traverse.txt
+	rm -rf $(TRAVERSE)/model
+	signoff sim signoff/ramp.toml model --corner $(CORNER) --samples 0 -j 1 --out $(TRAVERSE)/model
+	$(PYTHON) bench/traverse.py $(TRAVERSE)/traverse.txt $(TRAVERSE)/model/spec/model/$(CORNER)/model_levels.txt \
+	  --commit "$$(cat $(TRAVERSE)/commit)" --corner $(CORNER) | tee $(TRAVERSE)/compare.txt
+
+build/traverse/%/traverse.txt: | layout
+	rm -rf build/traverse/$* && mkdir -p build/traverse/$*/run
+	signoff sim sweeps/traverse.toml traverse --corner $* --samples 0 -j 1 --out build/traverse/$*/short
+	cp build/traverse/$*/short/spec/traverse/$*/run.sp build/traverse/$*/short/spec/traverse/$*/cells.spice \
+	  build/traverse/$*/short/spice/.spiceinit build/traverse/$*/run/
+	sed -i 's/^\.param traverse_steps=8$$/.param traverse_steps=$(TRAVERSE_STEPS)/' build/traverse/$*/run/run.sp
+	grep -q '^\.param traverse_steps=$(TRAVERSE_STEPS)$$' build/traverse/$*/run/run.sp
+	echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- netlist bench layout || echo ' with local changes')" \
+	  > build/traverse/$*/commit
+	cd build/traverse/$*/run && /usr/bin/time -v ngspice -b run.sp > run.log 2> time.log
+	grep -q '^traverse_levels = $(TRAVERSE_STEPS)$$' build/traverse/$*/run/run.log
+	mv build/traverse/$*/run/traverse.txt $@
 
 clean:
 	rm -rf build
