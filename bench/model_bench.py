@@ -6,6 +6,7 @@ import re
 import resource
 import subprocess
 import sys
+import time
 import tomllib
 
 import model_figures
@@ -25,6 +26,16 @@ RUNS = {
 
 VERILOG = ["model/ramp_model.sv", "logic/ramp_ctrl.sv", "bench/model_tb.sv"]
 
+# Lines added inside ramp_top for a deck. model_params moves the level without a release by taking
+# charge off one summing node and putting it on the other, up from move_up and back from move_down,
+# which the deck's move_* parameters set.
+MOVE_WAVE = ("pwl(0 0 {move_up} 0 {move_up+100n} {move_charge/move_time} {move_up+move_time}"
+             " {move_charge/move_time} {move_up+move_time+100n} 0 {move_down} 0 {move_down+100n}"
+             " {-move_charge/move_time} {move_down+move_time} {-move_charge/move_time} {move_down+move_time+100n} 0)")
+INSIDE_TOP = {
+    "model_params": [f"IMOVEP SP VSS {MOVE_WAVE}", f"IMOVEN VSS SN {MOVE_WAVE}"],
+}
+
 
 class BenchError(Exception):
     pass
@@ -37,11 +48,11 @@ def setting(name):
     return value
 
 
-def top_wiring():
+def top_wiring(inside=()):
     lines = open(os.path.join(ROOT, "netlist", "ramp_top.spice")).read().splitlines()
     start = next(index for index, line in enumerate(lines) if line.lower().startswith(".subckt ramp_top"))
     end = next(index for index, line in enumerate(lines) if line.lower().startswith(".ends"))
-    return lines[start:end + 1]
+    return lines[start:end] + list(inside) + [lines[end]]
 
 
 def spice_options(header):
@@ -68,7 +79,7 @@ def prepare(name, folder, header, netlist):
                 deck += [f".include {header}"] + spice_options(header) + [f".include {netlist}"]
                 cells_placed = True
             if target.endswith("ramp_top.spice"):
-                deck += top_wiring()
+                deck += top_wiring(INSIDE_TOP.get(name, ()))
             continue
         deck.append(f".include {os.path.join(ROOT, 'bench', target)}")
     path = os.path.join(folder, name + ".sp")
@@ -82,24 +93,37 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def run_spice(name, folder, header, netlist):
+def start_spice(name, folder, header, netlist):
+    """Start one ngspice run of our deck, one thread, in the background."""
     output, _ = RUNS[name]
     deck = prepare(name, folder, header, netlist)
     result_path = os.path.join(folder, output)
     if os.path.exists(result_path):
         os.remove(result_path)
     log_path = os.path.join(folder, name + ".log")
-    before = cpu_seconds()
     with open(log_path, "w") as log:
-        status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
-    spent = cpu_seconds() - before
-    text = open(log_path).read()
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    return {"name": name, "process": process, "log": log_path, "result": result_path}
+
+
+def finish_spice(run):
+    """Wait for a run and return its levels and CPU seconds."""
+    _, status, usage = os.wait4(run["process"].pid, 0)
+    run["process"].returncode = os.waitstatus_to_exitcode(status)
+    spent = usage.ru_utime + usage.ru_stime
+    text = open(run["log"]).read()
     errors = [line for line in text.splitlines() if re.match(r"\s*error", line, re.I)
               or re.search(r"measure failed|timestep too small|simulation interrupted", line, re.I)]
-    if status != 0 or errors:
-        raise BenchError(f"{name}: ngspice exit {status}; " + "; ".join(errors[:3]))
-    return read_levels(result_path), spent
+    if run["process"].returncode != 0 or errors:
+        raise BenchError(f"{run['name']}: ngspice exit {run['process'].returncode}; " + "; ".join(errors[:3]))
+    return read_levels(run["result"]), spent
+
+
+def stop_all(runs):
+    for run in runs:
+        if run["process"].returncode is None:
+            run["process"].kill()
+            run["process"].wait()
 
 
 def run_model(folder, values):
@@ -163,16 +187,36 @@ def main():
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
             handle.write("\n".join(SPICEINIT) + f"\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
 
+        # The three ngspice runs are independent and each takes one thread. signoff counts a command as
+        # one core, so they run one after another unless MODEL_JOBS allows more side by side.
+        jobs = int(os.environ.get("MODEL_JOBS", "1"))
+        if jobs < 1:
+            raise BenchError(f"MODEL_JOBS is {jobs}, not a count of runs")
         spent = {}
-        amp, spent["model_amp"] = run_spice("model_amp", folder, header, netlist)
-        params, spent["model_params"] = run_spice("model_params", folder, header, netlist)
-        parameters = model_figures.parameters(amp, params)
-        report(parameters, spent)
+        started = time.monotonic()
+        waiting = list(RUNS)
+        runs = {}
 
-        model, spent["icarus"] = run_model(folder, parameters["model"])
-        windows, spent["model_windows"] = run_spice("model_windows", folder, header, netlist)
+        def fill():
+            while waiting and sum(run["process"].returncode is None for run in runs.values()) < jobs:
+                name = waiting.pop(0)
+                runs[name] = start_spice(name, folder, header, netlist)
+
+        try:
+            fill()
+            amp, spent["model_amp"] = finish_spice(runs["model_amp"])
+            fill()
+            params, spent["model_params"] = finish_spice(runs["model_params"])
+            parameters = model_figures.parameters(amp, params)
+            report(parameters, spent)
+            model, spent["icarus"] = run_model(folder, parameters["model"])
+            fill()
+            windows, spent["model_windows"] = finish_spice(runs["model_windows"])
+        finally:
+            stop_all(runs.values())
+        wall = time.monotonic() - started
         figures, model_steps, transistor_steps = model_figures.model_figures(model, windows)
-    except (BenchError, LevelError, OSError, KeyError, StopIteration) as error:
+    except (BenchError, LevelError, OSError, KeyError, StopIteration, ValueError) as error:
         print(f"model_bench.py: {error}", file=sys.stderr)
         return 1
 
@@ -182,7 +226,7 @@ def main():
     for name in model_figures.STARTS:
         print(f"# mean step from {model_figures.STARTS[name]:+.1f} V: model {model_steps[name]:.3f} uV,"
               f" transistors {transistor_steps[name]:.3f} uV")
-    print(f"# cpu {sum(spent.values()):.0f} s: " + ", ".join(f"{key} {value:.1f} s" for key, value in spent.items()))
+    print(f"# wall {wall:.0f} s, cpu {sum(spent.values()):.0f} s: " + ", ".join(f"{key} {value:.1f} s" for key, value in spent.items()))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -15,6 +15,12 @@ CAP_ROWS = ["tp", "tn", "sp", "sn", "ap", "an"]
 # window starts, as segment names of the level files
 STARTS = {"low": -0.4, "mid": 0.0, "high": 0.4}
 
+# steps at each level of the single-release part of model_params.sp, in time order, and the least
+# move between them
+LEVELS = ("low", "high", "back")
+LEVEL_STEPS = 8
+MIN_LEVEL_SPAN_V = 0.5
+
 # seconds between reads of the held level with the clock stopped, in model_params.sp
 STOPPED_HOLD_S = 20e-6
 CLOCK_PERIOD_S = 1e-6
@@ -158,15 +164,24 @@ def parameters(amp_segments, param_segments):
     stopped = need(param_segments, "stopped", 2)
     leak = (stopped[1] - stopped[0]) * 1e-6 / STOPPED_HOLD_S * CLOCK_PERIOD_S
 
-    # Level part of the step: the mean step after each release less what the release offset,
-    # the held fraction and the leakage put in, at the mean level of those steps.
+    # Level part of the step at levels reached from the same release at -0.4 V: the mean step less what
+    # the release offset, the held fraction and the leakage put in, at the mean level of those steps.
+    # The release part is the same in all, so the slope holds none of it. The level goes up and comes
+    # back, and the slope is taken against the mean of the two low levels, which takes out a drift
+    # that goes on in time at the same rate.
+    firsts = need(param_segments, "level", len(LEVELS))
     level_parts = {}
-    for index, name in enumerate(STARTS):
-        levels = [starts[index] + value * 1e-6 for value in need(param_segments, name, 5)]
+    for index, name in enumerate(LEVELS):
+        levels = [firsts[index] * 1e-6 + value * 1e-6 for value in need(param_segments, name, LEVEL_STEPS + 1)]
         step = mean_step(levels)
         middle = mean(levels[:-1])
-        level_parts[name] = (middle, step - releases[index] - leak - (held - 1.0) * middle)
-    (low_level, low_part), (high_level, high_part) = level_parts["low"], level_parts["high"]
+        level_parts[name] = (middle, step - releases[0] - leak - (held - 1.0) * middle)
+    low_level = mean([level_parts[name][0] for name in ("low", "back")])
+    low_part = mean([level_parts[name][1] for name in ("low", "back")])
+    high_level, high_part = level_parts["high"]
+    for name in ("low", "back"):
+        if not high_level - level_parts[name][0] > MIN_LEVEL_SPAN_V:
+            raise LevelError(f"the level moved by {high_level - level_parts[name][0]:.3f} V, too little for a slope")
     level_slope = (high_part - low_part) / (high_level - low_level)
 
     return {

@@ -206,12 +206,23 @@ def amp_table(dc_fF=1.0, cf_fF=8000.0, swap=False):
     return rows
 
 
-def params_table(low_step=273.0, high_step=273.0, offsets=(0.0, 0.0, 0.0), stopped=(0.0, 0.0)):
-    rows = {"offset": list(offsets), "start": [-400000.0, 0.0, 400000.0]}
-    for name, step in (("low", low_step), ("mid", 273.0), ("high", high_step)):
-        rows[name] = [step * index for index in range(5)]
+LEVEL_FIRSTS = (-396000.0, 374000.0, -391000.0)
+
+
+def params_table(steps=(273.0, 273.0, 273.0), offsets=(0.0, 0.0, 0.0), stopped=(0.0, 0.0), levels=LEVEL_FIRSTS):
+    """Offsets and levels after releases at -0.4, 0 and +0.4 V, and 8 steps at -0.4, +0.37 and -0.4 V
+    after one release."""
+    rows = {"offset": list(offsets), "start": [-400000.0, 0.0, 400000.0], "level": list(levels)}
+    for name, step in zip(("low", "high", "back"), steps):
+        rows[name] = [step * index for index in range(9)]
     rows["stopped"] = list(stopped)
     return rows
+
+
+def level_span(steps, levels=LEVEL_FIRSTS):
+    """Mean level of the high steps less that of both low ones, in V; 8 steps sit 3.5 steps above the first."""
+    middles = [(first + 3.5 * step) * 1e-6 for first, step in zip(levels, steps)]
+    return middles[1] - (middles[0] + middles[2]) / 2
 
 
 def test_gain_from_capacitor_ratio():
@@ -229,17 +240,43 @@ def test_swapped_capacitors_fail():
         model_figures.parameters(amp_table(swap=True), params_table())
 
 
-def test_level_slope_from_two_levels():
-    # the first top-plate switch: 238 uV at -0.4 V and 307 uV at +0.4 V
-    values = model_figures.parameters(amp_table(), params_table(low_step=238.0, high_step=307.0))
-    # the mean levels of the four steps sit 1.5 steps above each start
-    # and the held fraction, which the model applies apart, is taken out
-    span = 0.8 + 1.5 * (307.0 - 238.0) * 1e-6
+def test_level_slope_from_one_release():
+    # the first top-plate switch: 238 uV at -0.4 V and 307 uV at +0.37 V
+    steps = (238.0, 307.0, 238.0)
+    values = model_figures.parameters(amp_table(), params_table(steps=steps))
+    # the held fraction, which the model applies apart, is taken out
     held = values["model"]["ALPHA"]
     assert 0 < 1.0 - held < 1e-6
-    assert values["model"]["LEVEL_SLOPE"] == pytest.approx(69e-6 / span + 1.0 - held, rel=1e-6)
-    falling = model_figures.parameters(amp_table(), params_table(low_step=307.0, high_step=238.0))
-    assert falling["model"]["LEVEL_SLOPE"] < 0
+    assert values["model"]["LEVEL_SLOPE"] == pytest.approx(69e-6 / level_span(steps) + 1.0 - held, rel=1e-6)
+    falling = (307.0, 238.0, 307.0)
+    values = model_figures.parameters(amp_table(), params_table(steps=falling))
+    assert values["model"]["LEVEL_SLOPE"] == pytest.approx(-69e-6 / level_span(falling) + 1.0 - held, rel=1e-6)
+
+
+def test_drift_in_time_is_not_a_slope():
+    # the step rises by 0.1 uV from each level to the next in time, and the high level adds 0.3 uV
+    steps = (273.2, 273.6, 273.4)
+    values = model_figures.parameters(amp_table(), params_table(steps=steps))
+    held = values["model"]["ALPHA"]
+    assert values["model"]["LEVEL_SLOPE"] == pytest.approx(0.3e-6 / level_span(steps) + 1.0 - held, rel=1e-6)
+    flat = model_figures.parameters(amp_table(), params_table(steps=(273.2, 273.3, 273.4)))
+    assert flat["model"]["LEVEL_SLOPE"] == pytest.approx(1.0 - held, rel=1e-6)
+
+
+def test_level_slope_holds_no_release_offset():
+    steps = (273.2, 273.5, 273.2)
+    plain = model_figures.parameters(amp_table(), params_table(steps=steps))
+    offset = model_figures.parameters(amp_table(), params_table(steps=steps, offsets=(-15.6, -8.7, -2.1)))
+    assert offset["model"]["LEVEL_SLOPE"] == pytest.approx(plain["model"]["LEVEL_SLOPE"], rel=1e-9)
+
+
+def test_level_that_did_not_move_fails():
+    with pytest.raises(LevelError):
+        model_figures.parameters(amp_table(), params_table(levels=(-396000.0, -390000.0, -391000.0)))
+    with pytest.raises(LevelError):
+        model_figures.parameters(amp_table(), params_table(levels=(-396000.0, 374000.0, 300000.0)))
+    with pytest.raises(LevelError):
+        model_figures.parameters(amp_table(), params_table(levels=(374000.0, -396000.0, 374000.0)))
 
 
 def test_offsets_fit_through_three_levels():
@@ -264,6 +301,10 @@ def test_missing_block_figure_fails():
         model_figures.parameters(amp, params_table())
     params = params_table()
     params["offset"] = params["offset"][:2]
+    with pytest.raises(LevelError):
+        model_figures.parameters(amp_table(), params)
+    params = params_table()
+    params["high"] = params["high"][:-1]
     with pytest.raises(LevelError):
         model_figures.parameters(amp_table(), params)
 
