@@ -170,7 +170,7 @@ def report(parameters, spent):
         "VREF": "bench reference, 1.0 V",
         "ALPHA": "gain and capacitors, ac run model_amp",
         "LEAK_V": "held level with the clock stopped, transient model_params",
-        "LEVEL_SLOPE": "level parts at -0.4 and +0.4 V, transient model_params",
+        "LEVEL_SLOPE": "level parts at -0.4, +0.37 and -0.4 V after one release, transient model_params",
         "OFFSET_V": "offsets and charge gain, transient model_params and ac run model_amp",
         "OFFSET_SLOPE": "same",
         "OFFSET_CURVE": "same",

@@ -2,37 +2,37 @@
 .include ../netlist/ramp_top.spice
 .include stimulus.inc
 .include initial.inc
-.param vstart=-0.4 vstart_late=0 preset_move=78u vstart_last=0.4 preset_move_last=84u
+.param vstart=-0.4 vstart_late=0 preset_move=74u vstart_last=0.4 preset_move_last=80u
 
 * controls launched at CLK falling edges:
 * reset at -0.4 V 0 to 23, hold 24, steps 25 to 40, hold 41 and 42 while the level moves up, steps 43 to 58,
-* hold 59 and 60 while it moves back, steps 61 to 76, hold 77
-* reset at 0 V 78 to 82, hold 83
-* reset at +0.4 V 84 to 88, hold 89, then the clock stops high at the rise of 90
+* hold 59 and 60 while it moves back, steps 61 to 72, hold 73
+* reset at 0 V 74 to 78, hold 79
+* reset at +0.4 V 80 to 84, hold 85, then the clock stops high at the rise of 86
 * The first reset is long for the same reason as in the window deck. The later ones start from a
 * running part, which needs 3 cycles, and get 5 because the common modes still moved by 0.6 mV
 * in the last of 3 after the move from -0.4 V.
-.param clock_pulses=90 clock_stop=90.5u
-VRST rst_s 0 pwl(0 {vdd} 24u {vdd} 24.001u 0 78u 0 78.001u {vdd} 83u {vdd} 83.001u 0
-+ 84u 0 84.001u {vdd} 89u {vdd} 89.001u 0)
-VAZ az_s 0 pwl(0 {vdd} 24u {vdd} 24.001u 0 78u 0 78.001u {vdd} 83u {vdd} 83.001u 0
-+ 84u 0 84.001u {vdd} 89u {vdd} 89.001u 0)
+.param clock_pulses=86 clock_stop=86.5u
+VRST rst_s 0 pwl(0 {vdd} 24u {vdd} 24.001u 0 74u 0 74.001u {vdd} 79u {vdd} 79.001u 0
++ 80u 0 80.001u {vdd} 85u {vdd} 85.001u 0)
+VAZ az_s 0 pwl(0 {vdd} 24u {vdd} 24.001u 0 74u 0 74.001u {vdd} 79u {vdd} 79.001u 0
++ 80u 0 80.001u {vdd} 85u {vdd} 85.001u 0)
 VSTEP step_s 0 pwl(0 0 25u 0 25.001u {vdd} 41u {vdd} 41.001u 0 43u 0 43.001u {vdd} 59u {vdd} 59.001u 0
-+ 61u 0 61.001u {vdd} 77u {vdd} 77.001u 0)
++ 61u 0 61.001u {vdd} 73u {vdd} 73.001u 0)
 VUP up_s 0 {vdd}
 
 * Level moves without a release: model_bench.py places a current source on each summing node inside
 * ramp_top, which takes move_charge off SP and puts it on SN from move_up for move_time, and the other
 * way from move_down. The amplifier holds the summing nodes, so the charge lands on CF and the output
 * moves by about 2 move_charge / CF, from -0.4 V to about +0.37 V and back, while the release offset
-* stays that of -0.4 V. After each move the step settles with a time constant of 3 to 4 cycles, and
-* after the release it keeps rising for tens of cycles, so only the last 8 steps of each level count,
-* and the two levels at -0.4 V, before and after, take out a drift that is even in time.
+* stays that of -0.4 V. After each move the step settles over 4 to 10 cycles, and after the release
+* it keeps rising for about 40 cycles, so only the last 8 steps at each level count, and the two
+* levels at -0.4 V, before and after, take out a drift that goes on at the same rate.
 .param move_up=42.1u move_down=60.1u move_time=1.8u move_charge=3.2p
 
 .control
 save v(outp) v(outn) v(xdut.sp) v(xdut.sn)
-tran 1n 111u 0 100n
+tran 1n 107u 0 100n
 let vd = v(outp) - v(outn)
 let vs = v(xdut.sp) - v(xdut.sn)
 
@@ -42,8 +42,8 @@ echo "# summing-node offsets and held levels in uV" > params.txt
 * summing-node offset and held level late in phi1 of each hold cycle after a release
 let hold_cycles = vector(3)
 let hold_cycles[0] = 24
-let hold_cycles[1] = 83
-let hold_cycles[2] = 89
+let hold_cycles[1] = 79
+let hold_cycles[2] = 85
 let index = 0
 while index < 3
   let offset = 1
@@ -66,13 +66,13 @@ while index < 3
   let index = index + 1
 end
 
-* held levels of the last 8 steps at each level, cycles 33 to 41, 51 to 59 and 69 to 77, each in uV
+* held levels of the last 8 steps at each level, cycles 33 to 41, 51 to 59 and 65 to 73, each in uV
 * from its first, which is printed apart. Each is measured on the difference, because a measure
 * keeps about seven digits, which is 0.1 uV at 0.4 V.
 let first_cycles = vector(3)
 let first_cycles[0] = 33
 let first_cycles[1] = 51
-let first_cycles[2] = 69
+let first_cycles[2] = 65
 let window = 0
 while window < 3
   let first = 10
@@ -108,12 +108,12 @@ while window < 3
   let window = window + 1
 end
 
-* held level with the clock stopped high, at 90.99 us and 110.99 us
+* held level with the clock stopped high, at 86.99 us and 106.99 us
 let first = 10
-meas tran first find vd at=90.99u
+meas tran first find vd at=86.99u
 let moved_uv = (vd - first)*1e6
 let drift = 1e6
-meas tran drift find moved_uv at=110.99u
+meas tran drift find moved_uv at=106.99u
 if abs(first) > 1
   echo "hold measure failed"
   quit 1
