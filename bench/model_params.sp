@@ -1,4 +1,4 @@
-* model parameters: steps at -0.4, +0.4 and -0.4 V after one release, offsets after releases at -0.4, 0 and +0.4 V, held level
+* model parameters: steps at -0.4 V, near +0.4 V and back after one release, offsets after releases at -0.4, 0 and +0.4 V, held level
 .include ../netlist/ramp_top.spice
 .include stimulus.inc
 .include initial.inc
