@@ -136,19 +136,18 @@ its capacitance split between its two ends, with the kit's metal2 resistor betwe
 the self-timed release read the far end at the switch gates.
 
 ```
-      +-----------------+-----------------+
+             +---------------------+
+             |     ramp_clkgen     |            gate lines: ramp_azsw 200, ramp_inswitch 240,
+   +---------------------------------------+   P1 P1B P2 P2B 450, sense lines 200 back
+   |  ramp_azsw P      |  ramp_azsw N      |   40 um tall
+   |  ramp_inswitch P  |  ramp_inswitch N  |   40 um tall
+   +---------------------------------------+   B T S 40, F 80, A 230, O 280 each
+   |   ramp_core, mirrored about its axis  |   about 290 um tall
+   |   Ci quad and F plate lines north,    |
+   |   CF array, amplifier south           |
+   +---------------------------------------+
       |    ramp_bias    |    ramp_cmfb    |   VBP 60, VBNC VBPC VCM1 30, IBIAS 100,
       +-----------------+-----------------+   O1 O CMC 40 each, VCM 400
-   +---------------------------------------+
-   |   ramp_core, mirrored about its axis  |   about 290 um square
-   |   amplifier, CF array, Ci quad and    |
-   |   F plate lines at the south edge     |
-   +---------------------------------------+   B T S 40, F 80, A 230, O 280 each
-   |  ramp_inswitch P  |  ramp_inswitch N  |   40 um tall
-   |  ramp_azsw P      |  ramp_azsw N      |   40 um tall
-   +---------------------------------------+   gate lines: ramp_azsw 200, ramp_inswitch 240,
-             |     ramp_clkgen     |            P1 P1B P2 P2B 450, sense lines 200 back
-             +---------------------+
 ```
 
 ## Pair table of the drawn core

@@ -173,3 +173,14 @@ that disturbance less time to settle. Gating AZA on far-end PRE sense lines, whi
 worse (19.7 and 36.6 uV at tt). The PRE drivers are now doubled, and after a reset the AZA release waits
 about 2 ns behind PRE through a slow pair on the near end of the PRE drivers. The spread is 10.4, 8.0 and
 9.3 uV at tt, ss_cold and ff_hot (schematic switches, first drawing of the core, refresh bench).
+
+## Release offset of the symmetric core
+
+The first mirror-symmetric drawing of the core had no coupling from either output to either input, and
+refresh.offset_spread_uv read 18.05 uV at tt against its 18 uV. Its offsets were +8.9 and -9.2 uV after starts
+at -0.4 and +0.4 V, a pure level term: each output still reaches its own input through its open auto-zero
+switch, and the first drawing's stray cross coupling had happened to cancel that. A mirrored coupling from OP
+to AN and from ON to AP, set by a gap under the output trunk, takes it out. At 0.033 fF the spread was
+5.1 uV, but the loop bench, which breaks the loop at the outputs outside the core, then read pm_deg of -180
+degrees at every corner. At 0.020 fF the spread is 10.2, 3.7 and 7.4 uV at tt, ss_cold and ff_hot, and every
+loop row holds.

@@ -6,21 +6,35 @@ then runs on its extraction. `make picture` renders the picture below with layou
 
 ![ramp_core](ramp_core.png)
 
-The transistors sit in rows of single-finger units whose guard rings merge. Each current-source group repeats
-P N N P, and the input pair is drawn as a dummy, P N N P and a dummy. Sources, gates and drains rise on metal2
-to metal3 buses above each row, which run to metal4 trunks on the right. CMC1 has its own trunk on the left,
-because 0.6 fF from CMC1 to OP and ON, where buses crossed the trunks, turned the measured first-stage
-common-mode loop positive in the loop bench. The inputs are not balanced yet: the AN trunk sits beside the VDD trunk
-and the XN bus beside the AP bus, so AN has 2.8 fF to VDD against 0.57 fF for AP and AP has 7.2 fF to XN
-against 1.2 fF from AN to XP. That moves the step by up to 2.5 % under supply ripple without mismatch. Two
-rebalanced drawings cut the ripple shift but broke another row, so they were taken back (doc/failures.md).
+The core is drawn mirror-symmetric about a vertical axis. The script draws the P side on the left and
+mirrors it to the N side with flipped device twins, and the nets that both sides share (VSS, VDD, TAIL, VBN,
+VBP, VBNC, VBPC, CMC1, CMC2) run in a 12 um gap on the axis. The input pair is a common-centroid quad across
+the axis, whose gates and drains cross over in the gap, and only four short horizontal wires there are not
+mirrored. The current sources, cascodes and second stage sit in rows below the CF array, and the Miller
+capacitors form a 2 by 2 block on each side beside the second stage, with their nulling resistors.
+
+Each output has a small drawn coupling to the opposite input (OP to AN, ON to AP), 0.020 fF a side, set by a
+0.8 um gap under the output trunk. Without it the first symmetric drawing left a release offset that followed
+the level, and refresh.offset_spread_uv read 18.05 uV at tt against its 18 uV (doc/failures.md). The coupling is
+capped by the loop bench, which breaks the loop at the outputs outside the core. From about 0.027 fF that bench
+sees this path close a positive loop, and at 0.033 fF it read pm_deg of -180 degrees at every corner.
+
+The pair table (layout/pairs.py, `make pairs`, and the bench `pairs` of signoff/ramp_core.toml) compares each
+P net of the extraction with its N twin: the total capacitance, the coupling to the supplies and each bias
+net, and the coupling to both members of every other pair, against 2 % or 0.05 fF, whichever is larger.
+The README carries the table before and after the redrawing. In the first drawing, which stacked each group
+in rows with metal4 trunks on the right, AN had 2.81 fF to VDD against 0.57 fF for AP and the step moved by
+up to 2.5 % under supply ripple without mismatch. The symmetric drawing moves it by about 0.01 %
+(doc/ripple.md).
 
 CF is a checkerboard of 16 units a side inside a ring of 28 dummy units, whose plates are joined and tied to
-VSS. Top plates go up to metal5 lines and bottom plates down to metal2 lines between the rows, and the P lines
-leave on the left (SP, FP) and the N lines on the right (SN, FN). The Miller capacitors are 4 units of the same
-size a side, below the rows beside their nulling resistors.
+VSS. Top plates go up to metal5 lines and bottom plates down to metal2 lines between the rows. The P lines
+leave on the left (SP, FP) and the N lines on the right (SN, FN), with spines on both sides and a bridge over
+each dummy row, and a spine that would be shorter than its twin is lengthened to match. The Miller capacitors are 4 units of the same
+size a side.
 
-Ci1P and Ci2P form the upper pair of a quad left of the array, and Ci2N and Ci1N the lower pair, so Ci1 and
+Ci1P and Ci2P form the upper pair of a quad 26 um above the array on the axis, at the edge that faces the
+switches, and Ci2N and Ci1N the lower pair, so Ci1 and
 Ci2 share a centroid. Each pair is mirrored about the quad's vertical axis. The top plates meet on the axis and
 leave along it, and B1 and B2 leave from the outer corners, upwards for P and downwards for N. Ci2 is 70 nm
 longer than Ci1 (7.64 um wide, 8.84 and 8.91 um long), so every edge of the centred generator cells stays on
@@ -42,4 +56,5 @@ The outer coupling from B to T grows with the edge of each unit, and that from F
 the ratio of dC to CF, which sets the step, is 0.2 % above the schematic's. Read against the plan's
 0.03 fF for the difference within a bottom-plate pair, the drawn pairs differ by 0.052 fF, all of it from
 Ci2's longer edge, so the item stays in signoff/pending (bottom_plate_pair_coupling). The planted layout fault
-(tests/faults/cf_unit_to_sn.patch) tabs one P unit of CF to the SN line, and LVS catches it.
+(tests/faults/cf_unit_to_sn.patch) tabs one P unit of CF to the SN line, and the mirror puts the same slip on
+the N side, so one N unit sits between SP and FN. LVS catches it.
