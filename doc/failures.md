@@ -184,3 +184,14 @@ to AN and from ON to AP, set by a gap under the output trunk, takes it out. At 0
 5.1 uV, but the loop bench, which breaks the loop at the outputs outside the core, then read pm_deg of -180
 degrees at every corner. At 0.020 fF the spread is 10.2, 3.7 and 7.4 uV at tt, ss_cold and ff_hot, and every
 loop row holds.
+
+## Model level term read from windows after their own releases
+
+The model bent the ramp the other way from a whole-span transistor traverse at tt and ss_cold (+0.139 and
++0.160 mV of endpoint-fit INL against -0.082 and -0.014 mV). Its level term came from 16-step windows, each
+after its own release. After every release the step rises by about 0.3 uV over some 40 cycles, and after a
+large move of the level it settles over 4 to 10 cycles, so those windows read the release transient and not
+the level. model_params now takes the term from one release: 16 steps at -0.4 V, a charge move of 3.2 pC
+between the summing nodes to about +0.37 V, 16 steps there, a move back and 12 steps, using the last 8 steps
+of each level. The model's INL is then -0.069 mV at tt and -0.011 mV at ss_cold, the sign of the traverse.
+At ff_hot it still reads -0.062 mV against the traverse's +0.110 mV, which stands in signoff/pending.
