@@ -145,11 +145,16 @@ def mismatch_figures(shifts, limits=(2.5, 5.0)):
     return figures
 
 
-def sample_shifts(folders):
-    """Worst phase of each sample folder of a psr run: the largest shift magnitude, and all reversals."""
+def sample_shifts(folders, phases=EDGES_PER_RUN):
+    """Worst phase of each sample folder of a psr run: the largest shift magnitude, and all reversals.
+
+    The psr deck writes its levels as it goes, so a run stopped early leaves a file with fewer phases.
+    """
     result = []
     for folder in folders:
         rows = phase_shifts(steps.read_levels(os.path.join(folder, "levels.txt")))
+        if len(rows) != phases:
+            raise SweepError(f"{folder}: {len(rows)} ripple phases, expected {phases}")
         worst = max(rows, key=lambda row: abs(row["shift_pct"]))
         result.append((worst["shift_pct"], sum(row["reversals"] for row in rows)))
     return result
@@ -263,6 +268,7 @@ def main(argv):
     spread = commands.add_parser("mismatch", help="shift spread over the sample folders of a psr run")
     spread.add_argument("runs", help="the spec/psr folder of a signoff sim run")
     spread.add_argument("--samples", type=int, required=True)
+    spread.add_argument("--phases", type=int, default=EDGES_PER_RUN, help="ripple phases each sample must hold")
     args = parser.parse_args(argv[1:])
     try:
         if args.command == "run":
@@ -275,7 +281,7 @@ def main(argv):
                              if re.search(r"_sample_\d+$", name)) if os.path.isdir(args.runs) else []
             if len(folders) != args.samples:
                 raise SweepError(f"{args.runs}: {len(folders)} sample folders, expected {args.samples}")
-            for name, value in mismatch_figures(sample_shifts(folders)).items():
+            for name, value in mismatch_figures(sample_shifts(folders, args.phases)).items():
                 print(f"{name} = {value:.4g}")
         else:
             for row in phase_shifts(steps.read_levels(args.levels)):

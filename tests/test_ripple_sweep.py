@@ -154,6 +154,34 @@ def test_mismatch_of_nothing_fails():
         ripple_sweep.mismatch_figures([])
 
 
+def sample_folder(root, name, segments):
+    folder = root / name
+    folder.mkdir()
+    write_levels(folder / "levels.txt", segments)
+    return str(folder)
+
+
+def test_sample_shifts_take_the_worst_phase(tmp_path):
+    # sample 1 is worst at 998 (+2 %), sample 2 at 486 (-3 %), whichever order the phases come in
+    first = sample_folder(tmp_path, "tt_sample_1", {"quiet": staircase(300.0), "ripple_486": staircase(297.0),
+                                                   "ripple_998": staircase(306.0)})
+    second = sample_folder(tmp_path, "tt_sample_2", {"quiet": staircase(300.0), "ripple_998": staircase(303.0),
+                                                    "ripple_486": staircase(291.0)})
+    shifts = ripple_sweep.sample_shifts([first, second], phases=2)
+    assert shifts[0][0] == pytest.approx(2.0)
+    assert shifts[1][0] == pytest.approx(-3.0)
+
+
+def test_sample_stopped_early_fails(tmp_path):
+    # a psr run stopped by its time-out leaves fewer phases than the deck holds
+    whole = sample_folder(tmp_path, "tt_sample_1", {"quiet": staircase(300.0), "ripple_486": staircase(297.0),
+                                                   "ripple_998": staircase(306.0)})
+    stopped = sample_folder(tmp_path, "tt_sample_2", {"quiet": staircase(300.0), "ripple_486": staircase(297.0)})
+    assert len(ripple_sweep.sample_shifts([whole], phases=2)) == 1
+    with pytest.raises(ripple_sweep.SweepError):
+        ripple_sweep.sample_shifts([whole, stopped], phases=2)
+
+
 # table and script
 
 def test_table_round_trip(tmp_path):
