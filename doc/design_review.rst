@@ -275,6 +275,20 @@ so each stands with its fix in the plan and no run.
      - Severity
      - Fix
      - Test or run
+   * - 24
+     - The extraction of the first drawing paired badly (AN 2.81 fF to VDD against 0.57 fF for AP, XP 13.6 fF
+       to TAIL against 1.0 fF, OP 20.0 fF to VDD against 27.5 fF for ON), and without mismatch the step moved by
+       2.15 to 2.48 % under ripple, against 0.01 % on the schematic.
+     - degrades margin
+     - layout/ramp_core.tcl redraws the core mirror-symmetric about a vertical axis, the input pair as a
+       common-centroid quad across it. Every P/N entry of the extraction is within 2 % or 0.05 fF of its twin
+       (66 of 134 entries were over before, none of 88 after). The ripple shift without mismatch is about
+       0.01 % at every corner, and a 30-sample run at the worst phases reads 0.039 to 2.05 % (1.32 to
+       4.64 % before).
+     - Pair table (layout/pairs.py, bench ``pairs`` and project row core_pair_balance in
+       signoff/ramp_core.toml), tables in the README. ``make ripple-sweep`` at tt on the extracted core
+       (doc/ripple/tt_extracted.csv), ``make ripple-mismatch``, and ``psr`` in CI at the worst phases. The
+       sweeps at ss_cold and for the worst sample were not run (signoff/pending, ripple_sweep_coverage).
    * - 25
      - A group of 64 columns in 2 pF leaves 31 fF a side a column, whose kT/C is 0.72 LSB rms at 85 C.
        Columns of 194 fF load each output with about 13 pF, and the phase margins fall to about 41 to 54
@@ -293,6 +307,17 @@ so each stands with its fix in the plan and no run.
        reverses at most 96 steps after half the columns have passed and marks the rest stuck.
      - Not built yet. Array bench cases with a column stuck at code 0, one at 1023 and one 40 LSB off, each
        with its test time.
+   * - 27
+     - A self-timed release that takes AZS from the far end of AZA alone does not bound AZAB, the later edge,
+       and RUN taken from AZS has the same hole on AZSB.
+     - degrades margin
+     - In ramp_clkgen AZS opens once far-end sense lines of both AZA and AZAB show that switch open, and RUN
+       is a NAND of its own request and "AZS open" from the senses of AZS and AZSB, so RUN still opens first
+       on entering auto-zero. After a reset AZA also waits about 2 ns behind PRE, whose gate wire had moved
+       the release offset with the level (doc/failures.md).
+     - ``refresh`` prints both gaps at the switch thresholds and the project row release_gap holds the
+       smaller to at least 1 ns at every corner, beside release_offset_spread. ``make crossings`` (refresh at
+       the four crossings). The switches are still schematics (signoff/pending, release_gap_extracted).
    * - 28
      - With target 600 run for 8 excursions, the ramp ends below the lowest column's code 600, and a next
        target of 596 finds a third of the columns already past it, so code 596 reads 12.5 % narrow. An odd
@@ -308,3 +333,14 @@ so each stands with its fix in the plan and no run.
      - In the plan: shadows are taken at the last reversal of every target, the last included, and done rises
        only after the last shadow is shifted out.
      - Not built yet. Array bench with a one-code list and a readout slowed so that the ramp must hold.
+   * - 30
+     - A whole-span transistor traverse gives an endpoint-fit INL of -0.082 mV at tt, -0.014 mV at ss_cold and
+       +0.110 mV at ff_hot, and the model +0.139, +0.160 and +0.153 mV, bending the other way at two corners,
+       because its level term came from 16-step windows after their own releases.
+     - degrades margin
+     - model_params takes the level term from one release with charge moves between -0.4 V and +0.37 V, so
+       it reads the level and not the release transient (doc/failures.md). The model gives -0.069 mV at tt
+       and -0.011 mV at ss_cold. At ff_hot it still bends the other way (signoff/pending,
+       model_level_term_ff_hot).
+     - ``model`` bench in CI. ``make traverse CORNER=...`` runs the whole-span traverse against the model
+       outside CI. No traverse finished in this session (signoff/pending, traverse_records).
