@@ -2,27 +2,32 @@
 
 `make crossings` runs the loop bench (amplifier and both common-mode loops), the window from -0.4 and +0.4 V
 and the refresh bench (switches and clock generator) at the crossings of the specification's ranges, from
-sweeps/crossings.toml, which CI does not run. All runs are on the extracted core (`make crossings` on the
-circuit of the previous landing; this landing added the controller and the model and left the ramp's
-netlists and layout as they were, so the crossings were not run again).
+sweeps/crossings.toml, which CI does not run. ramp_core is extracted and the other blocks are schematics in
+every run.
+
+The refresh bench was run at the four crossings on the symmetric core with the self-timed release and the
+wire estimates (`signoff sim sweeps/crossings.toml refresh`, commit 5d148da, whose circuit is that of this
+commit). The loop and window rows at the crossings were run with the self-timed release and the wire
+estimates but on the first drawing of the core (commit a95ef0c), and were not repeated on the symmetric core.
 
 | Figure | Limit | ss_cold | ff_hot_low | ss_cold_rc_low | ff_hot_rc_high |
 |---|---|---|---|---|---|
 | Process, supply, temperature, res and cap | | ss, 1.71 V, 0 C, high | ff, 1.71 V, 85 C, nominal | ss, 1.71 V, 0 C, low | ff, 1.89 V, 85 C, high |
-| Gain (dB) | at least 85 | 97.2 | 93.0 | 97.2 | 94.4 |
-| Phase margin, integrating (deg) | at least 60 | 84.1 | 79.8 | 77.9 | 82.8 |
-| Phase margin, auto-zero (deg) | at least 60 | 76.6 | 74.3 | 70.3 | 77.9 |
-| Common-mode phase margin (deg) | at least 45 | 102.9 | 103.1 | 102.3 | 103.3 |
-| Mean step from -0.4 and +0.4 V (uV) | 150 to 400 | 273.2, 273.5 | 273.5, 273.8 | 273.3, 273.7 | 273.5, 273.6 |
-| Largest step deviation (%) | 10 | 0.15 | 0.15 | 0.24 | 0.14 |
-| Common-mode movement in the last reset cycle (uV) | | 9 | 11 | 44 | 10 |
-| Spread of the release offsets (uV) | at most 18 | 14.2 | 11.2 | 20.9, missed | 2.1 |
+| Spread of the release offsets (uV), symmetric core | at most 18 | 1.66 | 11.70 | 0.49 | 9.44 |
+| Smallest release gap (ns), symmetric core | at least 1 | 2.01 | 1.29 | 1.99 | 1.19 |
+| Gain (dB), first drawing | at least 85 | 97.25 | 92.95 | 97.25 | 94.39 |
+| Phase margin, integrating (deg), first drawing | at least 60 | 83.93 | 79.69 | 77.80 | 82.66 |
+| Phase margin, auto-zero (deg), first drawing | at least 60 | 76.42 | 74.13 | 70.06 | 77.70 |
+| Common-mode phase margin (deg), first drawing | at least 45 | 102.90 | 103.06 | 102.26 | 103.25 |
+| Mean step from -0.4 and +0.4 V (uV), first drawing | 150 to 400 | 273.30, 273.36 | 273.53, 273.42 | 273.34, 273.52 | 273.36, 273.40 |
+| Largest step deviation (%), first drawing | 10 | 0.17 | 0.12 | 0.19 | 0.15 |
+| Common-mode movement in the last reset cycle (uV), first drawing | | 9 | 22 | 52 | 11 |
 
-Every block works at every crossing, and every row but one is met. At ss with res and cap low the release
-offsets spread by 20.9 uV (-20.1 uV after a start at -0.4 V, +0.7 uV after a refresh at +0.4 V), which is
-listed in signoff/pending (crossing_release_offset) and not mended yet. With the 3 reset cycles that the
-window deck had before this issue, that crossing started with its outputs at a rail and its common modes
-still moved by 9 mV a cycle when the steps began, which is why the window now resets for 24 cycles.
+Every block works at every crossing and every row is met. At ss with res and cap low the release offsets
+spread by 20.9 uV before the release was made self-timed, 15.0 uV with the self-timed release on the first
+drawing, and 0.49 uV on the symmetric core. The window resets for 24 cycles because at that crossing, with
+3 reset cycles, the outputs started at a rail and the common modes still moved by 9 mV a cycle when the steps
+began.
 
 More figures, each from the run named beside it, with the extracted core:
 
