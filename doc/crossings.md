@@ -6,7 +6,7 @@ sweeps/crossings.toml, which CI does not run. ramp_core is extracted and the oth
 every run.
 
 The refresh bench was run at the four crossings on the symmetric core with the self-timed release and the
-wire estimates (`signoff sim sweeps/crossings.toml refresh`, commit 5d148da, whose circuit is that of this
+wire estimates (`signoff sim sweeps/crossings.toml refresh`, commit 68813e3, whose netlists and layout are those of this
 commit). The loop and window rows at the crossings were run with the self-timed release and the wire
 estimates but on the first drawing of the core (commit a95ef0c), and were not repeated on the symmetric core.
 
