@@ -24,7 +24,7 @@ extracted layout (capacitance only) and the other blocks are schematics.
 | ALPHA | (1 + (1 - Cs/Cisl)/T)/(1 + 1/T), the share of the level kept by a STEP cycle | model_amp |
 | LEAK_V | Drift of the held output over 20 us with the clock stopped high after the last steps at +0.4 V, per 1 us | model_params (transient) |
 | OFFSET_V, OFFSET_SLOPE, OFFSET_CURVE | Parabola through the summing-node offsets after a release at -0.4, 0 and +0.4 V, times the charge gain Cs/CF | model_params and model_amp |
-| LEVEL_SLOPE | Slope of the level part of the step between -0.4 and +0.4 V | model_params |
+| LEVEL_SLOPE | Slope of the step with the output level after one release at -0.4 V: the last 8 steps at about +0.37 V against the mean of the last 8 at -0.4 V before and after | model_params |
 
 model_amp is one AC deck. Its first part measures the amplifier's DC gain A under its integrating load, as
 the core_gain deck does. Its second part holds every signal port of ramp_core, ramp_inswitch and ramp_azsw on
@@ -36,12 +36,16 @@ plate pushes into both islands for a 1 V reference, over CF, taken as P minus N.
 T = A (C_AZ / C_amp) (CF / Cisl). As an example at tt, dC is 1.143 fF a side and CF 8366 fF, so the ideal step
 is 273.14 uV, T is about 5e4, and 1 - ALPHA is 5.8e-7.
 
-model_params is one transient of the whole circuit. It resets at -0.4 V for 24 cycles, then at 0 V and at
-+0.4 V for 5 cycles each (3 left the common modes moving by 0.6 mV in the last one), reads the summing-node
-offset late in each hold cycle, and takes 4 steps after each release. The level part of each step is the
-mean step less the release part (Cs/CF times that offset), the leakage and (ALPHA - 1) times the mean level,
-so that nothing is counted twice in the model. Taking the level slope from windows that each auto-zero at
-their own level would mix in the release part, which finding 18 of the design review warns about.
+model_params is one transient of the whole circuit. It resets at -0.4 V for 24 cycles and takes 16 steps
+there. Two current sources that the bench places on the summing nodes then move 3.2 pC from SP to SN, so
+the output moves to about +0.37 V without a release. After 16 steps there the charge moves back and the
+ramp takes 12 more steps. The release part of the step is the same at every level, and the mean of the two
+low levels takes out the slow rise of the step after the release, so the level slope reads the level alone.
+After every release the step rises by about 0.3 uV over some 40 cycles, and 16-step windows that each
+followed their own release read that rise in place of the level and bent the model the other way
+(doc/failures.md). The deck then releases at 0 and +0.4 V after 5 reset cycles each for the summing-node
+offsets, and holds with the clock stopped for the leakage. The three ngspice runs of the bench go side by
+side up to MODEL_JOBS at once, which .ci/run sets to 2.
 
 The bench then compiles the model, logic/ramp_ctrl.sv and bench/model_tb.sv with Icarus. In the testbench
 the controller drives the model through an ideal 10-bit ADC over 0.8 V, from a preset of -0.4 V to target
@@ -96,3 +100,14 @@ clean baseline was stopped before it ended.
 The model still agrees with the transistors under the fault. The step moves less than the 238 to 307 uV of
 doc/failures.md, because that figure was taken before the auto-zero release and the second stage were
 changed. At ss_cold the fault clears the limit by only 0.27 mV.
+
+## Whole-span traverse
+
+`make traverse CORNER=tt` runs 2,930 steps up from a reset at -0.4 V on the extracted core, about 2 h of one
+core, outside CI. A short `signoff sim sweeps/traverse.toml traverse` run gives the deck and the cells, the
+make target raises the count and runs ngspice directly, and then runs the model bench at that corner.
+bench/traverse.py prints the signed endpoint-fit INL and the fitted first and last step of both into
+build/traverse/CORNER/compare.txt. No traverse finished in this session. The design review's traverse gave
+-0.082 mV at tt (steps growing from 273.60 to 273.91 uV), -0.014 mV at ss_cold (273.26 to 273.38 uV) and
++0.110 mV at ff_hot (273.64 to 273.43 uV). The model follows the sign at tt and ss_cold and not at ff_hot,
+which stands in signoff/pending.
