@@ -102,38 +102,45 @@ each corner, and the logic rows from Icarus and the stock flow.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Mean step from -0.4, 0, +0.4 V (uV) | 150 to 400 | 273.6, 273.5, 273.5 | 273.2, 273.4, 273.5 | 273.6, 273.7, 273.8 | extracted core |
-| Mean step across mismatch, three starts (uV) | 150 to 400 | 248.7 to 301.6 | | | extracted core |
-| Largest step deviation in a window (%) | 10, stretch 3 | 0.21 | 0.15 | 0.18 | extracted core |
+| Mean step from -0.4, 0, +0.4 V (uV) | 150 to 400 | 273.5, 273.6, 273.6 | 273.5, 273.5, 273.5 | 273.6, 273.6, 273.6 | extracted core |
+| Mean step across mismatch, three starts (uV) | 150 to 400 | 228.1 to 297.0 | | | extracted core |
+| Largest step deviation in a window (%) | 10, stretch 3 | 0.033 | 0.031 | 0.036 | extracted core |
 | Amplifier gain, integrating load (dB) | at least 85 | 96.9 | 97.2 | 94.4 | extracted core |
-| Phase margin, integrating (deg) | at least 60 | 80.4 | 84.1 | 76.9 | extracted core |
-| Phase margin, auto-zero (deg) | at least 60 | 75.0 | 76.6 | 71.7 | extracted core |
-| Common-mode phase margin (deg) | at least 45 | 102.8 | 102.9 | 102.7 | extracted core |
-| Step shift under 30 mV supply ripple (%) | at most 5 | 2.24 | 2.15 | 2.48 | extracted core |
-| Step shift under ripple across mismatch (%) | at most 5 | 1.33 to 4.64 | | | extracted core |
+| Phase margin, integrating (deg) | at least 60 | 81.5 | 84.9 | 78.3 | extracted core |
+| Phase margin, auto-zero (deg) | at least 60 | 76.9 | 78.3 | 74.0 | extracted core |
+| Common-mode phase margin (deg) | at least 45 | 102.7 | 102.9 | 102.5 | extracted core |
+| Step shift under 30 mV supply ripple (%) | at most 5 | 0.013 | 0.013 | 0.013 | extracted core |
+| Step shift under ripple across mismatch (%) | at most 5 | 0.18 to 2.35 | | | extracted core |
 | Reversed steps under ripple, also across mismatch | 0 | 0 | 0 | 0 | extracted core |
-| Noise stored by each step at 85 C (uV rms), an estimate | at most 30 | 12.5 | 11.1 | 13.3 | extracted core |
-| Ramp INL over 0.8 V, endpoint fit (mV) | at most 1.5 | 0.139 | 0.160 | 0.153 | model |
-| Model mean step against the transistors (%) | at most 3 | 0.17 | 0.20 | 0.20 | model and extracted core |
-| Supply power while stepping (mW) | at most 1.0 at tt | 0.666 | 0.623 | 0.715 | extracted core |
+| Noise stored by each step at 85 C (uV rms), an estimate | at most 30 | 12.3 | 11.0 | 13.1 | extracted core |
+| Ramp INL over 0.8 V, endpoint fit (mV) | at most 1.5 | 0.046 | 0.073 | 0.064 | model |
+| Model mean step against the transistors (%) | at most 3 | 0.18 | 0.19 | 0.23 | model and extracted core |
+| Supply power while stepping (mW) | at most 1.0 at tt | 0.668 | 0.624 | 0.717 | extracted core |
 | Bad steps of a controller-driven run up, refresh, down | 0 | 0 | 0 | 0 | extracted core with ramp_ctrl |
 | Start-up to settled common modes and a correct first step (us) | at most 50 | 44.99 | 44.99 | 44.99 | extracted core with ramp_ctrl |
-| Spread of the release offsets (uV), project row | at most 18 | 8.5 | 14.2 | 7.4 | extracted core |
+| Spread of the release offsets (uV), project row | at most 18 | 4.0 | 1.7 | 7.4 | extracted core |
+| Smallest release gap (ns), project row | at least 1 | 1.47 | 2.01 | 1.16 | extracted core |
 | Failures of the logic bench | 0 | 0 | | | Icarus |
 | Controller outputs unknown after reset | 0 | 0 | | | Icarus |
 | Violations left by the stock flow | 0 | 0 | | | OpenROAD, sky130hd |
 | Worst setup slack, slow and fast, 5 % derate (ns) | at least 0 | 194.2 | | | OpenSTA |
 | Worst hold slack, slow and fast, 5 % derate (ns) | at least 0 | 0.107 | | | OpenSTA |
+| Amplifier gain with the core's own capacitors (dB), core_gain | at least 85 | 96.9 | 97.2 | 94.4 | extracted core alone |
+| Worst P/N pair entry over its tolerance, project row | at most 1 | 0.95 | | | extracted core alone |
 
-The top and startup decks run ramp_ctrl inside ngspice with a bench quantizer (doc/controller.md). The step
-noise is an estimate from .noise and the sampled kT/C, since ngspice has no periodic noise analysis.
+Every row of the specification is met at every corner and every planted fault is caught, and both
+configurations end in SIGNOFF PASS. The TS fault fails ramp_inl at tt and ff_hot (5.8 mV at ff_hot) but reads
+0.82 mV at ss_cold. The whole .ci/run took 57 min 15 s on 8 cores, twice the 30 minutes aimed at
+(doc/runtime.md), and the project's own open items stand in signoff/pending.
+
+The top and startup decks run ramp_ctrl inside ngspice (doc/controller.md). The step noise is an estimate
+from .noise and the sampled kT/C.
 
 ## Floorplan and wire estimates
 
-ramp_core is drawn. The other five blocks are still schematics, and every net that leaves them and every
-switch gate line carries a wire estimate of 0.1 fF per um of metal, with the lengths below (um). A gate line is
-its capacitance split between its two ends, with the kit's metal2 resistor between them, so the sense lines of
-the self-timed release read the far end at the switch gates.
+The other five blocks are still schematics. Every net that leaves them and every switch gate line carries
+a wire estimate of 0.1 fF per um with the lengths below (um). A gate line is split between its ends by the
+kit's metal2 resistor, so the release's sense lines read the far end at the switch gates.
 
 ```
              +---------------------+
@@ -152,11 +159,11 @@ the self-timed release read the far end at the switch gates.
 
 ## Pair table of the drawn core
 
-layout/pairs.py reads the extracted core and compares each P net with its N twin: the total capacitance and
-the coupling to VDD, VSS, each bias net and each net of the other pairs. The target is 2 % or 0.05 fF,
-whichever is larger, and the project row core_pair_balance in signoff/ramp_core.toml holds the worst entry
-to it. Before is the first drawing (extraction of the sign-off run of cf60a00), after is the mirror-symmetric
-one (extraction of the CI run of this commit). The worst entry is the one furthest over its tolerance (fF).
+layout/pairs.py compares each P net of the extracted core with its N twin (total, and coupling to the
+supplies, each bias net and each net of the other pairs) against 2 % or 0.05 fF, whichever is larger, and
+the row core_pair_balance holds the worst entry to it. Before is the first drawing (sign-off run of
+cf60a00), after the mirror-symmetric one (CI run of this commit). The worst entry is the one furthest over
+its tolerance (fF).
 
 | Pair | Total P / N, before | Worst entry, before | Total P / N, after | Worst entry, after |
 |---|---|---|---|---|
@@ -168,9 +175,8 @@ one (extraction of the CI run of this commit). The worst entry is the one furthe
 | XP/XN | 83.54 / 86.39 | YN vs YP: 0.27 / 6.23 | 50.28 / 50.30 | AP vs AN: 0.62 / 0.57 |
 | YP/YN | 54.96 / 59.15 | XN vs XP: 6.23 / 0.27 | 22.35 / 22.35 | all equal |
 | ZP/ZN | 125.22 / 128.34 | ON vs OP: 2.23 / 1.42 | 111.18 / 111.18 | all equal |
-| TP/TN, B1, B2 | equal | | equal | |
 
-Before, 66 of 134 entries were over their tolerance, and after, none of 88.
+Before, 66 of 134 entries were over their tolerance (TP/TN, B1 and B2 were equal), and after, none of 88.
 
 ## Documents
 
@@ -217,10 +223,10 @@ sign-off tool installed on this machine.
 | netlist/ | The six leaf blocks and ramp_top |
 | logic/ | ramp_ctrl.sv, the servo-loop controller |
 | model/ | ramp_model.sv, the real-number model of the integrator |
-| bench/ | ngspice decks, their shared stimulus, state subcircuit and controller include, steps.py, which turns held levels into step figures, the model bench (model_bench.py, model_figures.py and its decks), the logic bench and reset test (SystemVerilog, logic.sh), and the ripple sweep scripts |
+| bench/ | ngspice decks and their includes, steps.py (step figures), the model bench, the logic bench and reset test, the ripple sweep and the whole-span traverse |
 | flow/ | config.mk and constraint.sdc of the stock flow, run_flow.sh, sta.tcl and flow_report.py |
 | signoff/ | ramp.toml, ramp_core.toml, the locked ramp.limits.toml, and pending, the open items |
-| tests/ | Unit tests, their input cases (step levels, ADC curves, flow reports), and the planted faults |
-| layout/ | ramp_core.tcl, the Magic script of the core, and render.py, which draws its picture |
-| sweeps/ | crossings.toml, the configuration of `make crossings`, kept out of signoff/ so CI does not run it |
-| doc/ | datasheet.md and its curves (datasheet/, from datasheet_plots.py), design_review.rst, failures.md, the picture of the core, and ripple/, the tables and plot that `make ripple-sweep` writes |
+| tests/ | Unit tests, their input cases and the planted faults |
+| layout/ | ramp_core.tcl, the Magic script of the core, render.py, which draws its picture, and pairs.py, the pair table |
+| sweeps/ | crossings.toml and traverse.toml, configurations of runs outside CI, kept out of signoff/ so CI does not run them |
+| doc/ | The documents above, the datasheet's curves (datasheet/, from datasheet_plots.py), the picture of the core and ripple/, the sweep tables and plots |

@@ -65,7 +65,9 @@ The controls are latched at each CLK rise and act for that whole cycle, so the c
 from the falling edge. A step launched at fall k moves the output in the low phase of the next cycle and
 is read by the column ADC at fall k + 2, so one step is always in flight. While AZ is applied the amplifier
 is in unity gain with its offset stored on C_AZ, and OUTP minus OUTN sits near 0 V. CF keeps its charge, so
-the ramp comes back to its level when AZ is released.
+the ramp comes back to its level when AZ is released. The release is self-timed: the summing-node switch
+opens only once the amplifier-side switch is seen open at its gates, and the run switch closes only once
+the summing-node switch is (doc/release_offset.md).
 
 Start-up, from the startup bench at tt (supply ramp of 10 us, rst_n released at 10.2 us):
 
@@ -106,24 +108,25 @@ judges.
 
 | Parameter | Conditions | Limit | Worst | At | Source | Bench |
 |---|---|---|---|---|---|---|
-| Mean step | windows of 64 steps from -0.4, 0 and +0.4 V | 150 to 400 uV | 273.2 uV (273.8 uV greatest) | ss_cold from -0.4 V | extracted | window |
-| Mean step across mismatch | six samples, three starts | 150 to 400 uV | 301.6 uV (248.7 uV least) | tt sample 1 | extracted | window |
-| Step deviation from the window mean | | at most 10 %, stretch 3 % | 0.21 % | tt from +0.4 V | extracted | window |
-| Ramp INL over 0.8 V | endpoint fit, controller-driven traverse | at most 1.5 mV | 0.160 mV | ss_cold | model | model |
-| Model against transistors | mean step of 16-step windows from -0.4, 0, +0.4 V | at most 3 % | 0.20 % | ff_hot | model and extracted | model |
+| Mean step | windows of 64 steps from -0.4, 0 and +0.4 V | 150 to 400 uV | 273.5 uV (273.6 uV greatest) | ss_cold from +0.4 V | extracted | window |
+| Mean step across mismatch | six samples, three starts | 150 to 400 uV | 228.1 uV (297.0 uV greatest) | tt sample 1 | extracted | window |
+| Step deviation from the window mean | | at most 10 %, stretch 3 % | 0.036 % | ff_hot from +0.4 V | extracted | window |
+| Ramp INL over 0.8 V | endpoint fit, controller-driven traverse | at most 1.5 mV | 0.073 mV | ss_cold | model | model |
+| Model against transistors | mean step of 16-step windows from -0.4, 0, +0.4 V | at most 3 % | 0.23 % | ff_hot | model and extracted | model |
 | Amplifier DC gain | integrating load | at least 85 dB | 94.4 dB | ff_hot | extracted | loop |
-| Phase margin, integrating | differential loop | at least 60 deg | 76.9 deg | ff_hot | extracted | loop |
-| Phase margin, auto-zero | differential loop, C_AZ on the outputs | at least 60 deg | 71.7 deg | ff_hot | extracted | loop |
-| Common-mode phase margin | both CMFB loops | at least 45 deg | 102.7 deg | ff_hot | extracted | loop |
-| Step shift under supply ripple | 30 mV square at 1 MHz, four worst phases | at most 5 % | 2.48 % | ff_hot | extracted | psr |
-| Step shift under ripple, mismatch | six samples | at most 5 % | 4.64 % | tt sample 3 | extracted | psr |
+| Phase margin, integrating | differential loop | at least 60 deg | 78.3 deg | ff_hot | extracted | loop |
+| Phase margin, auto-zero | differential loop, C_AZ on the outputs | at least 60 deg | 74.0 deg | ff_hot | extracted | loop |
+| Common-mode phase margin | both CMFB loops | at least 45 deg | 102.5 deg | ff_hot | extracted | loop |
+| Step shift under supply ripple | 30 mV square at 1 MHz, four worst phases | at most 5 % | 0.013 % | tt | extracted | psr |
+| Step shift under ripple, mismatch | six samples | at most 5 % | 2.35 % | tt sample 1 | extracted | psr |
 | Reversed steps under ripple | also across mismatch | 0 | 0 | every run | extracted | psr |
-| Noise stored by each step | 85 C, estimate from .noise and kT/C | at most 30 uV rms | 13.3 uV rms | ff_hot | extracted | noise |
-| Supply power | while stepping | at most 1.0 mW at tt | 0.666 mW (0.715 mW at ff_hot) | tt | extracted | top |
+| Noise stored by each step | 85 C, estimate from .noise and kT/C | at most 30 uV rms | 13.1 uV rms | ff_hot | extracted | noise |
+| Supply power | while stepping | at most 1.0 mW at tt | 0.668 mW (0.717 mW at ff_hot) | tt | extracted | top |
 | Function, typical | controller-driven run, bad steps | 0 | 0 | tt | extracted with ramp_ctrl | top |
 | Function | same, every corner | 0 | 0 | every corner | extracted with ramp_ctrl | top |
 | Start-up | supply ramp start to settled common modes and a correct first step | at most 50 us | 44.99 us | every corner | extracted with ramp_ctrl | startup |
-| Release offset spread | summing-node offsets after reset and refresh at -0.4 and +0.4 V | at most 18 uV | 14.2 uV | ss_cold | extracted | refresh |
+| Release offset spread | summing-node offsets after reset and refresh at -0.4 and +0.4 V | at most 18 uV | 7.4 uV | ff_hot | extracted | refresh |
+| Release gap | smaller of AZA open to AZS open and AZS open to RUN on, switch thresholds | at least 1 ns | 1.16 ns | ff_hot | extracted | refresh |
 | Logic bench failures | 18 cases | 0 | 0 | | Icarus | logic |
 | Controller outputs unknown after reset | | 0 | 0 | | Icarus | logic_reset |
 | Stock-flow violations | route DRC, antenna, slew, capacitance | 0 | 0 | | OpenROAD, sky130hd | flow |
@@ -135,21 +138,22 @@ offset sets within 0.25 % of a step between starts and refreshes.
 
 ## Noise
 
-Each step stores the noise sampled on its input capacitors, 11 to 13 uV rms at 85 C, which accumulates along
+Each step stores the noise sampled on its input capacitors, 11.0 to 13.1 uV rms at 85 C, which accumulates along
 the ramp like a random walk, so it sets the repeatability of a code-width count. ngspice has no periodic
 noise analysis, so this is an estimate from .noise in the two clock states and the measured charge gain.
 
 The amplifier's own noise on the held output is not stored and adds to each ADC sample. Integrated from
-10 kHz to 100 GHz it is 296 to 322 uV rms at 85 C (noise bench, CI run). The column ADC sees only the part
+10 kHz to 100 GHz it is 294 to 319 uV rms at 85 C (noise bench, CI run). The column ADC sees only the part
 inside the bandwidth of its sampling. We assume a comparator with a noise bandwidth of 1 MHz, the step rate,
-and in that bandwidth the held output carries 114 to 115 uV rms at 85 C (noise.held_adc_noise_uv), about
+and in that bandwidth the held output carries 115 to 116 uV rms at 85 C (noise.held_adc_noise_uv), about
 0.15 LSB of the 10-bit ADC. With r
 excursions per code the count averages this noise over the r passes, as in section 4.2 of Renaud et al.
 
 ## Typical curves
 
 The curves are drawn by doc/datasheet_plots.py (`make datasheet`) from the same CI run's values and level
-files, except the ripple sweep, which `make ripple-sweep` recorded on the schematic of the core.
+files, except the ripple sweep, which `make ripple-sweep` recorded at tt on the extracted symmetric core
+before the wire estimates and the self-timed release were added.
 
 Mean step against the window start at each corner (window bench, extracted):
 
@@ -165,7 +169,7 @@ extracted):
 ![loop gain](datasheet/loop.png)
 
 Step shift under 30 mV of supply ripple against the delay of its rising edge after the CLK rise (recorded
-sweep, schematic; the CI psr bench runs the four worst phases on the extracted core):
+sweep, extracted core; the CI psr bench runs the four worst phases):
 
 ![ripple shift](datasheet/ripple.png)
 
@@ -175,10 +179,12 @@ Model INL over the span, endpoint fit, for the traverse from -0.4 V to code 1022
 
 ## Layout
 
-The core (ramp_core) is drawn by layout/ramp_core.tcl with the kit's device generators: 84,971 um², with
+The core (ramp_core) is drawn mirror-symmetric about a vertical axis by layout/ramp_core.tcl with the kit's
+device generators: 69,114 um², with
 DRC clean in KLayout and Magic and an LVS match (`signoff run signoff/ramp_core.toml`, SIGNOFF PASS in the CI
 run). CF is a common-centroid checkerboard of 16 units a side in a ring of dummies, and Ci1 and Ci2 of
-both sides share a centroid in a quad beside it.
+both sides share a centroid in a quad on the axis above it. Every P/N pair of the extraction is within 2 %
+or 0.05 fF of its twin.
 
 ![ramp_core](ramp_core.png)
 
@@ -189,11 +195,12 @@ utilization). The other blocks are not drawn yet and are simulated from their sc
 
 These stand in signoff/pending and are printed by every CI run:
 
-- At ss, 1.71 V, 0 C with resistors and capacitors low (a crossing outside the sign-off corners) the release
-  offsets spread by 20.9 uV against 18 uV.
-- On the extracted core the step moves by up to 2.5 % under supply ripple without mismatch (schematic
-  0.01 %), because the drawn amplifier inputs are not balanced. The 30-sample run reads 1.32 to 4.64 %.
-- The summing-node auto-zero switch opens only 0.27 to 0.36 ns after the amplifier-side one at ff. The
-  sequence is not self-timed.
+- At the release the summing-node common mode follows the difference between the output common mode and
+  the preset's, and returns over about 30 cycles. In a mismatch sample whose output common mode sits 29 mV
+  low, the first step of a window is 1.0 % above the settled steps (window.step_settle_pct).
+- The release gaps are measured on the schematic switches with estimated gate lines. The switches are not
+  drawn yet.
 - The bottom-plate pair of each side differs by 0.052 fF of coupling to the top plate against the plan's
   0.03 fF, all from Ci2's longer edge.
+- The ripple phase sweep of the extracted core ran at tt only, and at ff_hot the model's level term bends the
+  ramp the other way from a whole-span transistor traverse.

@@ -42,15 +42,15 @@ the 5 nm grid.
 
 | Figure | Value | Run |
 |---|---|---|
-| Area, ramp_core.area_um2 | 84,971 um² | `signoff run signoff/ramp_core.toml`, SIGNOFF PASS |
-| Wiring capacitance, ramp_core.wiring_fF | 2,716 fF | same |
-| Ci1P, Ci1N | 140.06 fF MIM and 6.740 fF from B1 to T outside it, 146.80 fF | `signoff extract signoff/ramp_core.toml ramp_core` |
+| Area, ramp_core.area_um2 | 69,114 um² (84,971 um² for the first drawing) | `signoff run signoff/ramp_core.toml` in the CI run of this commit, SIGNOFF PASS |
+| Ci1P, Ci1N | 140.06 fF MIM and 6.740 fF from B1 to T outside it, 146.80 fF | `signoff extract signoff/ramp_core.toml ramp_core` on the first drawing; the quad is unchanged and the CI run's extraction gives the same B to T couplings |
 | Ci2P, Ci2N | 141.16 fF and 6.792 fF, 147.95 fF | same |
 | Drawn dC, each side | 1.091 fF in the MIM, 1.143 fF with the outer coupling | same |
 | B2 to T less B1 to T, each side | 0.052 fF, all from Ci2's longer edge | same, and a scratch extraction with Ci2 drawn at Ci1's size, where both were 6.740 fF |
 | Wiring on TP and TN | 15.6 fF each, 13.5 fF of it to their B nets (the schematic had estimated 20 fF) | same |
-| Wiring on SP and SN | 523 and 539 fF: 368 and 374 fF to FP and FN, 68 and 74 fF to VSS, 74 fF between SP and SN | same |
-| Amplifier gain with its own CF and Ci, core_gain | 96.9 dB (tt), 97.2 dB (ss_cold), 94.4 dB (ff_hot) | same signoff run |
+| Wiring on SP and SN | 599.6 and 599.7 fF: 369.2 fF each to FP and FN, 139.7 fF each to VSS, 76.0 fF between SP and SN (523 and 539 fF in the first drawing) | extraction of the CI run of this commit |
+| Amplifier gain with its own CF and Ci, core_gain | 96.9 dB (tt), 97.2 dB (ss_cold), 94.4 dB (ff_hot) | CI run of this commit |
+| Worst P/N pair entry over its tolerance, core_pair_balance | 0.95 (AP to XP 0.616 fF against AN to XN 0.568 fF) | same |
 
 The outer coupling from B to T grows with the edge of each unit, and that from F to S adds 4.6 % to CF, so
 the ratio of dC to CF, which sets the step, is 0.2 % above the schematic's. Read against the plan's

@@ -59,47 +59,45 @@ bench/model_figures.py holds the figures and parameters and has its own tests (t
 
 ## Model results
 
-From the CI sign-off run of this commit (model bench at each corner, extracted core). The CPU times are from
-`signoff sim signoff/ramp.toml model --corner CORNER --samples 0` runs of the same bench.
+From the CI sign-off run of this commit (model bench at each corner, extracted core). The time is the wall
+time of the command in that run, with two of its ngspice runs at a time.
 
-| Corner | model.inl_mv | model.step_error_pct | Model mean step from -0.4, 0, +0.4 V (uV) | Transistor mean step (uV) | CPU time |
+| Corner | model.inl_mv | model.step_error_pct | Model mean step from -0.4, 0, +0.4 V (uV) | Transistor mean step (uV) | Time |
 |---|---|---|---|---|---|
-| tt | 0.139 | 0.174 | 273.15, 272.97, 272.79 | 273.42, 273.37, 273.26 | 240 s |
-| ss_cold | 0.160 | 0.195 | 272.70, 272.75, 272.76 | 273.05, 273.18, 273.29 | 248 s |
-| ff_hot | 0.153 | 0.198 | 273.26, 273.19, 273.09 | 273.54, 273.61, 273.63 | 228 s |
+| tt | 0.046 | 0.180 | 273.24, 273.17, 273.10 | 273.55, 273.57, 273.59 | 509 s |
+| ss_cold | 0.073 | 0.189 | 273.24, 273.10, 272.96 | 273.55, 273.52, 273.48 | 541 s |
+| ff_hot | 0.064 | 0.235 | 273.29, 273.13, 272.96 | 273.64, 273.62, 273.60 | 522 s |
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Amplifier gain (dB) | 96.89 | 97.25 | 94.39 |
-| GAIN VREF (uV) | 273.136 | 273.072 | 273.083 |
-| 1 - ALPHA | 5.79e-7 | 5.51e-7 | 7.78e-7 |
-| Charge gain Cs/CF | 0.03822 | 0.03816 | 0.03824 |
-| Summing-node offsets at -0.4, 0, +0.4 V (uV) | -4.77, -4.35, -4.24 | -15.55, -8.37, -2.40 | -0.87, 2.68, 5.79 |
-| LEVEL_SLOPE (uV per V) | 0.105 | 0.003 | 0.253 |
-| LEAK_V (nV per cycle) | 3.35 | 0.62 | 0.49 |
+| GAIN VREF (uV) | 273.184 | 273.114 | 273.137 |
+| 1 - ALPHA | 6e-7 | 6e-7 | 8e-7 |
+| Charge gain Cs/CF | 0.03871 | 0.03859 | 0.03878 |
+| Summing-node offsets at -0.4, 0, +0.4 V (uV) | -0.15, -0.19, -0.45 | 0.61, -0.20, -1.26 | 1.76, -0.20, -2.36 |
+| Level part of the step at -0.40, about +0.37, -0.39 V (uV) | 273.318, 273.650, 273.323 | 273.305, 273.519 (at +0.29 V), 273.309 | 273.255, 273.763 (at +0.47 V), 273.278 |
+| LEVEL_SLOPE (uV per V) | 0.429 | 0.310 | 0.572 |
+| LEAK_V (nV per cycle) | -1.45 | -1.81 | -1.80 |
 
-The bow comes mostly from ALPHA. A step that falls by (1 - ALPHA) times 0.8 V, about 0.46 uV, across the span
-bows a ramp of about 2,930 steps by about 0.17 mV. The model's steps sit 0.3 to 0.5 uV (0.1 to 0.2 %) below
-the transistors' at every start and corner. That part is not in the capacitor table, and it has not been
-traced. The CPU time is that of the three ngspice runs and Icarus inside the command, one at a time, of which
-the transistor windows take about 145 s and model_params about 95 s.
+The step rises with the output level at every corner once the release transient is taken out. The model's
+windows sit 0.3 to 0.6 uV (0.1 to 0.2 %) below the transistors' at every start and corner. That part is not in
+the capacitor table, and it has not been traced.
 
 ## Planted model fault
 
 tests/faults/ts_wide_with_dummies.patch puts back the 6 um top-plate switch TS with dummies (doc/failures.md).
-In the CI run's faults check ramp_inl fails at all three corners, from 1.77 to 9.13 mV. The breakdown below
-comes from the fault's own runs inside an earlier `signoff run signoff/ramp.toml --only faults -j 3`, whose
-clean baseline was stopped before it ended.
+In the CI run's faults check of this commit ramp_inl fails at tt and ff_hot and not at ss_cold, where the
+fault bends the ramp less than the limit:
 
-| Corner | Level part at -0.4 and +0.4 V (uV) | LEVEL_SLOPE (uV per V) | model.inl_mv | Transistor mean step from -0.4, 0, +0.4 V (uV) | model.step_error_pct |
-|---|---|---|---|---|---|
-| tt | 263.2, 284.1 | 26.1 | 7.46 | 263.38, 273.65, 283.82 | 0.23 |
-| ss_cold | 270.8, 276.1 | 6.6 | 1.77 | 270.53, 273.28, 275.96 | 0.20 |
-| ff_hot | 260.9, 286.5 | 32.0 | 9.13 | 261.34, 273.99, 286.70 | 0.29 |
+| Corner | LEVEL_SLOPE (uV per V) | model.inl_mv | Transistor mean step from -0.4, 0, +0.4 V (uV) | model.step_error_pct |
+|---|---|---|---|---|
+| tt | 15.3 | 4.30 | 267.68, 273.67, 279.61 | 0.19 |
+| ss_cold | 3.4 | 0.82 | 272.39, 273.54, 274.68 | 0.18 |
+| ff_hot | 20.8 | 5.82 | 265.72, 273.76, 281.81 | 0.27 |
 
 The model still agrees with the transistors under the fault. The step moves less than the 238 to 307 uV of
-doc/failures.md, because that figure was taken before the auto-zero release and the second stage were
-changed. At ss_cold the fault clears the limit by only 0.27 mV.
+doc/failures.md, because that figure was taken before the auto-zero release, the second stage and the
+switch wire loads were changed. The fault is a row failure at two corners, so signoff counts it as caught.
 
 ## Whole-span traverse
 

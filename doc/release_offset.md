@@ -32,14 +32,20 @@ refresh (AZ without RST) at -0.4 V, then at +0.4 V, in one run, and the project'
 release_offset_spread bounds the largest difference at 18 uV, which keeps the release part of the step
 spread within 0.25 % of a step.
 
-The offsets (SP minus SN, in uV) from the same CI run, with the extracted core:
+The offsets (SP minus SN, in uV) and the gaps from the CI run of this commit, with the extracted core:
 
 | Release | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Window start at -0.4, 0, +0.4 V | -4.8, -4.7, -4.4 | -15.6, -8.7, -2.1 | -0.9, 2.2, 5.6 |
-| Refresh at -0.4 V, refresh at +0.4 V | -7.3, 1.2 | -13.8, -1.4 | 1.5, 6.6 |
-| Spread, refresh.offset_spread_uv | 8.5 | 14.2 | 7.4 |
-| step_level_uv from -0.4, 0, +0.4 V | 273.74, 273.70, 273.64 | 273.79, 273.69, 273.59 | 273.64, 273.63, 273.59 |
+| Window start at -0.4, 0, +0.4 V | -0.15, -0.19, -0.14 | 0.61, -0.20, -1.01 | 1.76, -0.20, -2.15 |
+| Refresh bench: start and refresh at -0.4 V | -0.26, 1.77 | 0.67, 0.50 | 1.76, 3.52 |
+| Refresh bench: start and refresh at +0.4 V | -0.69, -2.22 | -0.99, -0.95 | -2.34, -3.86 |
+| Spread, refresh.offset_spread_uv | 4.0 | 1.7 | 7.4 |
+| AZA switch open to AZS switch open (ns) | 2.34 | 3.27 | 1.93 |
+| AZS switch open to RUN on (ns), release_gap_ns | 1.47 | 2.01 | 1.16 |
+| step_level_uv from -0.4, 0, +0.4 V | 273.55, 273.58, 273.60 | 273.53, 273.52, 273.52 | 273.57, 273.62, 273.68 |
+
+The first drawing of the core with the fixed release order gave spreads of 8.5, 14.2 and 7.4 uV and offsets
+of up to -15.6 uV (ss_cold from -0.4 V), and left only 0.27 ns between AZAB and AZS at ff.
 
 Before the fix, on the schematic, the offsets were -23.7 and +23.9 uV from -0.4 and +0.4 V at tt, -82.8 and
 +81.0 uV at ss_cold and -19.9 and +19.9 uV at ff_hot, and after a refresh at those levels -53.4 and +53.7 uV

@@ -1,6 +1,38 @@
 # Supply ripple
 
 The psr bench runs 16 steps without ripple and then with 30 mV of 1 MHz square ripple on VDD, present
+through reset and auto-zero, at each of four phases. The phases are the worst ones that `make ripple-sweep`
+found on the extracted symmetric core at tt: 998, 498, 486 and 986 ns, given as the delay of the rising
+ripple edge (the falling edge follows 500 ns later, and CLK rises at 500 ns).
+
+## Symmetric core
+
+The sweep of the extracted core places the rising edge every 2 ns within 20 ns of the CLK edges, where every
+top-plate switch edge falls, and every 50 ns elsewhere, 60 phases in all (`bench/ripple_sweep.py run
+--edges 0,500 --coarse 50 --reach 20`). It ran at tt without mismatch on the symmetric core before the wire
+estimates and the self-timed release were added (the core of commit c8225fd with the clock generator of the
+previous landing). Its table is doc/ripple/tt_extracted.csv and its plot doc/ripple/sweep_extracted.png.
+Every phase moves the step by at most 0.013 % (998 ns), against 2.55 % on the first drawing of the core, and
+the four worst phases sit within 14 ns before a CLK edge. The sweeps at ss_cold and for the worst mismatch
+sample were not run (signoff/pending, ripple_sweep_coverage).
+
+![ripple sweep of the extracted core](ripple/sweep_extracted.png)
+
+| Run | Circuit | Result | Command |
+|---|---|---|---|
+| Sweep, tt, 60 phases | symmetric core, extracted | worst 998 ns: -0.0126 %, 498 ns: +0.0119 %, 486 ns: -0.0103 %, 986 ns: +0.0096 % | `make ripple-sweep` (tt part) |
+| psr at 998, 494, 488, 498 ns | same | 0.0126 % (tt), 0.0137 % (ss_cold), 0.0114 % (ff_hot) | `signoff sim signoff/ramp.toml psr --corner C` |
+| 30 samples at tt, seed 0, at 998, 494, 488, 498 ns | same | 0.039 to 2.05 % (sample 3 at 998 ns), sigma 0.53 %, none over 2.5 %, no reversal | `make ripple-mismatch` with those phases |
+| CI psr at 998, 498, 486, 986 ns | this commit, extracted core | 0.013, 0.013 and 0.013 % at tt, ss_cold and ff_hot, 0.18 to 2.35 % over the six samples at tt (sample 1), no reversal | CI run of this commit |
+
+The same 30 samples read 1.32 to 4.64 % on the first drawing (14 over 2.5 %). Every sample is worst at 998 ns,
+2 ns before the CLK falls and phi2 begins. A repeat of the 30-sample run at the new psr phases on the same
+circuit was stopped by the bench's time-out on a machine loaded by other runs, and its partial level files
+were refused by bench/ripple_sweep.py.
+
+## Earlier sweeps
+
+The psr bench runs 16 steps without ripple and then with 30 mV of 1 MHz square ripple on VDD, present
 through reset and auto-zero, at each of four phases. The phases are the union of the worst ones that
 `make ripple-sweep` found without mismatch at tt and ss_cold and for mismatch sample 3 at tt, the worst of
 the six CI samples (seed 3). The sweep places the rising ripple edge at 100 delays over the clock period,

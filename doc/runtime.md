@@ -3,32 +3,50 @@
 Transient runs use reltol 1e-4, vntol 1 uV, abstol 1 pA and chgtol 1e-15 C ([spice] in signoff/ramp.toml).
 These are the loosest decade that resolves 1 uV. With every tolerance ten times tighter, no step of the
 window from 0 V at tt or from +0.4 V at ff_hot moved by more than 0.1 uV, which is the resolution of the
-printed levels (`make tolerance` repeats the first; both comparisons were made before this issue's changes).
+printed levels (`make tolerance` repeats the first; both comparisons were made on the circuit before the
+controller landed, and were not repeated on the symmetric core).
 With reltol 1e-2 a step moved by 1.3 uV against the run with 1e-3, and with 1e-3 the mean step of the window
 from +0.4 V at ff_hot moved by 20 uV (doc/failures.md).
 
-The times below are the wall time of each run inside the CI run of this commit (run.sp to run.log, or the
-command's own log), with eight runs of one thread each sharing 8 cores, so they stand for CPU time.
+## CPU time of CI
 
-| Bench | Runs in CI | Time at tt, each run | All runs |
-|---|---|---|---|
-| window (90 cycles) | 3 starts at 3 corners, and 18 mismatch runs | 148 s | 73 min |
-| loop | 3 | 2 s | |
-| psr (five runs of 21 us) | 3, and 6 mismatch runs | 194 s | 27 min |
-| noise | 3 | under 1 s | |
-| top (106 cycles, controller in d_cosim) | 3 | 338 s | 16 min |
-| startup (47 cycles, controller in d_cosim) | 3 | 135 s | 7 min |
-| refresh | 3 | 81 s | 4 min |
-| model (three ngspice runs and Icarus) | 3 | 246 s | 13 min |
-| logic, logic_reset | 1 each | 2 s, under 1 s | |
-| flow (stock flow and two timing runs, 2 threads) | 1 | 69 s | |
-| hold | not in CI, no row uses it | | |
+The times below are the wall time of each run inside the CI run of this commit (run.sp to its last file, or
+the command's own log), with eight runs of one thread each sharing 8 cores, so they stand for CPU time. The
+last landing's figures, from another machine, are beside them.
 
-The window run is inside its 3-minute budget, and so are psr and the model bench. The top run is over its
-3 minutes, because the controller's 32-cycle reset hold and the in-flight steps make it 106 cycles long
-where it had 73, and d_cosim adds its own events. The whole .ci/run on a clean clone with an empty HOME took
-26 min 44 s of wall time and 153 CPU minutes on 8 cores, including signoff/ramp_core.toml and the four
-planted faults (about 7.5 min of the wall time). The ripple sweep and the crossings are outside it.
+| Bench | Runs in CI | Each run at tt | All runs | At the last landing, each run at tt |
+|---|---|---|---|---|
+| window (90 cycles) | 3 starts at 3 corners, and 18 mismatch runs | 442 s | 181 min | 148 s |
+| psr (five runs of 21 us) | 3, and 6 mismatch runs | 338 s | 64 min | 194 s |
+| top (106 cycles, controller in d_cosim) | 3 | 924 s | 39 min | 338 s |
+| model (three ngspice runs, two at a time, and Icarus) | 3 | 509 s of wall time | 26 min of wall time | 246 s |
+| startup (47 cycles, controller in d_cosim) | 3 | 326 s | 16 min | 135 s |
+| refresh | 3 | 194 s | 9 min | 81 s |
+| loop, noise | 3 each | 2 s | | 2 s, under 1 s |
+| logic, logic_reset | 1 each | 4 s, under 1 s | | 2 s, under 1 s |
+| flow (stock flow and two timing runs, 2 threads) | 1 | 124 s | | 69 s |
+| hold | not in CI, no row uses it | | | |
+
+| Fault | Row it reruns | Time |
+|---|---|---|
+| ts_wide_with_dummies | ramp_inl (model bench at three corners, 2 cores) | 620 s |
+| miller_one_unit | phase_margin (make layout, loop) | 13 s |
+| reverse_on_leaving_target | logic_bench | 4 s |
+| cf_unit_to_sn (signoff/ramp_core.toml) | lvs | 7 s |
+
+The whole .ci/run on a clean clone with an empty HOME took 57 min 15 s of wall time and 362 CPU minutes
+(21,729 s user and 90 s system) on 8 cores: the spec stage of signoff/ramp.toml 2,780 s, its faults 620 s,
+signoff/ramp_core.toml about 30 s, and the layout, the unit tests and the stock flow's build the rest. That
+is twice the 30 minutes the specification aims at. The spec stage holds about 345 CPU minutes on 8 cores, so
+it is bound by CPU and not by its schedule. Two things add up. This machine runs the same deck of the previous
+circuit about twice as slowly as the machine of the last landing did (26 min 44 s and 153 CPU minutes). And
+the circuit of this commit takes about 45 % longer per simulated microsecond than the previous one: a 30 us
+window at tt took 175 s against 124 s for the previous circuit's deck, run side by side under the same load.
+Replacing the 24 metal resistors of the gate lines by shorts left it at 183 s, so they are not the cause, and
+the rest of the cost has not been traced. The bench time-outs were raised (window, refresh and startup 15 min,
+psr 20, top and model 30) so that a slow machine does not stop a run, and the model bench runs two of its
+ngspice runs at a time (MODEL_JOBS=2 in .ci/run), which cut its wall time at tt from 1,235 s to 429 s on a
+loaded machine. CI time stands in signoff/pending (ci_time).
 
 ## Make targets
 
@@ -42,10 +60,14 @@ One bench at one corner while designing: `make bench BENCH=window CORNER=tt`. Th
 The datasheet's curves from the last sign-off run in build/signoff/ramp: `make datasheet` (it installs
 matplotlib from PyPI into build/venv).
 
-Runs outside CI whose results are recorded above: the ripple phase sweep (about 35 min for each of its three
-configurations on 2 workers, SWEEP_JOBS sets more; it installs matplotlib from PyPI into build/venv for the
-plot), the 30-sample ripple run at the worst phases (seed 0, so samples 1 to 30), and the crossings:
+Runs outside CI whose results are recorded in doc/: the ripple phase sweep of the extracted core (60 phases
+for each of its three configurations, about 35 min each on 3 workers under load, SWEEP_JOBS sets the workers;
+it installs matplotlib from PyPI into build/venv for the plot), the 30-sample ripple run at the worst phases
+(seed 0, so samples 1 to 30), the crossings (CROSSING_JOBS sets the workers), the pair table of the extracted
+core, and the whole-span traverse at one corner (about 2 h of one core):
 
     make ripple-sweep
     make ripple-mismatch
     make crossings
+    make pairs
+    make traverse CORNER=tt
