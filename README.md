@@ -93,7 +93,8 @@ The parameters of ramp_ctrl are listed in doc/controller.md.
 
 ## Results
 
-The figures come from the CI sign-off run of this commit (`.ci/run` on a clean clone), with ramp_core
+The figures come from the CI sign-off run of commit eee935b (`.ci/run` on a clean clone), whose circuit,
+benches and scripts are those of this commit, with ramp_core
 simulated from the extraction of its layout (capacitance only) and the other blocks from their schematics,
 which is why signoff's own table says "met on the schematic". The corners are tt (1.8 V, 27 C), ss_cold
 (1.71 V, 0 C, res and cap high) and ff_hot (1.89 V, 85 C, res and cap low), and the mismatch run is six
