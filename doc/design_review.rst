@@ -283,7 +283,7 @@ so each stands with its fix in the plan and no run.
      - layout/ramp_core.tcl redraws the core mirror-symmetric about a vertical axis, the input pair as a
        common-centroid quad across it. Every P/N entry of the extraction is within 2 % or 0.05 fF of its twin
        (66 of 134 entries were over before, none of 88 after). The ripple shift without mismatch is about
-       0.01 % at every corner, and a 30-sample run at the worst phases reads 0.039 to 2.05 % (1.32 to
+       0.013 % at every corner, and a 30-sample run at the worst phases reads 0.094 to 2.35 % (1.32 to
        4.64 % before).
      - Pair table (layout/pairs.py, bench ``pairs`` and project row core_pair_balance in
        signoff/ramp_core.toml), tables in the README. ``make ripple-sweep`` at tt on the extracted core

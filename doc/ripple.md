@@ -24,11 +24,13 @@ sample were not run (signoff/pending, ripple_sweep_coverage).
 | psr at 998, 494, 488, 498 ns | same | 0.0126 % (tt), 0.0137 % (ss_cold), 0.0114 % (ff_hot) | `signoff sim signoff/ramp.toml psr --corner C` |
 | 30 samples at tt, seed 0, at 998, 494, 488, 498 ns | same | 0.039 to 2.05 % (sample 3 at 998 ns), sigma 0.53 %, none over 2.5 %, no reversal | `make ripple-mismatch` with those phases |
 | CI psr at 998, 498, 486, 986 ns | this commit, extracted core | 0.013, 0.013 and 0.013 % at tt, ss_cold and ff_hot, 0.18 to 2.35 % over the six samples at tt (sample 1), no reversal | CI run of this commit |
+| 30 samples at tt, seed 0, at 998, 498, 486, 986 ns | circuit of eee935b, extracted core | 0.094 to 2.35 % (sample 1 at 998 ns), sigma 0.57 %, none over 2.5 %, no reversal; 24 samples worst at 998 ns, 5 at 498 ns, 1 at 486 ns | `make ripple-mismatch SWEEP_JOBS=8` |
 
 The same 30 samples read 1.32 to 4.64 % on the first drawing (14 over 2.5 %). Every sample is worst at 998 ns,
-2 ns before the CLK falls and phi2 begins. A repeat of the 30-sample run at the new psr phases on the same
-circuit was stopped by the bench's time-out on a machine loaded by other runs, and its partial level files
-were refused by bench/ripple_sweep.py.
+2 ns before the CLK falls and phi2 begins. A first repeat of the 30-sample run at the new psr phases was stopped by the bench's
+time-out on a machine loaded by other runs, and bench/ripple_sweep.py now refuses such partial level files.
+The run at the new phases on the circuit of this commit, with the wire estimates and the self-timed release,
+reads 0.094 to 2.35 %.
 
 ## Earlier sweeps
 
