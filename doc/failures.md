@@ -129,13 +129,14 @@ logic bench's ideal_down case). The controller now starts the count at the first
 through one flip-flop on the rising edge that rst_n clears, so the ramp gets 32 cycles at any phase. A
 release between a fall and the next rise, as in the top and startup decks, keeps its old timing.
 
-## Top-plate switch fault on today's circuit
+## Top-plate switch fault on a changed circuit
 
-The planted model fault puts back the 6 um top-plate switch with dummies. On the circuit of this issue it
-moves the step from 263 to 284 uV between -0.4 and +0.4 V at tt (ts_wide_with_dummies.patch, model bench),
-less than the 238 to 307 uV written above, because the auto-zero release and the second stage have changed
-since. It bends the model's ramp by 7.5 mV at tt and by 1.8 mV at ss_cold, so ramp_inl still fails at every
-corner.
+The planted model fault puts back the 6 um top-plate switch with dummies. On the circuit with the release
+sequence and the second-stage loads changed it moved the step from 263 to 284 uV between -0.4 and +0.4 V at
+tt (ts_wide_with_dummies.patch, model bench), less than the 238 to 307 uV written above, and bent the model's
+ramp by 7.5 mV at tt and 1.8 mV at ss_cold. With the symmetric core, the self-timed release and the switch
+wire loads it moves the step from 267.7 to 279.6 uV at tt and bends the ramp by 4.3 mV at tt, 5.8 mV at
+ff_hot and 0.82 mV at ss_cold, so ramp_inl now fails at two corners of three (CI run of eee935b).
 
 ## Summing-node common mode that jumps at the release
 
