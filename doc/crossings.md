@@ -5,29 +5,28 @@ and the refresh bench (switches and clock generator) at the crossings of the spe
 sweeps/crossings.toml, which CI does not run. ramp_core is extracted and the other blocks are schematics in
 every run.
 
-The refresh bench was run at the four crossings on the symmetric core with the self-timed release and the
-wire estimates (`signoff sim sweeps/crossings.toml refresh`, commit 68813e3, whose netlists and layout are those of this
-commit). The loop and window rows at the crossings were run with the self-timed release and the wire
-estimates but on the first drawing of the core (commit a95ef0c), and were not repeated on the symmetric core.
+All rows below come from `make crossings` on the circuit of commit eee935b (the symmetric core, the self-timed
+release and the wire estimates). The refresh figures are from its own run of the refresh bench at the four
+crossings on the same circuit (commit 68813e3).
 
 | Figure | Limit | ss_cold | ff_hot_low | ss_cold_rc_low | ff_hot_rc_high |
 |---|---|---|---|---|---|
 | Process, supply, temperature, res and cap | | ss, 1.71 V, 0 C, high | ff, 1.71 V, 85 C, nominal | ss, 1.71 V, 0 C, low | ff, 1.89 V, 85 C, high |
-| Spread of the release offsets (uV), symmetric core | at most 18 | 1.66 | 11.70 | 0.49 | 9.44 |
-| Smallest release gap (ns), symmetric core | at least 1 | 2.01 | 1.29 | 1.99 | 1.19 |
-| Gain (dB), first drawing | at least 85 | 97.25 | 92.95 | 97.25 | 94.39 |
-| Phase margin, integrating (deg), first drawing | at least 60 | 83.93 | 79.69 | 77.80 | 82.66 |
-| Phase margin, auto-zero (deg), first drawing | at least 60 | 76.42 | 74.13 | 70.06 | 77.70 |
-| Common-mode phase margin (deg), first drawing | at least 45 | 102.90 | 103.06 | 102.26 | 103.25 |
-| Mean step from -0.4 and +0.4 V (uV), first drawing | 150 to 400 | 273.30, 273.36 | 273.53, 273.42 | 273.34, 273.52 | 273.36, 273.40 |
-| Largest step deviation (%), first drawing | 10 | 0.17 | 0.12 | 0.19 | 0.15 |
-| Common-mode movement in the last reset cycle (uV), first drawing | | 9 | 22 | 52 | 11 |
+| Gain (dB) | at least 85 | 97.25 | 92.95 | 97.25 | 94.39 |
+| Phase margin, integrating (deg) | at least 60 | 84.88 | 80.92 | 79.14 | 83.71 |
+| Phase margin, auto-zero (deg) | at least 60 | 78.28 | 76.31 | 72.51 | 79.60 |
+| Common-mode phase margin (deg) | at least 45 | 102.88 | 102.99 | 102.13 | 103.23 |
+| Mean step from -0.4 and +0.4 V (uV) | 150 to 400 | 273.55, 273.48 | 273.71, 273.43 | 273.63, 273.63 | 273.57, 273.44 |
+| Largest step deviation (%) | 10 | 0.029 | 0.031 | 0.026 | 0.024 |
+| Common-mode movement in the last reset cycle (uV) | | 8.3 | 19.6 | 42.8 | 9.3 |
+| Spread of the release offsets (uV) | at most 18 | 1.66 | 11.70 | 0.49 | 9.44 |
+| Smallest release gap (ns) | at least 1 | 2.01 | 1.29 | 1.99 | 1.19 |
 
 Every block works at every crossing and every row is met. At ss with res and cap low the release offsets
 spread by 20.9 uV before the release was made self-timed, 15.0 uV with the self-timed release on the first
-drawing, and 0.49 uV on the symmetric core. The window resets for 24 cycles because at that crossing, with
-3 reset cycles, the outputs started at a rail and the common modes still moved by 9 mV a cycle when the steps
-began.
+drawing of the core, and 0.49 uV on the symmetric core. The window resets for 24 cycles because at that
+crossing, with 3 reset cycles, the outputs started at a rail and the common modes still moved by 9 mV a cycle
+when the steps began.
 
 More figures, each from the run named beside it, with the extracted core:
 
