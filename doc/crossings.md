@@ -6,8 +6,7 @@ sweeps/crossings.toml, which CI does not run. ramp_core is extracted and the oth
 every run.
 
 All rows below come from `make crossings` on the circuit of commit eee935b (the symmetric core, the self-timed
-release and the wire estimates). The refresh figures are from its own run of the refresh bench at the four
-crossings on the same circuit (commit 68813e3).
+release and the wire estimates).
 
 | Figure | Limit | ss_cold | ff_hot_low | ss_cold_rc_low | ff_hot_rc_high |
 |---|---|---|---|---|---|
