@@ -99,7 +99,7 @@ number of excursions.
 ## Electrical characteristics
 
 Every figure below comes from the CI sign-off run of this release (`signoff run signoff/ramp.toml`, from
-`bash .ci/run` on a clean clone). Source names what was simulated: "extracted" is ramp_core from the
+`bash .ci/run` on a clean clone of commit eee935b, whose circuit and benches are those of this release). Source names what was simulated: "extracted" is ramp_core from the
 extraction of its drawn layout (capacitance only) with the other five blocks as schematics, "model" is the
 real-number model with its parameters from block runs on the extracted core at that corner, and the logic
 rows come from Icarus and the stock flow. The worst value is the one nearest its limit over the corners (and
