@@ -1,7 +1,8 @@
 * ramp psr: 16 steps quiet, then the same with 30 mV supply ripple from before reset
 .include ../netlist/ramp_top.spice
 .include stimulus.inc
-.include initial.inc
+.include settled.inc
+.option klu
 
 * reset and auto-zero 0 to 2, hold 3, steps 4 to 19, hold 20
 VRST rst_s 0 pwl(0 {vdd} 3u {vdd} 3.001u 0)
@@ -23,6 +24,18 @@ VUP up_s 0 {vdd}
 save v(outp) v(outn)
 echo "# held differential output in uV relative to cycle 4 of each run" > levels.txt
 compose runs values 0 ripple_edge1 ripple_edge2 ripple_edge3 ripple_edge4
+
+* The count of ripple runs goes first, so a file cut short by a stopped run is refused.
+let planned = 0
+let slot = 1
+while slot < length(runs)
+  if runs[slot] >= 0
+    let planned = planned + 1
+  end
+  let slot = slot + 1
+end
+echo "planned 0 $&planned" >> levels.txt
+
 let slot = 0
 while slot < length(runs)
   let edge = runs[slot]

@@ -72,6 +72,13 @@ def phase_shifts(segments):
     """Signed shift of the mean step (%) and reversed steps for each ripple segment."""
     if "quiet" not in segments:
         raise SweepError("no quiet segment")
+    try:
+        planned = steps.planned_ripple_runs(segments)
+    except steps.LevelError as error:
+        raise SweepError(str(error))
+    segments = {name: levels for name, levels in segments.items() if name != "planned"}
+    if len(segments) - 1 != planned:
+        raise SweepError(f"{len(segments) - 1} ripple segments, the deck planned {planned}")
     for name, levels in segments.items():
         if len(levels) != steps.PSR_LEVELS:
             raise SweepError(f"segment {name}: {len(levels)} levels, expected {steps.PSR_LEVELS}")
@@ -207,7 +214,7 @@ def run_worker(folder):
 
 
 def sweep(args):
-    grid = phase_grid(edges_ns=args.edges, coarse=args.coarse, reach=args.reach)
+    grid = phase_grid(edges_ns=args.edges, coarse=args.coarse, fine=args.fine, reach=args.reach)
     out = os.path.abspath(args.out)
     if os.path.isdir(out):
         shutil.rmtree(out)
@@ -259,6 +266,7 @@ def main(argv):
     run.add_argument("--edges", type=edge_list, default=SWITCH_EDGES_NS,
                      help="switch edges in ns, with commas, that get the fine lattice")
     run.add_argument("--coarse", type=float, default=COARSE_NS, help="coarse lattice in ns")
+    run.add_argument("--fine", type=float, default=FINE_NS, help="fine lattice in ns")
     run.add_argument("--reach", type=float, default=REACH_NS, help="reach of the fine lattice in ns")
     worst = commands.add_parser("worst", help="worst phases of a table")
     worst.add_argument("table")

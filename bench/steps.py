@@ -164,12 +164,22 @@ def release_gaps(releases):
             "release_gap_ns": min(aza_azs + azs_run)}
 
 
+def planned_ripple_runs(segments):
+    """The count of ripple runs that the psr deck wrote before its first run."""
+    planned = segments.get("planned", [])
+    if len(planned) != 1 or planned[0] != int(planned[0]) or planned[0] < 1:
+        raise LevelError("no count of planned ripple runs")
+    return int(planned[0])
+
+
 def psr_figures(segments):
     if "quiet" not in segments:
         raise LevelError("no quiet segment")
     rippled = sorted(name for name in segments if name.startswith("ripple"))
     if not rippled:
         raise LevelError("no ripple segment")
+    if len(rippled) != planned_ripple_runs(segments):
+        raise LevelError(f"{len(rippled)} ripple segments, the deck planned {planned_ripple_runs(segments)}")
     for name in ["quiet"] + rippled:
         if len(segments[name]) != PSR_LEVELS:
             raise LevelError(f"segment {name}: {len(segments[name])} levels, expected {PSR_LEVELS}")

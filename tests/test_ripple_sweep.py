@@ -62,6 +62,14 @@ def test_clock_edge_grid():
     assert len(grid) == len(set(grid)) == 60
 
 
+def test_one_ns_grid_at_the_clock_edges():
+    # the worst-sample sweep: every ns within 10 ns of either CLK edge, and nothing else
+    grid = ripple_sweep.phase_grid(edges_ns=[0.0, 500.0], coarse=500.0, fine=1.0, reach=10.0)
+    expected = [float(point) for point in list(range(0, 11)) + list(range(490, 511)) + list(range(990, 1000))]
+    assert grid == expected
+    assert len(grid) == 42
+
+
 def test_edge_list_option():
     assert ripple_sweep.edge_list("0,500") == [0.0, 500.0]
     for text in ("0,x", "1000", "-5", ""):
@@ -69,12 +77,19 @@ def test_edge_list_option():
             ripple_sweep.edge_list(text)
 
 
+def planned(segments, count=None):
+    """Segments as the psr deck writes them, led by its count of planned ripple runs."""
+    if count is None:
+        count = max(1, sum(1 for name in segments if name != "quiet"))
+    return {"planned": [count], **segments}
+
+
 def test_shift_signs_and_size():
-    rows = ripple_sweep.phase_shifts({
+    rows = ripple_sweep.phase_shifts(planned({
         "quiet": staircase(300.0),
         "ripple_495": staircase(315.0),
         "ripple_997.5": staircase(285.0),
-    })
+    }))
     assert [row["edge_ns"] for row in rows] == [495.0, 997.5]
     assert rows[0]["shift_pct"] == pytest.approx(5.0, abs=1e-9)
     assert rows[1]["shift_pct"] == pytest.approx(-5.0, abs=1e-9)
@@ -86,7 +101,7 @@ def test_shift_signs_and_size():
 def test_reversals_counted():
     levels = staircase(300.0)
     levels[5] = levels[6] + 10.0
-    rows = ripple_sweep.phase_shifts({"quiet": staircase(300.0), "ripple_20": levels})
+    rows = ripple_sweep.phase_shifts(planned({"quiet": staircase(300.0), "ripple_20": levels}))
     assert rows[0]["reversals"] == 1
     assert rows[0]["shift_pct"] == pytest.approx(0.0, abs=1e-9)
 
@@ -101,7 +116,17 @@ def test_reversals_counted():
 ])
 def test_bad_segments_fail(segments):
     with pytest.raises(ripple_sweep.SweepError):
+        ripple_sweep.phase_shifts(planned(segments))
+
+
+def test_cut_short_run_fails():
+    # a run stopped after its first ripple segment, or a file without the deck's count
+    segments = {"quiet": staircase(300.0), "ripple_495": staircase(300.0)}
+    with pytest.raises(ripple_sweep.SweepError):
+        ripple_sweep.phase_shifts(planned(segments, count=4))
+    with pytest.raises(ripple_sweep.SweepError):
         ripple_sweep.phase_shifts(segments)
+    assert len(ripple_sweep.phase_shifts(planned(segments, count=1))) == 1
 
 
 # worst phases
@@ -163,10 +188,10 @@ def sample_folder(root, name, segments):
 
 def test_sample_shifts_take_the_worst_phase(tmp_path):
     # sample 1 is worst at 998 (+2 %), sample 2 at 486 (-3 %), whichever order the phases come in
-    first = sample_folder(tmp_path, "tt_sample_1", {"quiet": staircase(300.0), "ripple_486": staircase(297.0),
-                                                   "ripple_998": staircase(306.0)})
-    second = sample_folder(tmp_path, "tt_sample_2", {"quiet": staircase(300.0), "ripple_998": staircase(303.0),
-                                                    "ripple_486": staircase(291.0)})
+    first = sample_folder(tmp_path, "tt_sample_1", planned({"quiet": staircase(300.0), "ripple_486": staircase(297.0),
+                                                           "ripple_998": staircase(306.0)}))
+    second = sample_folder(tmp_path, "tt_sample_2", planned({"quiet": staircase(300.0), "ripple_998": staircase(303.0),
+                                                            "ripple_486": staircase(291.0)}))
     shifts = ripple_sweep.sample_shifts([first, second], phases=2)
     assert shifts[0][0] == pytest.approx(2.0)
     assert shifts[1][0] == pytest.approx(-3.0)
@@ -174,9 +199,10 @@ def test_sample_shifts_take_the_worst_phase(tmp_path):
 
 def test_sample_stopped_early_fails(tmp_path):
     # a psr run stopped by its time-out leaves fewer phases than the deck holds
-    whole = sample_folder(tmp_path, "tt_sample_1", {"quiet": staircase(300.0), "ripple_486": staircase(297.0),
-                                                   "ripple_998": staircase(306.0)})
-    stopped = sample_folder(tmp_path, "tt_sample_2", {"quiet": staircase(300.0), "ripple_486": staircase(297.0)})
+    whole = sample_folder(tmp_path, "tt_sample_1", planned({"quiet": staircase(300.0), "ripple_486": staircase(297.0),
+                                                           "ripple_998": staircase(306.0)}))
+    stopped = sample_folder(tmp_path, "tt_sample_2", planned({"quiet": staircase(300.0),
+                                                             "ripple_486": staircase(297.0)}, count=2))
     assert len(ripple_sweep.sample_shifts([whole], phases=2)) == 1
     with pytest.raises(ripple_sweep.SweepError):
         ripple_sweep.sample_shifts([whole, stopped], phases=2)
@@ -204,7 +230,7 @@ def test_garbled_table_fails(tmp_path):
 
 def test_script_shifts(tmp_path):
     path = tmp_path / "levels.txt"
-    write_levels(path, {"quiet": staircase(300.0), "ripple_480": staircase(306.0)})
+    write_levels(path, planned({"quiet": staircase(300.0), "ripple_480": staircase(306.0)}))
     result = subprocess.run([sys.executable, SCRIPT, "shifts", str(path)], capture_output=True, text=True)
     assert result.returncode == 0
     assert result.stdout.split() == ["480", "+2.0000", "0"]

@@ -244,6 +244,7 @@ def test_psr_shift_and_reversals():
     reversed_once[5] = -20.0
     reversed_once[6] = 540.0
     figures = steps.psr_figures({
+        "planned": [2],
         "quiet": quiet,
         "ripple1": slower,
         "ripple2": staircase(reversed_once),
@@ -257,7 +258,7 @@ def test_psr_worst_shift_either_order():
     low = staircase([247.0] * 16)
     high = staircase([280.8] * 16)
     for first, second in ((low, high), (high, low)):
-        figures = steps.psr_figures({"quiet": quiet, "ripple1": first, "ripple2": second})
+        figures = steps.psr_figures({"planned": [2], "quiet": quiet, "ripple1": first, "ripple2": second})
         assert figures["shift_pct"] == pytest.approx(8.0, rel=1e-9)
 
 
@@ -265,7 +266,26 @@ def test_psr_needs_both_runs():
     with pytest.raises(steps.LevelError):
         steps.psr_figures({"quiet": staircase([260.0] * 16)})
     with pytest.raises(steps.LevelError):
-        steps.psr_figures({"ripple1": staircase([260.0] * 16)})
+        steps.psr_figures({"planned": [1], "ripple1": staircase([260.0] * 16)})
+
+
+def test_psr_file_cut_short_fails(tmp_path):
+    # the deck planned four ripple runs and was stopped after the second
+    path = tmp_path / "levels.txt"
+    whole = {"planned": [2], "quiet": staircase([260.0] * 16), "ripple_998": staircase([247.0] * 16),
+             "ripple_498": staircase([260.0] * 16)}
+    write_levels(path, whole)
+    result = run_script("psr", str(path))
+    assert result.returncode == 0
+    assert figures_of(result.stdout) == {"shift_pct": pytest.approx(5.0, rel=1e-5), "reversals": 0}
+    write_levels(path, {**whole, "planned": [4]})
+    cut = run_script("psr", str(path))
+    assert cut.returncode != 0
+    assert cut.stdout == ""
+    write_levels(path, {name: levels for name, levels in whole.items() if name != "planned"})
+    uncounted = run_script("psr", str(path))
+    assert uncounted.returncode != 0
+    assert uncounted.stdout == ""
 
 
 # top
