@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all test unit pending signoff cosim layout picture pairs staircase bench tolerance crossings ripple-sweep \
+.PHONY: all test unit pending signoff cosim layout picture pairs staircase bench settled tolerance crossings ripple-sweep \
   ripple-mismatch flow datasheet traverse clean
 
 all: unit
@@ -55,6 +55,14 @@ staircase:
 # one bench at one corner while designing: make bench BENCH=window CORNER=tt
 bench:
 	signoff sim signoff/ramp.toml $(BENCH) --corner $(CORNER)
+
+# The settled reset state of every corner, from which the staircase decks start (bench/settled.inc is
+# committed). Run it again after any change to the circuit or the layout.
+settled: layout
+	rm -rf build/settle
+	signoff sim sweeps/settle.toml settle --corner tt,ss_cold,ff_hot --at vstart=-0.4,0.4 --samples 0 -j 3 \
+	  --out build/settle
+	$(PYTHON) bench/settled_state.py build/settle/spec/settle --out bench/settled.inc
 
 # the window at tt from 0 V again, with every tolerance ten times tighter, and the largest step change
 WINDOW_RUN := build/signoff/ramp.sim.window/spec/window/tt_vstart_0.0

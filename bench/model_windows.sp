@@ -1,26 +1,28 @@
 * model comparison: three windows of 16 steps from -0.4, 0 and +0.4 V in one run
 .include ../netlist/ramp_top.spice
 .include stimulus.inc
-.include initial.inc
-.param vstart=-0.4 vstart_late=0 preset_move=42u vstart_last=0.4 preset_move_last=65u
+.include settled.inc
+.option klu
+.param vstart=-0.4 vstart_late=0 preset_move=26u vstart_last=0.4 preset_move_last=49u
 
 * controls launched at CLK falling edges:
-* reset at -0.4 V 0 to 23, hold 24, steps 25 to 40, hold 41
-* reset at 0 V 42 to 46, hold 47, steps 48 to 63, hold 64
-* reset at +0.4 V 65 to 69, hold 70, steps 71 to 86, hold 87
-* The first reset is long as in the window deck. The later ones start from a running part, which
-* needs 3 cycles, and get 5 because the common modes still moved by 0.6 mV in the last of 3.
-VRST rst_s 0 pwl(0 {vdd} 24u {vdd} 24.001u 0 42u 0 42.001u {vdd} 47u {vdd} 47.001u 0
-+ 65u 0 65.001u {vdd} 70u {vdd} 70.001u 0)
-VAZ az_s 0 pwl(0 {vdd} 24u {vdd} 24.001u 0 42u 0 42.001u {vdd} 47u {vdd} 47.001u 0
-+ 65u 0 65.001u {vdd} 70u {vdd} 70.001u 0)
-VSTEP step_s 0 pwl(0 0 25u 0 25.001u {vdd} 41u {vdd} 41.001u 0 48u 0 48.001u {vdd} 64u {vdd} 64.001u 0
-+ 71u 0 71.001u {vdd} 87u {vdd} 87.001u 0)
+* reset at -0.4 V 0 to 7, hold 8, steps 9 to 24, hold 25
+* reset at 0 V 26 to 30, hold 31, steps 32 to 47, hold 48
+* reset at +0.4 V 49 to 53, hold 54, steps 55 to 70, hold 71
+* The first reset starts from the settled state and is as long as the window deck's. The later ones
+* start from a running part, which needs 3 cycles, and get 5 because the common modes still moved by
+* 0.6 mV in the last of 3.
+VRST rst_s 0 pwl(0 {vdd} 8u {vdd} 8.001u 0 26u 0 26.001u {vdd} 31u {vdd} 31.001u 0
++ 49u 0 49.001u {vdd} 54u {vdd} 54.001u 0)
+VAZ az_s 0 pwl(0 {vdd} 8u {vdd} 8.001u 0 26u 0 26.001u {vdd} 31u {vdd} 31.001u 0
++ 49u 0 49.001u {vdd} 54u {vdd} 54.001u 0)
+VSTEP step_s 0 pwl(0 0 9u 0 9.001u {vdd} 25u {vdd} 25.001u 0 32u 0 32.001u {vdd} 48u {vdd} 48.001u 0
++ 55u 0 55.001u {vdd} 71u {vdd} 71.001u 0)
 VUP up_s 0 {vdd}
 
 .control
 save v(outp) v(outn) v(xdut.sp) v(xdut.sn) v(xdut.o1p) v(xdut.o1n)
-tran 1n 88u 0 100n
+tran 1n 72u 0 100n
 let vd = v(outp) - v(outn)
 let vs = v(xdut.sp) - v(xdut.sn)
 let cm1 = (v(xdut.o1p) + v(xdut.o1n))/2
@@ -30,9 +32,9 @@ let cm2 = (v(outp) + v(outn))/2
 echo "# per window: common-mode movement over the last reset cycle and summing-node offset in uV," > windows.txt
 echo "# then held levels in uV relative to the first" >> windows.txt
 let hold_cycles = vector(3)
-let hold_cycles[0] = 24
-let hold_cycles[1] = 47
-let hold_cycles[2] = 70
+let hold_cycles[0] = 8
+let hold_cycles[1] = 31
+let hold_cycles[2] = 54
 let window = 0
 while window < 3
   let cycle = hold_cycles[window]

@@ -1,7 +1,8 @@
 * whole-span traverse: reset and auto-zero at -0.4 V, one hold cycle, then traverse_steps steps up
 .include ../netlist/ramp_top.spice
 .include stimulus.inc
-.include initial.inc
+.include settled.inc
+.option klu
 .param vstart=-0.4
 
 * A short signoff sim run writes the deck and cells, and make traverse raises the count to the whole
@@ -9,15 +10,16 @@
 .param traverse_steps=8
 .csparam traverse_steps={traverse_steps}
 
-* controls launched at CLK falling edges: reset cycles 0 to 23, hold 24, steps from 25, then a hold
-VRST rst_s 0 pwl(0 {vdd} 24u {vdd} 24.001u 0)
-VAZ az_s 0 pwl(0 {vdd} 24u {vdd} 24.001u 0)
-VSTEP step_s 0 pwl(0 0 25u 0 25.001u {vdd} {(25+traverse_steps)*1u} {vdd} {(25+traverse_steps)*1u+1n} 0)
+* controls launched at CLK falling edges: reset cycles 0 to 7 from the settled state, hold 8, steps from 9,
+* then a hold
+VRST rst_s 0 pwl(0 {vdd} 8u {vdd} 8.001u 0)
+VAZ az_s 0 pwl(0 {vdd} 8u {vdd} 8.001u 0)
+VSTEP step_s 0 pwl(0 0 9u 0 9.001u {vdd} {(9+traverse_steps)*1u} {vdd} {(9+traverse_steps)*1u+1n} 0)
 VUP up_s 0 {vdd}
 
 .control
 save v(outp) v(outn) v(xdut.sp) v(xdut.sn)
-let last = 25 + traverse_steps
+let last = 9 + traverse_steps
 let tstop = (last + 1)*1u
 tran 1n $&tstop 0 100n
 let vd = v(outp) - v(outn)
@@ -26,7 +28,7 @@ let vs = v(xdut.sp) - v(xdut.sn)
 * summing-node offset left by the release, late in phi1 of the hold cycle
 * A failed measure keeps an old value, so every figure starts out of range and is checked once set.
 let offset = 1
-meas tran offset find vs at=24.99u
+meas tran offset find vs at=8.99u
 if abs(offset) > 0.1
   echo "offset measure failed"
   quit 1
@@ -36,17 +38,17 @@ let offset_uv = offset*1e6
 * held level late in phi1 of each cycle from the first step cycle to the hold after the last step,
 * in uV from the first, because a measure keeps about seven digits
 let first = 10
-meas tran first find vd at=25.99u
+meas tran first find vd at=9.99u
 if abs(first) > 1
   echo "level measure failed"
   quit 1
 end
 let first_uv = first*1e6
-echo "# held differential output in uV relative to cycle 25, and the summing-node offset" > traverse.txt
+echo "# held differential output in uV relative to cycle 9, and the summing-node offset" > traverse.txt
 echo "start 0 $&first_uv" >> traverse.txt
 echo "offset 0 $&offset_uv" >> traverse.txt
 let moved_uv = (vd - first)*1e6
-let k = 25
+let k = 9
 while k <= last
   let rel = 1e7
   let tk = (k + 0.99)*1u
@@ -55,7 +57,7 @@ while k <= last
     echo "level measure failed"
     quit 1
   end
-  let index = k - 25
+  let index = k - 9
   echo "up $&index $&rel" >> traverse.txt
   let k = k + 1
 end

@@ -1,0 +1,101 @@
+import os
+import subprocess
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
+import settled_state  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases", "settle")
+SCRIPT = os.path.join(os.path.dirname(__file__), "..", "bench", "settled_state.py")
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def test_raw_reads_voltages_only():
+    times, nodes = settled_state.read_raw(case("settled.raw"))
+    assert times == pytest.approx([39.2e-6, 39.3e-6, 39.8e-6, 40.3e-6])
+    assert sorted(nodes) == ["clk_s", "outp", "xdut.o1p", "xdut.xclk.run_request_p0"]
+    assert nodes["xdut.o1p"][-1] == pytest.approx(0.74002)
+
+
+@pytest.mark.parametrize("name", ["cut.raw", "complex.raw", "missing.raw"])
+def test_bad_raw_fails(name):
+    with pytest.raises(settled_state.StateError):
+        settled_state.read_raw(case(name))
+
+
+def test_interpolation():
+    times = [0.0, 1.0, 3.0]
+    values = [0.0, 2.0, -2.0]
+    assert settled_state.value_at(times, values, 0.5) == pytest.approx(1.0)
+    assert settled_state.value_at(times, values, 2.0) == pytest.approx(0.0)
+    with pytest.raises(settled_state.StateError):
+        settled_state.value_at(times, values, 3.5)
+
+
+def test_state_and_movement():
+    state, (moved, node) = settled_state.settled_state(case("settled.raw"))
+    # the bench's clock source is left out; the clock generator's stack node is kept but not checked
+    assert sorted(state) == ["outp", "xdut.o1p", "xdut.xclk.run_request_p0"]
+    assert moved == pytest.approx(20e-6, rel=1e-6)
+    assert node == "xdut.o1p"
+    with pytest.raises(settled_state.StateError):
+        settled_state.settled_state(case("settled.raw"), stop_us=41.3)
+
+
+def test_preset_slope_sign():
+    assert settled_state.corner_expression(0.7, 0.9) == "(0.800000+0.250000*vstart)"
+    assert settled_state.corner_expression(0.9, 0.7) == "(0.800000-0.250000*vstart)"
+    assert settled_state.corner_expression(0.75, 0.75 + 1e-7) == "0.750000"
+
+
+def test_corner_choice_by_supply():
+    def states(value):
+        return [{"xdut.cmc2": value}, {"xdut.cmc2": value}]
+
+    lines = settled_state.include_lines({"tt": states(0.759), "ss_cold": states(0.785), "ff_hot": states(0.725)})
+    assert lines == [".ic v(xdut.cmc2)={vdd > 1.85 ? 0.725000 : (vdd < 1.75 ? 0.785000 : 0.759000)}"]
+    for vdd, expected in ((1.71, 0.785), (1.8, 0.759), (1.89, 0.725)):
+        text = lines[0].split("=", 1)[1].strip("{}").replace("vdd", str(vdd))
+        assert eval(text.replace(" ? ", " and ").replace(" : ", " or ")) == pytest.approx(expected)
+
+
+def test_unequal_node_sets_fail():
+    with pytest.raises(settled_state.StateError):
+        settled_state.include_lines({"tt": [{"a": 1.0}, {"a": 1.0}], "ss_cold": [{"a": 1.0}, {"b": 1.0}],
+                                     "ff_hot": [{"a": 1.0}, {"a": 1.0}]})
+
+
+def corner_run(root, raw_name, skip=None):
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        for vstart in (-0.4, 0.4):
+            if (corner, vstart) == skip:
+                continue
+            folder = root / f"{corner}_vstart_{vstart}"
+            folder.mkdir()
+            (folder / "state.raw").write_text(open(case(raw_name)).read())
+
+
+def test_script_writes_the_include(tmp_path):
+    corner_run(tmp_path, "settled.raw")
+    out = tmp_path / "settled.inc"
+    result = subprocess.run([sys.executable, SCRIPT, str(tmp_path), "--out", str(out)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0
+    lines = [line for line in out.read_text().splitlines() if line.startswith(".ic")]
+    assert len(lines) == 3
+    assert ".ic v(xdut.o1p)={vdd > 1.85 ? 0.740020 : (vdd < 1.75 ? 0.740020 : 0.740020)}" in lines
+
+
+@pytest.mark.parametrize("raw_name, skip", [("moving.raw", None), ("settled.raw", ("ff_hot", 0.4))])
+def test_script_refuses_unsettled_or_missing_runs(tmp_path, raw_name, skip):
+    corner_run(tmp_path, raw_name, skip)
+    out = tmp_path / "settled.inc"
+    result = subprocess.run([sys.executable, SCRIPT, str(tmp_path), "--out", str(out)],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert not out.exists()
