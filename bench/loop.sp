@@ -3,14 +3,14 @@ ramp loop bench: differential and common-mode loop gains of the amplifier
 
 .include state.inc
 
-* supply and static phase levels
+* supply and static phase levels, with the CMFB charge capacitors averaged at the 1 MHz clock
 vdd vdd 0 {vdd}
 vhi hi 0 {vdd}
 vlo lo 0 0
 
 * integrating state, outputs broken
 xint opd_i ond_i op_i on_i c1_i c1_i c2_i c2_i tp_i tn_i tp_i tn_i ap_i an_i sp_i sn_i q_i
-+ lo hi hi lo  hi lo lo hi  lo hi hi lo  lo hi hi lo lo hi  vdd ramp_state
++ lo hi hi lo  hi lo lo hi  lo hi hi lo  lo hi hi lo lo hi  vdd ramp_state fclk=1meg
 vzp_i opd_i op_i dc 0 ac 0
 vzn_i ond_i on_i dc 0 ac 0
 izp_i 0 op_i dc 0 ac 0
@@ -18,7 +18,7 @@ izn_i 0 on_i dc 0 ac 0
 
 * auto-zero state, outputs broken
 xaz opd_a ond_a op_a on_a c1_a c1_a c2_a c2_a tp_a tn_a tp_a tn_a ap_a an_a sp_a sn_a q_a
-+ lo hi hi lo  hi lo lo hi  hi lo lo hi  hi lo lo hi hi lo  vdd ramp_state
++ lo hi hi lo  hi lo lo hi  hi lo lo hi  hi lo lo hi hi lo  vdd ramp_state fclk=1meg
 vzp_a opd_a op_a dc 0 ac 0
 vzn_a ond_a on_a dc 0 ac 0
 izp_a 0 op_a dc 0 ac 0
@@ -26,7 +26,7 @@ izn_a 0 on_a dc 0 ac 0
 
 * integrating state, first-stage common-mode control broken, amplifier inputs held in AC
 xcm1 op_f on_f op_f on_f c1l_f c1d_f c2_f c2_f tp_f tn_f tp_f tn_f ap_f an_f sp_f sn_f q_f
-+ lo hi hi lo  hi lo lo hi  lo hi hi lo  lo hi hi lo lo hi  vdd ramp_state
++ lo hi hi lo  hi lo lo hi  lo hi hi lo  lo hi hi lo lo hi  vdd ramp_state fclk=1meg
 vc1_f c1d_f c1l_f dc 0 ac 0
 ic1_f 0 c1l_f dc 0 ac 0
 cfixp_f ap_f 0 1
