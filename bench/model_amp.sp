@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 vvcm vcm 0 0.9
 vref ref 0 0.9
 
-* gain: as the core_gain deck, integrating state with the core's own CF and Ci
+* gain: as the core_gain deck, integrating state with the core's own CF and Ci, and the CMFB load
 ibg vdd ibias_g dc 10u
 xbias_g ibias_g vbp_g vbnc_g vbpc_g vcm1_g vdd 0 ramp_bias
 xcore_g ap an op on o1p o1n cmc1 cmc2 sp sn op on sp sn ref ref ref ref ibias_g vbp_g vbnc_g vbpc_g vdd 0
@@ -17,6 +17,17 @@ cazp sp apc 2p
 cazn sn anc 2p
 cadcp op 0 2p
 cadcn on 0 2p
+
+* CMFB charge capacitors, averaged at the 1 MHz clock as in state.inc
+.param rcharge={1/(1e6*sw_cap_mim_ca*(6.92+sw_cap_mim_dw*1e6)*(6.92+sw_cap_mim_dw*1e6))}
+rq1p o1p xq1p {rcharge}
+cq1p xq1p cmc1 1
+rq1n o1n xq1n {rcharge}
+cq1n xq1n cmc1 1
+rq2p op xq2p {rcharge}
+cq2p xq2p cmc2 1
+rq2n on xq2n {rcharge}
+cq2n xq2n cmc2 1
 
 * The inductors give the floating nodes their auto-zero levels for the operating point and are
 * open in AC, and the drive reaches the inputs through 1 F.
