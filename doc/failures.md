@@ -196,3 +196,16 @@ the level. model_params now takes the term from one release: 16 steps at -0.4 V,
 between the summing nodes to about +0.37 V, 16 steps there, a move back and 12 steps, using the last 8 steps
 of each level. The model's INL is then -0.069 mV at tt and -0.011 mV at ss_cold, the sign of the traverse.
 At ff_hot it still reads -0.062 mV against the traverse's +0.110 mV, which stands in signoff/pending.
+
+## Loop bench that froze the CMFB load away
+
+The loop bench freezes every switch in one clock state, so the CMFB charge capacitors sat across the hold
+capacitors and drew no current at DC. loop.gain_db then read the amplifier's gain with no output load
+(96.89 dB at tt, within 0.1 dB of the core_gain bench), while the locked row asks for the gain loaded as in
+the integrating phase. At 1 MHz each 100 fF charge capacitor is a 10 Mohm load from an output to its control
+node, on both stages. The bench now adds that resistor, through 1 F so the operating point stays with the
+DC closure, and reads 92.14 dB at tt and 89.09 dB at the worst crossing (ff_hot_low). A plain resistor
+without the 1 F fought the closure's own control-node source and left the first stage at a false operating
+point below ground (70.8 dB). The model's ALPHA and GAIN take the loaded gain from model_amp in the same way.
+The inner loop through the drawn 0.020 fF output-to-input coupling was also read against the unloaded gain,
+so it turned positive from 0.028 fF at tt. Under the load it turns positive from 0.046 fF.

@@ -27,14 +27,15 @@ extracted layout (capacitance only) and the other blocks are schematics.
 | LEVEL_SLOPE | Slope of the step with the output level after one release at -0.4 V: the last 8 steps at about +0.37 V against the mean of the last 8 at -0.4 V before and after | model_params |
 
 model_amp is one AC deck. Its first part measures the amplifier's DC gain A under its integrating load, as
-the core_gain deck does. Its second part holds every signal port of ramp_core, ramp_inswitch and ramp_azsw on
+the core_gain deck does, plus the CMFB charge capacitors of both stages averaged at the clock (10.0 Mohm from
+each output to its control node, as in the loop bench). Its second part holds every signal port of ramp_core, ramp_inswitch and ramp_azsw on
 a source, with every switch open, and drives each node in turn with 1 V at 100 kHz, so the currents give the
 capacitance between every pair. From these we get, on each side, CF (S to F), the switched capacitance Cs
 (everything on the top plate except its coupling to S), the island Cisl (top plate and summing node joined,
 with CF and C_AZ), C_AZ and the total on the amplifier input. The ideal step is the charge that every bottom
 plate pushes into both islands for a 1 V reference, over CF, taken as P minus N. The loop gain is
-T = A (C_AZ / C_amp) (CF / Cisl). As an example at tt, dC is 1.143 fF a side and CF 8366 fF, so the ideal step
-is 273.14 uV, T is about 5e4, and 1 - ALPHA is 5.8e-7.
+T = A (C_AZ / C_amp) (CF / Cisl). As an example at tt, dC is 1.143 fF a side and CF 8368 fF, so the ideal step
+is 273.19 uV, T is about 2.9e4, and 1 - ALPHA is 1.0e-6.
 
 model_params is one transient of the whole circuit. It resets at -0.4 V for 24 cycles and takes 16 steps
 there. Two current sources that the bench places on the summing nodes then move 3.2 pC from SP to SN, so
@@ -59,27 +60,31 @@ bench/model_figures.py holds the figures and parameters and has its own tests (t
 
 ## Model results
 
-From the CI sign-off run of this commit (model bench at each corner, extracted core). The time is the wall
-time of the command in that run, with two of its ngspice runs at a time.
+The tt figures come from `signoff sim signoff/ramp.toml model --corner tt --samples 0` on this branch, with
+the CMFB load in model_amp, and one ngspice run at a time. The ss_cold and ff_hot figures come from the CI
+sign-off run of commit eee935b, whose model_amp had no CMFB load, with two ngspice runs at a time. All use
+the extracted core. The time is the wall time of the command.
 
 | Corner | model.inl_mv | model.step_error_pct | Model mean step from -0.4, 0, +0.4 V (uV) | Transistor mean step (uV) | Time |
 |---|---|---|---|---|---|
-| tt | 0.046 | 0.180 | 273.24, 273.17, 273.10 | 273.55, 273.57, 273.59 | 509 s |
+| tt | 0.046 | 0.181 | 273.24, 273.17, 273.10 | 273.55, 273.57, 273.59 | 528 s |
 | ss_cold | 0.073 | 0.189 | 273.24, 273.10, 272.96 | 273.55, 273.52, 273.48 | 541 s |
 | ff_hot | 0.064 | 0.235 | 273.29, 273.13, 272.96 | 273.64, 273.62, 273.60 | 522 s |
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Amplifier gain (dB) | 96.89 | 97.25 | 94.39 |
-| GAIN VREF (uV) | 273.184 | 273.114 | 273.137 |
-| 1 - ALPHA | 6e-7 | 6e-7 | 8e-7 |
+| Amplifier gain (dB) | 92.07 | 97.25 | 94.39 |
+| GAIN VREF (uV) | 273.180 | 273.114 | 273.137 |
+| 1 - ALPHA | 1.0e-6 | 6e-7 | 8e-7 |
 | Charge gain Cs/CF | 0.03871 | 0.03859 | 0.03878 |
 | Summing-node offsets at -0.4, 0, +0.4 V (uV) | -0.15, -0.19, -0.45 | 0.61, -0.20, -1.26 | 1.76, -0.20, -2.36 |
-| Level part of the step at -0.40, about +0.37, -0.39 V (uV) | 273.318, 273.650, 273.323 | 273.305, 273.519 (at +0.29 V), 273.309 | 273.255, 273.763 (at +0.47 V), 273.278 |
-| LEVEL_SLOPE (uV per V) | 0.429 | 0.310 | 0.572 |
+| Level part of the step at -0.40, about +0.37, -0.39 V (uV) | 273.145, 273.812, 273.153 | 273.305, 273.519 (at +0.29 V), 273.309 | 273.255, 273.763 (at +0.47 V), 273.278 |
+| LEVEL_SLOPE (uV per V) | 0.865 | 0.310 | 0.572 |
 | LEAK_V (nV per cycle) | -1.45 | -1.81 | -1.80 |
 
-The step rises with the output level at every corner once the release transient is taken out. The model's
+The step rises with the output level at every corner once the release transient is taken out. The level
+part is the step less what the release, ALPHA and the leakage put in, so the loaded gain moves about 0.4 uV
+per V from ALPHA to LEVEL_SLOPE at tt and leaves the model's steps and INL as they were. The model's
 windows sit 0.3 to 0.6 uV (0.1 to 0.2 %) below the transistors' at every start and corner. That part is not in
 the capacitor table, and it has not been traced.
 
