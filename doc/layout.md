@@ -21,6 +21,9 @@ close a positive loop around the amplifier, whose gain is the amplifier's, so th
 Under the averaged CMFB load it reads pm_deg of -180 degrees from 0.046 fF at tt and 0.049 fF at ff_hot
 (scratch runs of the loop deck of this branch with the coupling raised), so 0.020 fF has more than twice the
 margin. With the switches frozen, as the bench was before, the limit was 0.028 fF at tt and 0.033 fF at ff_hot.
+The refresh bench is a transient with the real switches, so it already sees the loaded gain. With the coupling
+as drawn it reads refresh.offset_spread_uv of 3.99, 1.66 and 7.38 uV at tt, ss_cold and ff_hot (`signoff sim
+signoff/ramp.toml refresh --corner tt,ss_cold,ff_hot --samples 0` on this branch, extracted core).
 
 The pair table (layout/pairs.py, `make pairs`, and the bench `pairs` of signoff/ramp_core.toml) compares each
 P net of the extraction with its N twin: the total capacitance, the coupling to the supplies and each bias
