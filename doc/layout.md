@@ -16,9 +16,9 @@ capacitors form a 2 by 2 block on each side beside the second stage, with their 
 Each output has a small drawn coupling to the opposite input (OP to AN, ON to AP), 0.020 fF a side, set by a
 0.8 um gap under the output trunk. Without it the first symmetric drawing left a release offset that followed
 the level, and refresh.offset_spread_uv read 18.05 uV at tt against its 18 uV (doc/failures.md). The coupling is
-capped by the loop bench, which breaks the loop at the outputs outside the core. That bench sees this path
-close a positive loop around the amplifier, whose gain is the amplifier's, so the limit depends on the load.
-Under the averaged CMFB load it reads pm_deg of -180 degrees from 0.046 fF at tt and 0.049 fF at ff_hot
+capped by the loop bench, which breaks the loop at the outputs outside the core. The path closes a positive
+inner loop around the amplifier, which that bench reads once the coupling times the amplifier's gain nears the
+2.1 pF on the amplifier input, so the limit depends on the amplifier's load. Under the averaged CMFB load it reads pm_deg of -180 degrees from 0.046 fF at tt and 0.049 fF at ff_hot
 (scratch runs of the loop deck of this branch with the coupling raised), so 0.020 fF has more than twice the
 margin. With the switches frozen, as the bench was before, the limit was 0.028 fF at tt and 0.033 fF at ff_hot.
 The refresh bench is a transient with the real switches, so it already sees the loaded gain. With the coupling
