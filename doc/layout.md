@@ -18,9 +18,9 @@ Each output has a small drawn coupling to the opposite input (OP to AN, ON to AP
 the level, and refresh.offset_spread_uv read 18.05 uV at tt against its 18 uV (doc/failures.md). The coupling is
 capped by the loop bench, which breaks the loop at the outputs outside the core. The path closes a positive
 inner loop around the amplifier, which that bench reads once the coupling times the amplifier's gain nears the
-2.1 pF on the amplifier input, so the limit depends on the amplifier's load. Under the averaged CMFB load it reads pm_deg of -180 degrees from 0.046 fF at tt and 0.049 fF at ff_hot
-(scratch runs of the loop deck of this branch with the coupling raised), so 0.020 fF has more than twice the
-margin. With the switches frozen, as the bench was before, the limit was 0.028 fF at tt and 0.033 fF at ff_hot.
+2.1 pF on the amplifier input, so the limit depends on the amplifier's load. Under the averaged CMFB load it
+reads pm_deg of -180 degrees from 0.046 fF at tt, 0.052 fF at ss_cold and 0.049 fF at ff_hot (scratch runs of
+the loop deck of this branch with the coupling raised), so 0.020 fF has more than twice the margin. With the switches frozen, as the bench was before, the limit was 0.028 fF at tt and 0.033 fF at ff_hot.
 The refresh bench is a transient with the real switches, so it already sees the loaded gain. With the coupling
 as drawn it reads refresh.offset_spread_uv of 3.99, 1.66 and 7.38 uV at tt, ss_cold and ff_hot (`signoff sim
 signoff/ramp.toml refresh --corner tt,ss_cold,ff_hot --samples 0` on this branch, extracted core).
