@@ -87,26 +87,29 @@ crossings: layout
 	  --out build/crossings/refresh
 	@cat build/crossings/loop/spec/values.csv build/crossings/window/spec/values.csv build/crossings/refresh/spec/values.csv
 
-# Ripple phase sweep of the psr deck on the extracted core, outside CI: tt and ss_cold without
-# mismatch, and the worst sample of the CI mismatch run (tt, sample 3). The lattice is 2 ns within
-# 20 ns of the CLK edges, where every top-plate switch edge falls, and 50 ns elsewhere (60 phases,
-# about 35 min each on 3 workers). The plot needs matplotlib, which is installed from PyPI into
-# build/venv. tt.csv, ss_cold.csv and tt_sample_3*.csv are the earlier sweeps of the schematic core.
+# Ripple phase sweep of the psr deck on the extracted core, outside CI: every 1 ns within 10 ns of each
+# CLK edge, where the worst shifts of the mismatch samples peak about 4 ns wide, for the three worst
+# samples of the last make ripple-mismatch (seed 0) and for ss_cold without mismatch. That is 42 phases,
+# in 11 runs of four and a base run, each configuration. The plot needs matplotlib, which is installed
+# from PyPI into build/venv. The other tables in doc/ripple are earlier sweeps (doc/ripple.md).
 SWEEP := doc/ripple
 SWEEP_JOBS ?= 4
-SWEEP_GRID := --edges 0,500 --coarse 50 --reach 20
+SWEEP_GRID := --edges 0,500 --coarse 500 --fine 1 --reach 10
+SWEEP_SAMPLES ?= 1 2 3
 VENV := build/venv
 ripple-sweep: layout
-	$(PYTHON) bench/ripple_sweep.py run --corner tt $(SWEEP_GRID) --out build/ripple_sweep/tt \
-	  --table $(SWEEP)/tt_extracted.csv --jobs $(SWEEP_JOBS)
+	for sample in $(SWEEP_SAMPLES); do \
+	  $(PYTHON) bench/ripple_sweep.py run --corner tt --sample $$sample $(SWEEP_GRID) \
+	    --out build/ripple_sweep/tt_sample_$$sample --table $(SWEEP)/tt_sample_$${sample}_fine.csv \
+	    --jobs $(SWEEP_JOBS) || exit 1; \
+	done
 	$(PYTHON) bench/ripple_sweep.py run --corner ss_cold $(SWEEP_GRID) --out build/ripple_sweep/ss_cold \
-	  --table $(SWEEP)/ss_cold_extracted.csv --jobs $(SWEEP_JOBS)
-	$(PYTHON) bench/ripple_sweep.py run --corner tt --sample 3 $(SWEEP_GRID) --out build/ripple_sweep/tt_sample_3 \
-	  --table $(SWEEP)/tt_sample_3_extracted.csv --jobs $(SWEEP_JOBS)
+	  --table $(SWEEP)/ss_cold_fine.csv --jobs $(SWEEP_JOBS)
 	test -x $(VENV)/bin/python || /usr/bin/python3 -m venv $(VENV)
 	$(VENV)/bin/python -c "import matplotlib" 2>/dev/null || $(VENV)/bin/pip install -q matplotlib
-	$(VENV)/bin/python bench/ripple_plot.py --out $(SWEEP)/sweep_extracted.png tt=$(SWEEP)/tt_extracted.csv \
-	  ss_cold=$(SWEEP)/ss_cold_extracted.csv "tt sample 3=$(SWEEP)/tt_sample_3_extracted.csv"
+	$(VENV)/bin/python bench/ripple_plot.py --out $(SWEEP)/sweep_fine.png \
+	  $(foreach sample,$(SWEEP_SAMPLES),"tt sample $(sample)=$(SWEEP)/tt_sample_$(sample)_fine.csv") \
+	  ss_cold=$(SWEEP)/ss_cold_fine.csv
 
 # 30 mismatch samples at tt (seed 0, so samples 1 to 30) at the worst ripple phases of the sweep
 RIPPLE_EDGES ?= ripple_edge1=998n ripple_edge2=498n ripple_edge3=486n ripple_edge4=986n

@@ -152,6 +152,20 @@ def mismatch_figures(shifts, limits=(2.5, 5.0)):
     return figures
 
 
+def worst_samples(folders, shifts, count=3):
+    """Sample numbers of the largest shift magnitudes, worst first, from folders named ..._sample_N."""
+    if len(folders) != len(shifts) or not shifts:
+        raise SweepError("one shift a sample folder is needed")
+    numbers = []
+    for folder in folders:
+        match = re.search(r"_sample_(\d+)$", folder)
+        if not match:
+            raise SweepError(f"{folder} names no sample")
+        numbers.append(int(match[1]))
+    ranked = sorted(zip(numbers, shifts), key=lambda item: (-abs(item[1][0]), item[0]))
+    return [(number, shift) for number, (shift, _) in ranked[:count]]
+
+
 def sample_shifts(folders, phases=EDGES_PER_RUN):
     """Worst phase of each sample folder of a psr run: the largest shift magnitude, and all reversals.
 
@@ -289,8 +303,11 @@ def main(argv):
                              if re.search(r"_sample_\d+$", name)) if os.path.isdir(args.runs) else []
             if len(folders) != args.samples:
                 raise SweepError(f"{args.runs}: {len(folders)} sample folders, expected {args.samples}")
-            for name, value in mismatch_figures(sample_shifts(folders, args.phases)).items():
+            shifts = sample_shifts(folders, args.phases)
+            for name, value in mismatch_figures(shifts).items():
                 print(f"{name} = {value:.4g}")
+            for number, shift in worst_samples(folders, shifts):
+                print(f"worst sample {number}: {shift:+.4f} %")
         else:
             for row in phase_shifts(steps.read_levels(args.levels)):
                 print(f"{row['edge_ns']:g} {row['shift_pct']:+.4f} {row['reversals']}")

@@ -197,6 +197,17 @@ def test_sample_shifts_take_the_worst_phase(tmp_path):
     assert shifts[1][0] == pytest.approx(-3.0)
 
 
+def test_worst_samples_by_magnitude():
+    folders = ["run/tt_sample_1", "run/tt_sample_10", "run/tt_sample_2", "run/tt_sample_3"]
+    shifts = [(0.5, 0), (-2.0, 0), (1.5, 0), (-0.1, 0)]
+    assert ripple_sweep.worst_samples(folders, shifts) == [(10, -2.0), (2, 1.5), (1, 0.5)]
+    assert ripple_sweep.worst_samples(folders[::-1], shifts[::-1]) == [(10, -2.0), (2, 1.5), (1, 0.5)]
+    with pytest.raises(ripple_sweep.SweepError):
+        ripple_sweep.worst_samples(["run/tt"], [(0.5, 0)])
+    with pytest.raises(ripple_sweep.SweepError):
+        ripple_sweep.worst_samples(folders, shifts[:2])
+
+
 def test_sample_stopped_early_fails(tmp_path):
     # a psr run stopped by its time-out leaves fewer phases than the deck holds
     whole = sample_folder(tmp_path, "tt_sample_1", planned({"quiet": staircase(300.0), "ripple_486": staircase(297.0),
