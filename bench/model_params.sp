@@ -3,23 +3,23 @@
 .include stimulus.inc
 .include settled.inc
 .option klu
-.param vstart=-0.4 vstart_late=0 preset_move=58u vstart_last=0.4 preset_move_last=64u
+.param vstart=-0.4 vstart_late=0 preset_move=53u vstart_last=0.4 preset_move_last=59u
 
 * controls launched at CLK falling edges:
-* reset at -0.4 V 0 to 7, hold 8, steps 9 to 24, hold 25 and 26 while the level moves up, steps 27 to 42,
-* hold 43 and 44 while it moves back, steps 45 to 56, hold 57
-* reset at 0 V 58 to 62, hold 63
-* reset at +0.4 V 64 to 68, hold 69, then the clock stops high at the rise of 70
-* The first reset starts from the settled state and is as long as the window deck's. The later ones
-* start from a running part, which needs 3 cycles, and get 5 because the common modes still moved by
+* reset at -0.4 V 0 to 2, hold 3, steps 4 to 19, hold 20 and 21 while the level moves up, steps 22 to 37,
+* hold 38 and 39 while it moves back, steps 40 to 51, hold 52
+* reset at 0 V 53 to 57, hold 58
+* reset at +0.4 V 59 to 63, hold 64, then the clock stops high at the rise of 65
+* The first reset starts from the settled reset state of the corner (bench/settled.inc), so it needs
+* only the 3 cycles of a running part. The later ones get 5 because the common modes still moved by
 * 0.6 mV in the last of 3 after the move from -0.4 V.
-.param clock_pulses=70 clock_stop=70.5u
-VRST rst_s 0 pwl(0 {vdd} 8u {vdd} 8.001u 0 58u 0 58.001u {vdd} 63u {vdd} 63.001u 0
-+ 64u 0 64.001u {vdd} 69u {vdd} 69.001u 0)
-VAZ az_s 0 pwl(0 {vdd} 8u {vdd} 8.001u 0 58u 0 58.001u {vdd} 63u {vdd} 63.001u 0
-+ 64u 0 64.001u {vdd} 69u {vdd} 69.001u 0)
-VSTEP step_s 0 pwl(0 0 9u 0 9.001u {vdd} 25u {vdd} 25.001u 0 27u 0 27.001u {vdd} 43u {vdd} 43.001u 0
-+ 45u 0 45.001u {vdd} 57u {vdd} 57.001u 0)
+.param clock_pulses=65 clock_stop=65.5u
+VRST rst_s 0 pwl(0 {vdd} 3u {vdd} 3.001u 0 53u 0 53.001u {vdd} 58u {vdd} 58.001u 0
++ 59u 0 59.001u {vdd} 64u {vdd} 64.001u 0)
+VAZ az_s 0 pwl(0 {vdd} 3u {vdd} 3.001u 0 53u 0 53.001u {vdd} 58u {vdd} 58.001u 0
++ 59u 0 59.001u {vdd} 64u {vdd} 64.001u 0)
+VSTEP step_s 0 pwl(0 0 4u 0 4.001u {vdd} 20u {vdd} 20.001u 0 22u 0 22.001u {vdd} 38u {vdd} 38.001u 0
++ 40u 0 40.001u {vdd} 52u {vdd} 52.001u 0)
 VUP up_s 0 {vdd}
 
 * Level moves without a release: model_bench.py places a current source on each summing node inside
@@ -29,11 +29,11 @@ VUP up_s 0 {vdd}
 * stays that of -0.4 V. After each move the step settles over 4 to 10 cycles, and after the release
 * it keeps rising for about 40 cycles, so only the last 8 steps at each level count, and the two
 * levels at -0.4 V, before and after, take out a drift that goes on at the same rate.
-.param move_up=26.1u move_down=44.1u move_time=1.8u move_charge=3.2p
+.param move_up=21.1u move_down=39.1u move_time=1.8u move_charge=3.2p
 
 .control
 save v(outp) v(outn) v(xdut.sp) v(xdut.sn)
-tran 1n 91u 0 100n
+tran 1n 86u 0 100n
 let vd = v(outp) - v(outn)
 let vs = v(xdut.sp) - v(xdut.sn)
 
@@ -42,9 +42,9 @@ echo "# summing-node offsets and held levels in uV" > params.txt
 
 * summing-node offset and held level late in phi1 of each hold cycle after a release
 let hold_cycles = vector(3)
-let hold_cycles[0] = 8
-let hold_cycles[1] = 63
-let hold_cycles[2] = 69
+let hold_cycles[0] = 3
+let hold_cycles[1] = 58
+let hold_cycles[2] = 64
 let index = 0
 while index < 3
   let offset = 1
@@ -67,13 +67,13 @@ while index < 3
   let index = index + 1
 end
 
-* held levels of the last 8 steps at each level, cycles 17 to 25, 35 to 43 and 49 to 57, each in uV
+* held levels of the last 8 steps at each level, cycles 12 to 20, 30 to 38 and 44 to 52, each in uV
 * from its first, which is printed apart. Each is measured on the difference, because a measure
 * keeps about seven digits, which is 0.1 uV at 0.4 V.
 let first_cycles = vector(3)
-let first_cycles[0] = 17
-let first_cycles[1] = 35
-let first_cycles[2] = 49
+let first_cycles[0] = 12
+let first_cycles[1] = 30
+let first_cycles[2] = 44
 let window = 0
 while window < 3
   let first = 10
@@ -109,12 +109,12 @@ while window < 3
   let window = window + 1
 end
 
-* held level with the clock stopped high, at 70.99 us and 90.99 us
+* held level with the clock stopped high, at 65.99 us and 85.99 us
 let first = 10
-meas tran first find vd at=70.99u
+meas tran first find vd at=65.99u
 let moved_uv = (vd - first)*1e6
 let drift = 1e6
-meas tran drift find moved_uv at=90.99u
+meas tran drift find moved_uv at=85.99u
 if abs(first) > 1
   echo "hold measure failed"
   quit 1

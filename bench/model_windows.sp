@@ -3,26 +3,26 @@
 .include stimulus.inc
 .include settled.inc
 .option klu
-.param vstart=-0.4 vstart_late=0 preset_move=26u vstart_last=0.4 preset_move_last=49u
+.param vstart=-0.4 vstart_late=0 preset_move=21u vstart_last=0.4 preset_move_last=44u
 
 * controls launched at CLK falling edges:
-* reset at -0.4 V 0 to 7, hold 8, steps 9 to 24, hold 25
-* reset at 0 V 26 to 30, hold 31, steps 32 to 47, hold 48
-* reset at +0.4 V 49 to 53, hold 54, steps 55 to 70, hold 71
-* The first reset starts from the settled state and is as long as the window deck's. The later ones
-* start from a running part, which needs 3 cycles, and get 5 because the common modes still moved by
+* reset at -0.4 V 0 to 2, hold 3, steps 4 to 19, hold 20
+* reset at 0 V 21 to 25, hold 26, steps 27 to 42, hold 43
+* reset at +0.4 V 44 to 48, hold 49, steps 50 to 65, hold 66
+* The first reset starts from the settled reset state of the corner (bench/settled.inc), so it needs
+* only the 3 cycles of a running part. The later ones get 5 because the common modes still moved by
 * 0.6 mV in the last of 3.
-VRST rst_s 0 pwl(0 {vdd} 8u {vdd} 8.001u 0 26u 0 26.001u {vdd} 31u {vdd} 31.001u 0
-+ 49u 0 49.001u {vdd} 54u {vdd} 54.001u 0)
-VAZ az_s 0 pwl(0 {vdd} 8u {vdd} 8.001u 0 26u 0 26.001u {vdd} 31u {vdd} 31.001u 0
-+ 49u 0 49.001u {vdd} 54u {vdd} 54.001u 0)
-VSTEP step_s 0 pwl(0 0 9u 0 9.001u {vdd} 25u {vdd} 25.001u 0 32u 0 32.001u {vdd} 48u {vdd} 48.001u 0
-+ 55u 0 55.001u {vdd} 71u {vdd} 71.001u 0)
+VRST rst_s 0 pwl(0 {vdd} 3u {vdd} 3.001u 0 21u 0 21.001u {vdd} 26u {vdd} 26.001u 0
++ 44u 0 44.001u {vdd} 49u {vdd} 49.001u 0)
+VAZ az_s 0 pwl(0 {vdd} 3u {vdd} 3.001u 0 21u 0 21.001u {vdd} 26u {vdd} 26.001u 0
++ 44u 0 44.001u {vdd} 49u {vdd} 49.001u 0)
+VSTEP step_s 0 pwl(0 0 4u 0 4.001u {vdd} 20u {vdd} 20.001u 0 27u 0 27.001u {vdd} 43u {vdd} 43.001u 0
++ 50u 0 50.001u {vdd} 66u {vdd} 66.001u 0)
 VUP up_s 0 {vdd}
 
 .control
 save v(outp) v(outn) v(xdut.sp) v(xdut.sn) v(xdut.o1p) v(xdut.o1n)
-tran 1n 72u 0 100n
+tran 1n 67u 0 100n
 let vd = v(outp) - v(outn)
 let vs = v(xdut.sp) - v(xdut.sn)
 let cm1 = (v(xdut.o1p) + v(xdut.o1n))/2
@@ -32,9 +32,9 @@ let cm2 = (v(outp) + v(outn))/2
 echo "# per window: common-mode movement over the last reset cycle and summing-node offset in uV," > windows.txt
 echo "# then held levels in uV relative to the first" >> windows.txt
 let hold_cycles = vector(3)
-let hold_cycles[0] = 8
-let hold_cycles[1] = 31
-let hold_cycles[2] = 54
+let hold_cycles[0] = 3
+let hold_cycles[1] = 26
+let hold_cycles[2] = 49
 let window = 0
 while window < 3
   let cycle = hold_cycles[window]

@@ -7,10 +7,12 @@
 * controls launched at CLK falling edges: reset cycles 0 to reset_cycles - 1, a hold cycle, 64 steps
 * and a hold cycle
 * The deck starts from the settled reset state of its corner (bench/settled.inc, made by make settled),
-* where a running part needs 3 reset cycles. A mismatch sample starts from the nominal state and its
-* common modes settle to their own levels over the first few cycles, so the reset is held longer.
-* The crossings, whose corners that state does not cover, pass reset_cycles=24.
-.param reset_cycles=8
+* so a run without mismatch needs only the 3 reset cycles of a running part. A mismatch sample starts
+* from that nominal state too, and its common modes move by about 10 mV to their own levels and then
+* settle with a ratio of about 0.7 a cycle (4 uV in the last of 24 cycles in sample 1 at tt), so it
+* keeps the 24 cycles. The kit's mismatch switch tells the two apart. The crossings, whose corners the
+* settled state does not cover, pass reset_cycles=24.
+.param reset_cycles={MC_MM_SWITCH > 0 ? 24 : 3}
 .csparam reset_cycles={reset_cycles}
 VRST rst_s 0 pwl(0 {vdd} {reset_cycles*1u} {vdd} {reset_cycles*1u+1n} 0)
 VAZ az_s 0 pwl(0 {vdd} {reset_cycles*1u} {vdd} {reset_cycles*1u+1n} 0)
