@@ -1,4 +1,5 @@
 * ramp_state: the whole circuit frozen in one clock state, for the AC and noise benches
+.include bias_source.inc
 
 * The phase levels are ports, so each state is one instance. The core's outputs, control inputs and
 * top plates come out apart from the loads that the other blocks put on them (OPD against OP, C1L
@@ -17,7 +18,8 @@ vprep vpreps 0 0.9
 rprep vpreps vprep 200
 vpren vprens 0 0.9
 rpren vprens vpren 200
-ibias VDD ibias dc 10u
+iref ibias_ref 0 dc 10u
+xibias VDD 0 ibias_ref ibias bias_source
 
 * blocks
 xbias ibias vbp vbnc vbpc vcm1 VDD 0 ramp_bias

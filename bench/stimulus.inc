@@ -26,8 +26,11 @@ VPRENS pren_s 0 pwl(0 {(0.9-vstart/2)*start} {ramp} {0.9-vstart/2} {preset_move}
 + {preset_move_last+1n} {0.9-vstart_last/2})
 RPREN pren_s pren 200
 
-* bias current into the pin, ramped with the supply
-IBIAS vdd ibias pwl(0 {10u*start} {ramp} 10u)
+* bias current into the pin through the bench's bias source
+* The 10 uA reference is an ideal sink that ramps with the supply.
+.include bias_source.inc
+IREF ibias_ref vss pwl(0 {10u*start} {ramp} 10u)
+XIBIAS vdd vss ibias_ref ibias bias_source
 
 * clock: rises at 0.5 us + k us, so cycle k starts there; clock_pulses = 0 runs it on, any other
 * count stops it high at clock_stop
