@@ -29,6 +29,9 @@ RELEASE_LINES = ("aza", "azab", "azs", "azsb", "run", "runb")
 RELEASE_COUNT = 4
 RELEASE_WINDOW_NS = 200.0
 
+# NMOS and PMOS gate lines of each switch pair, for the skew between its two halves
+SWITCH_GATES = {"aza": ("aza", "azab"), "azs": ("azs", "azsb"), "run": ("run", "runb")}
+
 # Controller-driven decks write, for every cycle k, the controls launched at fall k and the
 # held level late in phi1 of cycle k (sampled at k + 0.99 us). With one step always in flight a
 # leg over a 32-step code takes 32 to 36 steps.
@@ -162,6 +165,15 @@ def release_gaps(releases):
         azs_run.append(run_on - azs_open)
     return {"aza_azs_gap_ns": min(aza_azs), "azs_run_gap_ns": min(azs_run),
             "release_gap_ns": min(aza_azs + azs_run)}
+
+
+def release_skews(releases):
+    """Worst turn-off skew of each switch over the releases, NMOS gate less PMOS gate, keeping its sign."""
+    figures = {}
+    for switch, (nmos, pmos) in SWITCH_GATES.items():
+        skews = [crossings[nmos] - crossings[pmos] for crossings in releases]
+        figures[f"{switch}_skew_ns"] = max(skews, key=abs)
+    return figures
 
 
 def psr_figures(segments):
@@ -360,7 +372,9 @@ def main(argv):
         figures = FIGURES[argv[1]](read_levels(path))
         if argv[1] == "refresh":
             crossings = os.path.join(os.path.dirname(path), "release.txt")
-            figures.update(release_gaps(read_crossings(crossings)))
+            releases = read_crossings(crossings)
+            figures.update(release_gaps(releases))
+            figures.update(release_skews(releases))
     except LevelError as error:
         print(f"steps.py: {error}", file=sys.stderr)
         return 1

@@ -10,7 +10,7 @@ XCAZN AN SN sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * so they use low-Vt devices. The shared inner diffusion faces the node that keeps the charge.
 
 * amplifier input to output, P side
-* 0.37 kohm at ss, the widest that keeps AZA and AZAB under 100 fF
+* 0.37 kohm at ss
 XMAO1 AP AZA OP VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XMAO2 AP AZAB OP VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 * half-width dummies on AP

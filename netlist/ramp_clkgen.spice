@@ -136,8 +136,8 @@ XM109 bb_int_n up1_n phi1_n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 XM110 bb_int_n up1 phi1_n VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output pairs
-* The 1/2 um stages switch 100 fF of switch gates in about 0.3 ns. The true output of a pair takes one
-* small stage more than its complement, which keeps the crossings within about 0.15 ns.
+* The 1/2 um stages switch the ramp_cmfb and ramp_inswitch gate lines in about 0.3 ns. The true output of a
+* pair takes one small stage more than its complement, which keeps the crossings within about 0.15 ns.
 XM111 p1_drive phi1_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM112 p1_drive phi1_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM113 p1b_drive phi1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -184,6 +184,18 @@ XM202 aza_gate_n aza_request_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=
 XM203 aza_int_n aza_gate_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XM204 aza_int_n aza_gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
+* ramp_azsw gate loads, in fF
+* Gate oxide of the lvt switches and dummies (8.3 fF/um2 NMOS, 8.2 PMOS), overlap (0.24 fF/um a side
+* NMOS, 0.02 PMOS), then the wire and sense-line capacitors below.
+*   AZA   107 + 20 + 42 = 169      AZAB  139 + 11 + 44 = 194
+*   AZS   214 + 40 + 42 = 296      AZSB  278 + 22 + 44 = 345
+*   RUN   214 + 40 + 20 = 274      RUNB  278 + 22 + 20 = 321
+* On a release each line swings from its rail to the switch threshold, the NMOS lines of AZA and AZS
+* by 0.04 to 0.37 V and the PMOS lines by 0.25 to 0.60 V into the larger load. The AZSB driver is
+* twice that of AZS, and the AZAB one five times that of AZA because it also sits one stage later.
+* RUN closes there and its NMOS line swings furthest, so RUN gets the stronger driver. The two halves of every switch then cross within 0.4 ns at every corner,
+* against up to 1.1 ns with equal drivers.
+
 * AZA and AZAB open the amplifier-side auto-zero switches with slowed edges. Part of the switch charge
 * reaches the summing node through C_AZ, so the offset left by the release depends on this edge. Of the
 * lengths we tried, 0.45 um left the smallest offset over the three corners.
@@ -191,8 +203,8 @@ XM143 aza_drive aza_int_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.121
 XM144 aza_drive aza_int_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.45 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XM145 aza_int aza_int_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM146 aza_int aza_int_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM147 azab_drive aza_int VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM148 azab_drive aza_int VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.45 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM147 azab_drive aza_int VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.45 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM148 azab_drive aza_int VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * self-timed release
 * AZS opens only once the far ends of AZA and AZAB have both passed the switch thresholds, and RUN
@@ -218,8 +230,8 @@ XM163 azs_drive azs_int_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=
 XM164 azs_drive azs_int_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM165 azs_int azs_int_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM166 azs_int azs_int_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM167 azsb_drive azs_int VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM168 azsb_drive azs_int VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM167 azsb_drive azs_int VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XM168 azsb_drive azs_int VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
 
 * AZS switch open
 XM177 azsb_far_n azsb_sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -240,10 +252,10 @@ XM189 run_gate_n azs_open_late VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=
 XM190 run_gate_n run_request VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XM151 run_int run_gate_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM152 run_int run_gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM153 run_drive run_gate_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM154 run_drive run_gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM149 runb_drive run_int VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM150 runb_drive run_int VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM153 run_drive run_gate_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM154 run_drive run_gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM149 runb_drive run_int VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XM150 runb_drive run_int VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * preset drivers
 * These are twice the other output pairs. With the 1/2 um pair behind the PRE lines' wire, the offset

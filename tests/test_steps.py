@@ -193,6 +193,40 @@ def test_release_gaps_keep_the_sign_of_a_broken_order():
     assert figures["release_gap_ns"] == pytest.approx(-0.4, abs=1e-9)
 
 
+def test_release_skews_known_answer():
+    # NMOS gate less PMOS gate: AZA 7.0 - 7.9, AZS 9.1 - 9.3, RUN 10.8 - 10.4
+    figures = steps.release_skews([release()] * 4)
+    assert figures["aza_skew_ns"] == pytest.approx(-0.9, abs=1e-9)
+    assert figures["azs_skew_ns"] == pytest.approx(-0.2, abs=1e-9)
+    assert figures["run_skew_ns"] == pytest.approx(0.4, abs=1e-9)
+
+
+def test_release_skews_worst_magnitude_either_order():
+    # a late PMOS half in one release and a late NMOS half in another: the larger wins with its sign
+    late_pmos = release(aza=7.0, azab=7.3, azs=9.0, azsb=9.6, run=10.0, runb=10.1)
+    late_nmos = release(aza=7.5, azab=7.0, azs=9.4, azsb=9.2, run=10.9, runb=10.1)
+    for releases in ([late_pmos, late_nmos, late_pmos, late_pmos],
+                     [late_nmos, late_pmos, late_pmos, late_pmos]):
+        figures = steps.release_skews(releases)
+        assert figures["aza_skew_ns"] == pytest.approx(0.5, abs=1e-9)
+        assert figures["azs_skew_ns"] == pytest.approx(-0.6, abs=1e-9)
+        assert figures["run_skew_ns"] == pytest.approx(0.8, abs=1e-9)
+
+
+def test_refresh_script_refuses_garbled_crossings(tmp_path):
+    write_levels(tmp_path / "levels.txt", {"after": staircase([271.5] * 8)})
+    write_crossings(tmp_path / "release.txt", [release()] * 4)
+    with open(tmp_path / "release.txt", "a") as handle:
+        handle.write("3 runb 0.604 ten\n")
+    garbled = run_script("refresh", str(tmp_path / "levels.txt"))
+    assert garbled.returncode != 0
+    assert garbled.stdout == ""
+    write_crossings(tmp_path / "release.txt", [release()] * 3 + [{"aza": 7.0, "azab": 7.9}])
+    short = run_script("refresh", str(tmp_path / "levels.txt"))
+    assert short.returncode != 0
+    assert short.stdout == ""
+
+
 def test_read_crossings_round_trip(tmp_path):
     path = tmp_path / "release.txt"
     releases = [release(), release(azs=8.4), release(), release(runb=9.9)]
@@ -228,7 +262,10 @@ def test_refresh_script_prints_release_gaps(tmp_path):
     assert figures_of(result.stdout) == {"step_mean_uv": pytest.approx(271.5, rel=1e-5),
                                          "aza_azs_gap_ns": pytest.approx(1.4, abs=1e-5),
                                          "azs_run_gap_ns": pytest.approx(0.8, abs=1e-5),
-                                         "release_gap_ns": pytest.approx(0.8, abs=1e-5)}
+                                         "release_gap_ns": pytest.approx(0.8, abs=1e-5),
+                                         "aza_skew_ns": pytest.approx(-0.9, abs=1e-5),
+                                         "azs_skew_ns": pytest.approx(-0.5, abs=1e-5),
+                                         "run_skew_ns": pytest.approx(0.4, abs=1e-5)}
     os.remove(tmp_path / "release.txt")
     missing = run_script("refresh", str(tmp_path / "levels.txt"))
     assert missing.returncode != 0

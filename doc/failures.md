@@ -196,3 +196,16 @@ the level. model_params now takes the term from one release: 16 steps at -0.4 V,
 between the summing nodes to about +0.37 V, 16 steps there, a move back and 12 steps, using the last 8 steps
 of each level. The model's INL is then -0.069 mV at tt and -0.011 mV at ss_cold, the sign of the traverse.
 At ff_hot it still reads -0.062 mV against the traverse's +0.110 mV, which stands in signoff/pending.
+
+## Switch halves that let go a nanosecond apart
+
+The comments on the gate lines gave about 100 fF a line, and each pair of lines had the same driver. The
+netlist's own devices put 169 fF on AZA and 194 fF on AZAB, and 296 and 345 fF on AZS and AZSB, with the
+wire and sense lines. On a release the PMOS line must also swing further than the NMOS one before its half
+turns off (0.25 to 0.60 V against 0.04 to 0.37 V), and AZAB comes one stage later. The refresh bench
+(signoff sim at tt, ss_cold and ff_hot, extracted core, 7d3692b) showed the NMOS half of the AZA switch off
+0.98 to 1.14 ns before its PMOS half, and the RUN halves up to 0.94 ns apart at ss_cold, so the dummies no
+longer took the charge of both halves at once. The AZAB and AZSB drivers were widened to about five and two
+times their partners and the RUN driver made the stronger one. On this branch the skews are at most 0.40 ns
+(AZA at ss_cold). The release offset spread moved from 7.4 to 9.2 uV at ff_hot and the smallest release gap
+from 1.16 to 1.15 ns, both inside their rows, so nothing was retuned.

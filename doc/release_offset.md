@@ -23,6 +23,31 @@ the gate line, at VCM plus or minus the threshold of the switch device at that c
 in the deck. The project row release_gap holds the smaller of the two, over the bench's four releases, to at
 least 1 ns.
 
+The bench also prints the turn-off skew of each switch pair at the same crossings, the NMOS gate's
+crossing less the PMOS gate's, as the largest magnitude over the four releases with its sign: aza_skew_ns,
+azs_skew_ns and run_skew_ns. A negative skew means the NMOS half crossed first. For RUN the crossings are
+those at which its devices turn on, because RUN closes in the release. The dummies cancel the channel charge
+of their switch only when both halves let go together, so the drivers of each pair are sized for the gate
+loads of their own lines (ramp_clkgen lists them). With equal drivers the AZA pair's NMOS half turned off
+about 1 ns before its PMOS half at every corner.
+
+| Refresh bench, extracted core | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| aza_skew_ns, equal drivers (7d3692b) | -1.06 | -0.98 | -1.14 |
+| aza_skew_ns, this branch | -0.25 | -0.40 | -0.13 |
+| azs_skew_ns, equal drivers | -0.19 | -0.28 | -0.21 |
+| azs_skew_ns, this branch | -0.12 | -0.25 | -0.06 |
+| run_skew_ns, equal drivers | 0.39 | 0.94 | 0.26 |
+| run_skew_ns, this branch | 0.02 | 0.31 | -0.01 |
+| release_gap_ns, equal drivers | 1.47 | 2.01 | 1.16 |
+| release_gap_ns, this branch | 1.46 | 1.95 | 1.15 |
+| offset_spread_uv, equal drivers | 4.0 | 1.7 | 7.4 |
+| offset_spread_uv, this branch | 5.0 | 2.9 | 9.2 |
+
+Both sets come from `signoff sim signoff/ramp.toml refresh --corner tt,ss_cold,ff_hot --samples 0`, the
+equal-driver skews computed by bench/steps.py from the release.txt of that run on 7d3692b. This branch also feeds
+IBIAS from the bench's bias source (bench/bias_source.inc), which the previous runs did not.
+
 Every window deck holds RST and AZ for 24 cycles before its hold cycle, because it starts from estimated
 levels and not from settled ones (a running part needs 3). window.cm_move_uv, the movement of both common
 modes over the last reset cycle, shows the start has settled. Each cycle the top plates carry the offset
