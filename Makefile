@@ -76,15 +76,16 @@ tolerance:
 	cd $(TIGHT) && ngspice -b run.sp > run.log
 	$(PYTHON) bench/steps.py compare $(WINDOW_RUN)/levels.txt $(TIGHT)/levels.txt
 
-# shortest bench of each block at the crossings of the supply, temperature and passive ranges, outside CI
+# shortest bench of each block at the crossings of the supply, temperature and passive ranges, outside CI;
+# the settled reset state covers only the three corners, so the window and refresh reset for 24 cycles
 CROSSINGS := ss_cold,ff_hot_low,ss_cold_rc_low,ff_hot_rc_high
 CROSSING_JOBS ?= 4
 crossings: layout
 	signoff sim sweeps/crossings.toml loop --corner $(CROSSINGS) --samples 0 -j $(CROSSING_JOBS) --out build/crossings/loop
-	signoff sim sweeps/crossings.toml window --corner $(CROSSINGS) --at vstart=-0.4,0.4 --samples 0 \
-	  -j $(CROSSING_JOBS) --out build/crossings/window
-	signoff sim sweeps/crossings.toml refresh --corner $(CROSSINGS) --samples 0 -j $(CROSSING_JOBS) \
-	  --out build/crossings/refresh
+	signoff sim sweeps/crossings.toml window --corner $(CROSSINGS) --at vstart=-0.4,0.4 --at reset_cycles=24 \
+	  --samples 0 -j $(CROSSING_JOBS) --out build/crossings/window
+	signoff sim sweeps/crossings.toml refresh --corner $(CROSSINGS) --at reset_cycles=24 --samples 0 \
+	  -j $(CROSSING_JOBS) --out build/crossings/refresh
 	@cat build/crossings/loop/spec/values.csv build/crossings/window/spec/values.csv build/crossings/refresh/spec/values.csv
 
 # Ripple phase sweep of the psr deck on the extracted core, outside CI: every 1 ns within 10 ns of each

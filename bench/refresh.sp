@@ -1,16 +1,25 @@
 * ramp refresh: starts and auto-zero refreshes at -0.4 and +0.4 V, then 8 steps up
 .include ../netlist/ramp_top.spice
 .include stimulus.inc
-.include initial.inc
-.param vstart=-0.4 vstart_late=0.4 preset_move=28u
+.include settled.inc
+.option klu
 
-* controls launched at CLK falling edges: reset at -0.4 V 0 to 23 (long, as in the window deck), hold 24,
-* refresh 25 and 26, hold 27, reset at +0.4 V 28 to 30, hold 31, refresh 32 and 33, hold 34, steps 35 to 42,
-* hold 43
-VRST rst_s 0 pwl(0 {vdd} 24u {vdd} 24.001u 0 28u 0 28.001u {vdd} 31u {vdd} 31.001u 0)
-VAZ az_s 0 pwl(0 {vdd} 24u {vdd} 24.001u 0 25u 0 25.001u {vdd} 27u {vdd} 27.001u 0
-+ 28u 0 28.001u {vdd} 31u {vdd} 31.001u 0 32u 0 32.001u {vdd} 34u {vdd} 34.001u 0)
-VSTEP step_s 0 pwl(0 0 35u 0 35.001u {vdd} 43u {vdd} 43.001u 0)
+* The first reset starts from the settled reset state of the corner (bench/settled.inc), so 3 cycles
+* do, as in a running part. The crossings, whose corners that state does not cover, pass
+* reset_cycles=24.
+.param reset_cycles=3
+.csparam reset_cycles={reset_cycles}
+.param vstart=-0.4 vstart_late=0.4 preset_move={(reset_cycles+4)*1u}
+
+* controls launched at CLK falling edges, with R = reset_cycles: reset at -0.4 V 0 to R - 1, hold R,
+* refresh R + 1 and R + 2, hold R + 3, reset at +0.4 V R + 4 to R + 6, hold R + 7, refresh R + 8 and
+* R + 9, hold R + 10, steps R + 11 to R + 18, hold R + 19
+.param r0={reset_cycles*1u}
+VRST rst_s 0 pwl(0 {vdd} {r0} {vdd} {r0+1n} 0 {r0+4u} 0 {r0+4.001u} {vdd} {r0+7u} {vdd} {r0+7.001u} 0)
+VAZ az_s 0 pwl(0 {vdd} {r0} {vdd} {r0+1n} 0 {r0+1u} 0 {r0+1.001u} {vdd} {r0+3u} {vdd} {r0+3.001u} 0
++ {r0+4u} 0 {r0+4.001u} {vdd} {r0+7u} {vdd} {r0+7.001u} 0 {r0+8u} 0 {r0+8.001u} {vdd} {r0+10u} {vdd}
++ {r0+10.001u} 0)
+VSTEP step_s 0 pwl(0 0 {r0+11u} 0 {r0+11.001u} {vdd} {r0+19u} {vdd} {r0+19.001u} 0)
 VUP up_s 0 {vdd}
 
 * threshold probes, one pair a switch with its finger and its channel on the VCM level
@@ -28,7 +37,9 @@ save v(xdut.aza) v(xdut.azab) v(xdut.azs) v(xdut.azsb) v(xdut.run) v(xdut.runb)
 save @m.xprobe_aza_n.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xprobe_aza_p.msky130_fd_pr__pfet_01v8_lvt[vth]
 save @m.xprobe_azs_n.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xprobe_azs_p.msky130_fd_pr__pfet_01v8_lvt[vth]
 save @m.xprobe_run_n.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xprobe_run_p.msky130_fd_pr__pfet_01v8_lvt[vth]
-tran 1n 44u 0 100n
+let r0 = reset_cycles
+let tstop = (r0 + 20)*1u
+tran 1n $&tstop 0 100n
 let vd = v(outp) - v(outn)
 let vs = v(xdut.sp) - v(xdut.sn)
 
@@ -38,10 +49,14 @@ let start_low = 1
 let refresh_low = 1
 let start_high = 1
 let refresh_high = 1
-meas tran start_low find vs at=24.99u
-meas tran refresh_low find vs at=27.99u
-meas tran start_high find vs at=31.99u
-meas tran refresh_high find vs at=34.99u
+let t_start_low = (r0 + 0.99)*1u
+let t_refresh_low = (r0 + 3.99)*1u
+let t_start_high = (r0 + 7.99)*1u
+let t_refresh_high = (r0 + 10.99)*1u
+meas tran start_low find vs at=$&t_start_low
+meas tran refresh_low find vs at=$&t_refresh_low
+meas tran start_high find vs at=$&t_start_high
+meas tran refresh_high find vs at=$&t_refresh_high
 let offsets = vector(4)
 let offsets[0] = start_low
 let offsets[1] = refresh_low
@@ -63,15 +78,16 @@ echo "start_high_offset_uv = $&start_high_offset_uv"
 echo "refresh_high_offset_uv = $&refresh_high_offset_uv"
 echo "offset_spread_uv = $&offset_spread_uv"
 
-* held level late in phi1 of cycles 35 to 43, in uV from the first
-meas tran first find vd at=35.99u
-echo "# held differential output in uV relative to cycle 35" > levels.txt
-let k = 35
-while k <= 43
+* held level late in phi1 of cycles R + 11 to R + 19, in uV from the first
+let t_first = (r0 + 11.99)*1u
+meas tran first find vd at=$&t_first
+echo "# held differential output in uV relative to the first step cycle" > levels.txt
+let k = r0 + 11
+while k <= r0 + 19
   let tk = (k + 0.99)*1u
   meas tran level find vd at=$&tk
   let rel = (level - first)*1e6
-  let index = k - 35
+  let index = k - r0 - 11
   echo "after $&index $&rel" >> levels.txt
   let k = k + 1
 end
@@ -95,10 +111,10 @@ let run_level = 0.9 + abs(vth[4])
 let runb_level = 0.9 - abs(vth[5])
 echo "# release crossings: release, line, gate level in V, crossing time in ns after the CLK rise" > release.txt
 let releases = vector(4)
-let releases[0] = 24.5
-let releases[1] = 27.5
-let releases[2] = 31.5
-let releases[3] = 34.5
+let releases[0] = r0 + 0.5
+let releases[1] = r0 + 3.5
+let releases[2] = r0 + 7.5
+let releases[3] = r0 + 10.5
 let r = 0
 while r < 4
   let t0 = releases[r]*1u
