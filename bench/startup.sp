@@ -4,8 +4,14 @@
 .include controller.inc
 .param start=0 ctrl_release=10.2u
 
+* XSPICE lowers trtol from 7 to 1 in a deck with A devices, which doubles the time points and
+* moves no level by more than 0.01 uV, so we set it back to the default of the PWL-driven decks.
+* KLU takes another quarter off. It must not be used in a deck with .noise or a .nodeset.
+.option klu
+
 * The controller holds reset until fall 42 and steps from fall 43.
 .control
+set xtrtol=7
 save v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.ap) v(xdut.an) v(rst_s) v(az_s) v(step_s) v(up_s)
 tran 1n 47u 0 100n uic
 let vd = v(outp) - v(outn)

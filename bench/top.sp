@@ -5,8 +5,14 @@
 .include controller.inc
 .param ctrl_release=0.2u
 
+* XSPICE lowers trtol from 7 to 1 in a deck with A devices, which doubles the time points and
+* moves no level by more than 0.01 uV, so we set it back to the default of the PWL-driven decks.
+* KLU takes another quarter off. It must not be used in a deck with .noise or a .nodeset.
+.option klu
+
 * The controller holds reset for 32 cycles and ends after two reversals, about cycle 105.
 .control
+set xtrtol=7
 save v(outp) v(outn) v(vdd) i(vdd) v(rst_s) v(az_s) v(step_s) v(up_s)
 tran 1n 107u 0 100n
 let vd = v(outp) - v(outn)
