@@ -196,3 +196,15 @@ the level. model_params now takes the term from one release: 16 steps at -0.4 V,
 between the summing nodes to about +0.37 V, 16 steps there, a move back and 12 steps, using the last 8 steps
 of each level. The model's INL is then -0.069 mV at tt and -0.011 mV at ss_cold, the sign of the traverse.
 At ff_hot it still reads -0.062 mV against the traverse's +0.110 mV, which stands in signoff/pending.
+
+## Co-simulated decks at twice the CPU of the PWL decks
+
+In the CI run of doc/runtime.md the top and startup decks took 8.7 and 6.9 s of CPU per simulated us, against
+4.9 for the window deck with the same transistors. The controller itself was not the cost. In the first 40 us
+of the top deck at tt the bridges carried 81 input events (80 CLK edges and the release) and 4 output events,
+and the quantizer's code did not change. With the controls driven by PWL sources carrying the same edges, the
+same 40 us took 118 s of CPU against 216 s. The difference was the time-step control. ngspice lowers trtol
+from its default of 7 to 1 in any circuit with an XSPICE A device (the log says "Reducing trtol to 1 for
+xspice 'A' devices"), and the deck took 39,594 accepted time points instead of 20,500. Both decks now
+`set xtrtol=7` in their control block, which gives them the time-step control of the PWL decks. The
+co-simulated 40 us then took 121 s, within 3 % of the PWL run, and no held level moved by more than 0.01 uV.

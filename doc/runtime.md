@@ -48,6 +48,43 @@ psr 20, top and model 30) so that a slow machine does not stop a run, and the mo
 ngspice runs at a time (MODEL_JOBS=2 in .ci/run), which cut its wall time at tt from 1,235 s to 429 s on a
 loaded machine. CI time stands in signoff/pending (ci_time).
 
+## The co-simulated decks
+
+XSPICE lowers trtol from 7 to 1 in any deck with an A device, so the top and startup decks took about twice
+the time points of a deck with PWL controls (doc/failures.md). Both decks now `set xtrtol=7` and use KLU.
+The first 40 us of the top deck at tt, copied from the run.sp of `signoff sim` on this branch (extracted
+core, the other blocks from their schematics), gave these counts with `rusage all` (user time from
+/usr/bin/time on a loaded machine):
+
+| Top deck, 0 to 40 us at tt | CPU | Accepted points | Rejected points | Newton iterations |
+|---|---|---|---|---|
+| controller in d_cosim, trtol 1 (before) | 216 s | 39,594 | 14,745 | 175,881 |
+| controls from PWL sources, trtol 7 | 118 s | 20,500 | 8,032 | 103,238 |
+| controller in d_cosim, xtrtol 7 | 121 s | 20,486 | 8,007 | 103,200 |
+| controller in d_cosim, xtrtol 7 and KLU (now) | 91 s | 20,568 | 8,046 | 103,532 |
+
+The bridges carried 81 input events and 4 output events in that span, so Icarus and the quantizer cost
+about 3 % once the time step is the same, and a Verilator build or a narrower code bus was not tried.
+Whole runs of `signoff sim signoff/ramp.toml top startup --samples 0` gave the CPU below, read from the
+ngspice process every 3 s. The before run of top at tt was timed by its wall time on a
+lightly loaded machine, where ngspice held 97 % of a core.
+
+| Deck | Corner | Before | Now | Per simulated us, before and now |
+|---|---|---|---|---|
+| top (107 us) | tt | 580 s (wall) | 261 s | 5.4 and 2.4 s |
+| top | ss_cold | 572 s | 253 s | 5.3 and 2.4 s |
+| top | ff_hot | 551 s | 236 s | 5.1 and 2.2 s |
+| startup (47 us) | tt | 230 s | 102 s | 4.9 and 2.2 s |
+| startup | ss_cold | 240 s | 103 s | 5.1 and 2.2 s |
+| startup | ff_hot | 235 s | 103 s | 5.0 and 2.2 s |
+
+The printed figures stayed put. top.power_mw moved by at most 5 nW, top.bad_steps stayed 0, every control bit
+of the levels files stayed the same, and every held level of top moved by at most 0.11 uV. startup.settle_us
+stayed 44.99 us at all three corners, and startup.input_cm_v moved by 22 uV at tt and by 5 and 6 uV at
+ss_cold and ff_hot, within the 90 uV that reltol allows at 0.9 V. In the startup deck the held levels and
+common modes differ by up to 10 uV and 0.2 mV while the supply ramps (cycles 0 to 9), and from cycle 25 on by
+at most 0.01 uV and 50 uV. The table of CI times above predates this change.
+
 ## Make targets
 
 The main job, the whole-circuit staircase at typical with the controller in the loop (33 steps up, a
