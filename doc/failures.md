@@ -222,3 +222,15 @@ longer took the charge of both halves at once. The AZAB and AZSB drivers were wi
 times their partners and the RUN driver made the stronger one. On this branch the skews are at most 0.40 ns
 (AZA at ss_cold). The release offset spread moved from 7.4 to 9.2 uV at ff_hot and the smallest release gap
 from 1.16 to 1.15 ns, both inside their rows, so nothing was retuned.
+
+## Co-simulated decks at twice the CPU of the PWL decks
+
+In the CI run of doc/runtime.md the top and startup decks took 8.7 and 6.9 s of CPU per simulated us, against
+4.9 for the window deck with the same transistors. The controller itself was not the cost. In the first 40 us
+of the top deck at tt the bridges carried 81 input events (80 CLK edges and the release) and 4 output events,
+and the quantizer's code did not change. With the controls driven by PWL sources carrying the same edges, the
+same 40 us took 118 s of CPU against 216 s. The difference was the time-step control. ngspice lowers trtol
+from its default of 7 to 1 in any circuit with an XSPICE A device (the log says "Reducing trtol to 1 for
+xspice 'A' devices"), and the deck took 39,594 accepted time points instead of 20,500. Both decks now
+`set xtrtol=7` in their control block, which gives them the time-step control of the PWL decks. The
+co-simulated 40 us then took 121 s, within 3 % of the PWL run, and no held level moved by more than 0.01 uV.
