@@ -32,6 +32,27 @@ time-out on a machine loaded by other runs, and bench/ripple_sweep.py now refuse
 The run at the new phases on the circuit of this commit, with the wire estimates and the self-timed release,
 reads 0.094 to 2.35 %.
 
+## Bias source on the rippled supply
+
+Every deck built on bench/stimulus.inc or bench/state.inc now takes IBIAS from bench/bias_source.inc, the
+bench's model of the chip's bias source. A 1:1 PMOS mirror (8/2 um) sits on the rippled VDD, its diode side
+takes a 10 uA ideal sink that stands for the reference generator, and its output reaches the pin through
+500 um of metal2 (the kit's metal2 resistor with 25 fF at each end). Ripple now reaches the pin through the
+mirror's output resistance (7 to 9 Mohm) and its capacitances, where the ideal source let none through.
+
+| psr run, extracted core | Ideal source | Bias source, this branch |
+|---|---|---|
+| tt | 0.0130 % (7d3692b, signoff sim) | 0.0128 % |
+| ss_cold | 0.013 % (CI run of the ripple landing) | 0.0130 % |
+| ff_hot | 0.013 % (same) | 0.0123 % |
+| six samples at tt | 0.18 to 2.35 % (same) | 0.32 to 1.84 % (sample 2) |
+| reversals | none | none |
+
+The runs on this branch are `signoff sim signoff/ramp.toml psr --corner tt --samples 6` and `--corner
+ss_cold,ff_hot --samples 0`, with the drivers of this branch. The two mirror devices add mismatch draws
+to the deck and can move those of the other devices, so the samples compare as a set only. The psr
+deck with the ideal source was run again here only at tt without mismatch.
+
 ## Earlier sweeps
 
 The psr bench runs 16 steps without ripple and then with 30 mV of 1 MHz square ripple on VDD, present
