@@ -207,5 +207,5 @@ turns off (0.25 to 0.60 V against 0.04 to 0.37 V), and AZAB comes one stage late
 0.98 to 1.14 ns before its PMOS half, and the RUN halves up to 0.94 ns apart at ss_cold, so the dummies no
 longer took the charge of both halves at once. The AZAB and AZSB drivers were widened to about five and two
 times their partners and the RUN driver made the stronger one. On this branch the skews are at most 0.40 ns
-(AZA at ss_cold). The release offset spread moved from 7.4 to 9.2 uV at ff_hot and the smallest release gap
+(AZA at ss_cold). The release offset spread moved from 7.4 to 9.3 uV at ff_hot and the smallest release gap
 from 1.16 to 1.15 ns, both inside their rows, so nothing was retuned.

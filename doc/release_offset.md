@@ -36,13 +36,13 @@ about 1 ns before its PMOS half at every corner.
 | aza_skew_ns, equal drivers (7d3692b) | -1.06 | -0.98 | -1.14 |
 | aza_skew_ns, this branch | -0.25 | -0.40 | -0.13 |
 | azs_skew_ns, equal drivers | -0.19 | -0.28 | -0.21 |
-| azs_skew_ns, this branch | -0.12 | -0.25 | -0.06 |
+| azs_skew_ns, this branch | -0.12 | -0.24 | -0.06 |
 | run_skew_ns, equal drivers | 0.39 | 0.94 | 0.26 |
 | run_skew_ns, this branch | 0.02 | 0.31 | -0.01 |
 | release_gap_ns, equal drivers | 1.47 | 2.01 | 1.16 |
 | release_gap_ns, this branch | 1.46 | 1.95 | 1.15 |
 | offset_spread_uv, equal drivers | 4.0 | 1.7 | 7.4 |
-| offset_spread_uv, this branch | 5.0 | 2.9 | 9.2 |
+| offset_spread_uv, this branch | 5.0 | 2.9 | 9.3 |
 
 Both sets come from `signoff sim signoff/ramp.toml refresh --corner tt,ss_cold,ff_hot --samples 0`, the
 equal-driver skews computed by bench/steps.py from the release.txt of that run on 7d3692b. This branch also feeds
