@@ -96,7 +96,7 @@ crossings: layout
 SWEEP := doc/ripple
 SWEEP_JOBS ?= 4
 SWEEP_GRID := --edges 0,500 --coarse 500 --fine 1 --reach 10
-SWEEP_SAMPLES ?= 1 2 3
+SWEEP_SAMPLES ?= 2 30 12
 VENV := build/venv
 ripple-sweep: layout
 	for sample in $(SWEEP_SAMPLES); do \
@@ -113,7 +113,7 @@ ripple-sweep: layout
 	  ss_cold=$(SWEEP)/ss_cold_fine.csv
 
 # 30 mismatch samples at tt (seed 0, so samples 1 to 30) at the worst ripple phases of the sweep
-RIPPLE_EDGES ?= ripple_edge1=998n ripple_edge2=498n ripple_edge3=486n ripple_edge4=986n
+RIPPLE_EDGES ?= ripple_edge1=999n ripple_edge2=499n ripple_edge3=998n ripple_edge4=498n
 RIPPLE_RUN := build/ripple_mismatch
 ripple-mismatch: layout
 	signoff sim signoff/ramp.toml psr --corner tt --samples 30 --seed 0 -j $(SWEEP_JOBS) --out $(RIPPLE_RUN) \

@@ -12,9 +12,9 @@ VUP up_s 0 {vdd}
 
 * ripple phases, as the delay of the rising ripple edge after time 0 (the falling edge
 * follows 500 ns later); a negative delay is not run
-* The worst phases of the sweep on the extracted symmetric core at tt (doc/ripple/tt_extracted.csv):
-* 998 ns (-0.013 %), 498 ns (+0.012 %), 486 ns (-0.010 %) and 986 ns (+0.010 %).
-.param ripple_edge1=998n ripple_edge2=498n ripple_edge3=486n ripple_edge4=986n
+* The worst phases of the 1 ns sweeps of the three worst samples of make ripple-mismatch and of ss_cold
+* (doc/ripple.md): every one peaks at 999 ns, then 998, 499 and 498 ns, 1 to 2 ns before a CLK edge.
+.param ripple_edge1=999n ripple_edge2=499n ripple_edge3=998n ripple_edge4=498n
 .csparam ripple_edge1={ripple_edge1}
 .csparam ripple_edge2={ripple_edge2}
 .csparam ripple_edge3={ripple_edge3}

@@ -234,3 +234,15 @@ from its default of 7 to 1 in any circuit with an XSPICE A device (the log says 
 xspice 'A' devices"), and the deck took 39,594 accepted time points instead of 20,500. Both decks now
 `set xtrtol=7` in their control block, which gives them the time-step control of the PWL decks. The
 co-simulated 40 us then took 121 s, within 3 % of the PWL run, and no held level moved by more than 0.01 uV.
+
+## Mismatch samples that do not start settled
+
+The staircase decks start from the settled reset state of their corner (bench/settled.inc), so a run without
+mismatch needs only the 3 reset cycles of a running part, where the window used to reset for 24. A window run
+at tt from 0 V with 8 reset cycles from that state read the same mean step as the old 24-cycle run to 0.001 uV
+without mismatch, but each of the six mismatch samples still moved its common mode by 158 to 317 uV over the
+last reset cycle (sample 1: 316.5 uV, against 4.4 uV with 24 cycles). A cycle-by-cycle trace of sample 1
+showed why. From the nominal state its output common mode rises by 12 mV over the first four cycles, and then
+it settles back with a ratio of about 0.7 a cycle, 42 uV a cycle after 16 cycles and 4 uV after 24. Each sample
+has its own settled state, which a state per corner cannot hold. The window deck now resets for 3 cycles
+without mismatch and keeps 24 with it, told apart by the kit's mismatch switch (MC_MM_SWITCH).
