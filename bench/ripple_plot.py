@@ -9,6 +9,23 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import ripple_sweep  # noqa: E402
 
 
+# Points further apart than this are not joined, so a sweep that covers only the CLK edges shows no line
+# across the phases it did not run.
+GAP_NS = 100.0
+
+
+def broken(edges, values, gap=GAP_NS):
+    """The points with a NaN between any two that lie more than gap apart."""
+    xs, ys = [], []
+    for index, (edge, value) in enumerate(zip(edges, values)):
+        if index and edge - edges[index - 1] > gap:
+            xs.append(float("nan"))
+            ys.append(float("nan"))
+        xs.append(edge)
+        ys.append(value)
+    return xs, ys
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("tables", nargs="+", help="LABEL=TABLE.csv")
@@ -33,8 +50,9 @@ def main(argv):
             print(f"ripple_plot.py: {error}", file=sys.stderr)
             return 1
         edges = [row["edge_ns"] for row in rows]
-        shift_axis.plot(edges, [row["shift_pct"] for row in rows], marker=".", markersize=3, linewidth=0.8, label=label)
-        reversal_axis.plot(edges, [row["reversals"] for row in rows], marker=".", markersize=3, linewidth=0.8)
+        shift_axis.plot(*broken(edges, [row["shift_pct"] for row in rows]), marker=".", markersize=3, linewidth=0.8,
+                        label=label)
+        reversal_axis.plot(*broken(edges, [row["reversals"] for row in rows]), marker=".", markersize=3, linewidth=0.8)
 
     for axis in (shift_axis, reversal_axis):
         for edge in (0, 500):

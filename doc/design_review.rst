@@ -344,3 +344,80 @@ so each stands with its fix in the plan and no run.
        model_level_term_ff_hot).
      - ``model`` bench in CI. ``make traverse CORNER=...`` runs the whole-span traverse against the model
        outside CI. No traverse finished in this session (signoff/pending, traverse_records).
+
+Findings on the symmetric-core landing
+--------------------------------------
+
+The landing with the mirror-symmetric core was read through its netlists, decks and pending list, and parts
+of the sign-off were run again on a clean clone. Each finding below has the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 31
+     - The psr phases came from a sweep without mismatch, whose largest shift (0.013 %) sits under the
+       benches' resolution, while mismatch samples shift by up to 2.35 %. A 1 ns probe of the worst CI sample
+       put its peak about 4 ns wide, so a 2 ns grid can miss another sample's peak.
+     - degrades margin
+     - ``make ripple-sweep`` sweeps every ns within 10 ns of both CLK edges for the three worst samples of
+       ``make ripple-mismatch`` (seed 0) and for ss_cold without mismatch, and CI's psr runs the union of
+       their worst phases.
+     - ``make ripple-sweep`` on samples 2, 30 and 12 and at ss_cold: every sweep peaks at 999 ns, then 998,
+       499 and 498 ns (doc/ripple.md). ``make ripple-mismatch`` at those phases: 0.072 to 1.841 %, none over
+       2.5 %. CI's psr at every corner and six samples.
+   * - 32
+     - With about ten single-thread runs on 8 cores, 8 of 9 psr runs of a clean-clone CI reached their
+       20-minute time-out, and the windows took 12 to 13 of their 15 minutes.
+     - blocks CI
+     - Every transient deck uses KLU, the staircase decks start from a settled reset state, and the
+       co-simulated decks keep the default trtol (finding 37).
+     - .ci/run on a clean clone of b09466e: 34 min 50 s and 213 CPU minutes on 8 cores, every run inside its
+       time-out (doc/runtime.md). CI time stays in signoff/pending.
+   * - 33
+     - The loop bench froze the switches, so the CMFB's 100 fF charge capacitors did not load the outputs and
+       loop.gain_db equalled the core's own gain.
+     - degrades margin
+     - ramp_state in bench/state.inc adds each charge capacitor as 1/(f C) from its output to its control node
+       when the bench gives fclk, and the loop and model_amp decks do. The gain reads 92.14 dB at tt, 90.65 dB
+       at ff_hot and 89.09 dB at the worst crossing (ff_hot_low), and the margins move by under 0.1 degree.
+       Under that gain the drawn 0.020 fF output-to-input coupling turns the loop positive only from
+       0.046 fF at tt and 0.049 fF at ff_hot (0.028 fF against the unloaded gain).
+     - ``loop`` at every corner in CI, and at the four crossings (doc/crossings.md); ``model`` takes ALPHA
+       from the same load.
+   * - 34
+     - The gate lines carry two to three times the load their comments gave, and each complementary pair's
+       loads differ by about 30 %, so the NMOS and PMOS halves of the AZA and RUN switches turned off up to
+       1.14 ns apart.
+     - degrades margin
+     - The comments give the netlist's own loads (169 to 345 fF), and the AZAB, AZSB, RUN and RUNB drivers
+       were resized. The skews are now at most 0.40 ns (AZA at ss_cold), and the release offset spread and
+       the gaps stay within their rows (doc/release_offset.md).
+     - ``refresh`` prints aza_skew_ns, azs_skew_ns and run_skew_ns at every corner in CI.
+   * - 35
+     - Every deck drew IBIAS from an ideal current source, so supply ripple reached neither the bias pin nor
+       VBN through a real bias source.
+     - degrades margin
+     - bench/bias_source.inc is a 1:1 PMOS mirror (8/2 um) on the rippled supply, with 500 um of metal2 to
+       the pin, used by stimulus.inc and state.inc.
+     - ``psr`` at every corner and six samples in CI, and ``make ripple-mismatch``.
+   * - 36
+     - steps.py printed a ripple shift from a psr level file that lacked a segment.
+     - misses a figure
+     - The psr deck writes the count of ripple runs it plans before the first run, and steps.py and
+       ripple_sweep.py refuse a file with fewer ripple segments.
+     - tests/test_steps.py (test_psr_file_cut_short_fails) and tests/test_ripple_sweep.py
+       (test_cut_short_run_fails).
+   * - 37
+     - The sign-off cost 362 CPU-minutes (57 min on 8 cores), half of it in the window bench.
+     - blocks further work
+     - KLU in every transient deck (Sparse stays in the loop and noise decks), a settled reset state per
+       corner (make settled, bench/settled.inc) from which runs without mismatch reset for 3 cycles, and
+       ``xtrtol=7`` in the co-simulated decks, where XSPICE had cut trtol to 1.
+     - .ci/run on a clean clone of b09466e with every row figure before and after (doc/runtime.md): 34 min
+       50 s and 213 CPU minutes, against 30 min and 180 aimed at (signoff/pending, ci_time).

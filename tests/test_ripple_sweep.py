@@ -254,3 +254,14 @@ def test_script_missing_input_fails(tmp_path):
     result = subprocess.run([sys.executable, SCRIPT, "mismatch", str(tmp_path), "--samples", "30"],
                             capture_output=True, text=True)
     assert result.returncode == 1
+
+
+def test_plot_breaks_lines_across_unswept_phases():
+    sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
+    import ripple_plot
+
+    xs, ys = ripple_plot.broken([0.0, 1.0, 490.0, 491.0], [0.1, 0.2, -0.3, 0.4])
+    assert xs[:2] == [0.0, 1.0] and xs[3:] == [490.0, 491.0]
+    assert xs[2] != xs[2] and ys[2] != ys[2]
+    assert ys[3:] == [-0.3, 0.4]
+    assert ripple_plot.broken([0.0, 50.0], [1.0, 2.0]) == ([0.0, 50.0], [1.0, 2.0])

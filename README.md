@@ -93,34 +93,32 @@ The parameters of ramp_ctrl are listed in doc/controller.md.
 
 ## Results
 
-The figures come from the CI sign-off run of commit eee935b (`.ci/run` on a clean clone), whose circuit,
-benches and scripts are those of this commit, with ramp_core
+The figures come from the CI sign-off run of commit b09466e (`.ci/run` on a clean clone), with ramp_core
 simulated from the extraction of its layout (capacitance only) and the other blocks from their schematics,
-which is why signoff's own table says "met on the schematic". The corners are tt (1.8 V, 27 C), ss_cold
-(1.71 V, 0 C, res and cap high) and ff_hot (1.89 V, 85 C, res and cap low), and the mismatch run is six
-fixed-seed samples at tt. The model rows come from the real-number model with parameters from block runs at
-each corner, and the logic rows from Icarus and the stock flow.
+which is why signoff's table says "met on the schematic". The corners are tt (1.8 V, 27 C), ss_cold (1.71 V,
+0 C, res and cap high) and ff_hot (1.89 V, 85 C, res and cap low), and the mismatch run is six fixed-seed
+samples at tt. The model rows come from the real-number model, and the logic rows from Icarus and the flow.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Mean step from -0.4, 0, +0.4 V (uV) | 150 to 400 | 273.5, 273.6, 273.6 | 273.5, 273.5, 273.5 | 273.6, 273.6, 273.6 | extracted core |
-| Mean step across mismatch, three starts (uV) | 150 to 400 | 228.1 to 297.0 | | | extracted core |
-| Largest step deviation in a window (%) | 10, stretch 3 | 0.033 | 0.031 | 0.036 | extracted core |
-| Amplifier gain, integrating load (dB) | at least 85 | 96.9 | 97.2 | 94.4 | extracted core |
-| Phase margin, integrating (deg) | at least 60 | 81.5 | 84.9 | 78.3 | extracted core |
+| Mean step from -0.4, 0, +0.4 V (uV) | 150 to 400 | 273.6, 273.6, 273.6 | 273.6, 273.5, 273.5 | 273.7, 273.6, 273.6 | extracted core |
+| Mean step across mismatch, three starts (uV) | 150 to 400 | 233.7 to 344.1 | | | extracted core |
+| Largest step deviation in a window (%) | 10, stretch 3 | 0.026 | 0.031 | 0.032 | extracted core |
+| Amplifier gain, integrating load (dB) | at least 85 | 92.1 | 92.0 | 90.7 | extracted core |
+| Phase margin, integrating (deg) | at least 60 | 81.5 | 84.8 | 78.3 | extracted core |
 | Phase margin, auto-zero (deg) | at least 60 | 76.9 | 78.3 | 74.0 | extracted core |
-| Common-mode phase margin (deg) | at least 45 | 102.7 | 102.9 | 102.5 | extracted core |
-| Step shift under 30 mV supply ripple (%) | at most 5 | 0.013 | 0.013 | 0.013 | extracted core |
-| Step shift under ripple across mismatch (%) | at most 5 | 0.18 to 2.35 | | | extracted core |
+| Common-mode phase margin (deg) | at least 45 | 101.7 | 101.9 | 101.3 | extracted core |
+| Step shift under 30 mV supply ripple (%) | at most 5 | 0.016 | 0.013 | 0.016 | extracted core |
+| Step shift under ripple across mismatch (%) | at most 5 | 0.32 to 1.84 | | | extracted core |
 | Reversed steps under ripple, also across mismatch | 0 | 0 | 0 | 0 | extracted core |
 | Noise stored by each step at 85 C (uV rms), an estimate | at most 30 | 12.3 | 11.0 | 13.1 | extracted core |
-| Ramp INL over 0.8 V, endpoint fit (mV) | at most 1.5 | 0.046 | 0.073 | 0.064 | model |
+| Ramp INL over 0.8 V, endpoint fit (mV) | at most 1.5 | 0.047 | 0.072 | 0.060 | model |
 | Model mean step against the transistors (%) | at most 3 | 0.18 | 0.19 | 0.23 | model and extracted core |
-| Supply power while stepping (mW) | at most 1.0 at tt | 0.668 | 0.624 | 0.717 | extracted core |
+| Supply power while stepping (mW) | at most 1.0 at tt | 0.684 | | | extracted core |
 | Bad steps of a controller-driven run up, refresh, down | 0 | 0 | 0 | 0 | extracted core with ramp_ctrl |
 | Start-up to settled common modes and a correct first step (us) | at most 50 | 44.99 | 44.99 | 44.99 | extracted core with ramp_ctrl |
-| Spread of the release offsets (uV), project row | at most 18 | 4.0 | 1.7 | 7.4 | extracted core |
-| Smallest release gap (ns), project row | at least 1 | 1.47 | 2.01 | 1.16 | extracted core |
+| Spread of the release offsets (uV), project row | at most 18 | 5.2 | 2.9 | 9.2 | extracted core |
+| Smallest release gap (ns), project row | at least 1 | 1.46 | 1.95 | 1.15 | extracted core |
 | Failures of the logic bench | 0 | 0 | | | Icarus |
 | Controller outputs unknown after reset | 0 | 0 | | | Icarus |
 | Violations left by the stock flow | 0 | 0 | | | OpenROAD, sky130hd |
@@ -130,12 +128,9 @@ each corner, and the logic rows from Icarus and the stock flow.
 | Worst P/N pair entry over its tolerance, project row | at most 1 | 0.95 | | | extracted core alone |
 
 Every row of the specification is met at every corner and every planted fault is caught, and both
-configurations end in SIGNOFF PASS. The TS fault fails ramp_inl at tt and ff_hot (5.8 mV at ff_hot) but reads
-0.82 mV at ss_cold. The whole .ci/run took 57 min 15 s on 8 cores, twice the 30 minutes aimed at
-(doc/runtime.md), and the project's own open items stand in signoff/pending.
-
-The top and startup decks run ramp_ctrl inside ngspice (doc/controller.md). The step noise is an estimate
-from .noise and the sampled kT/C.
+configurations end in SIGNOFF PASS. The gain is now read with the CMFB charge capacitors' load, and IBIAS
+comes from a PMOS mirror on the rippled supply. The whole .ci/run took 34 min 50 s and 213 CPU minutes on 8
+cores, over the 30 minutes aimed at (doc/runtime.md), and the open items stand in signoff/pending.
 
 ## Floorplan and wire estimates
 
@@ -158,13 +153,14 @@ kit's metal2 resistor, so the release's sense lines read the far end at the swit
       +-----------------+-----------------+   O1 O CMC 40 each, VCM 400
 ```
 
-## Pair table of the drawn core
+## Drawn core
 
-layout/pairs.py compares each P net of the extracted core with its N twin (total, and coupling to the
-supplies, each bias net and each net of the other pairs) against 2 % or 0.05 fF, whichever is larger, and
-the row core_pair_balance holds the worst entry to it. Before is the first drawing (sign-off run of
-cf60a00), after the mirror-symmetric one (CI run of this commit). The worst entry is the one furthest over
-its tolerance (fF).
+ramp_core is drawn by layout/ramp_core.tcl, mirror-symmetric about a vertical axis, with the Ci quad at the
+top, the CF array below it and the amplifier at the bottom (doc/layout.md). layout/pairs.py compares each P
+net of its extraction with its N twin against 2 % or 0.05 fF, whichever is larger. Before is the first
+drawing (sign-off run of cf60a00), after the mirror-symmetric one (CI run of eee935b), in fF.
+
+![ramp_core layout](doc/ramp_core.png)
 
 | Pair | Total P / N, before | Worst entry, before | Total P / N, after | Worst entry, after |
 |---|---|---|---|---|
@@ -197,10 +193,9 @@ Before, 66 of 134 entries were over their tolerance (TP/TN, B1 and B2 were equal
 
 ## Running it
 
-On a fresh machine with the tools below, these two commands fetch the project and run the whole check, as
-CI does. .ci/run installs make and Python's venv from apt, puts pytest into build/venv and calls `make test`,
-which runs the unit tests, prints the open items of signoff/pending, builds the core's GDS and the
-controller for the decks, and runs `signoff run` on every configuration in signoff/:
+On a fresh machine with the tools below, these two commands run the whole check as CI does. .ci/run installs
+make and Python's venv, puts pytest into build/venv and calls `make test`, which runs the unit tests, prints
+signoff/pending, builds the core's GDS and the controller, and runs `signoff run` on each configuration:
 
     git clone <this repository> maar-slope && cd maar-slope
     bash .ci/run
@@ -222,12 +217,11 @@ sign-off tool installed on this machine.
 | Path | Contents |
 |---|---|
 | netlist/ | The six leaf blocks and ramp_top |
-| logic/ | ramp_ctrl.sv, the servo-loop controller |
-| model/ | ramp_model.sv, the real-number model of the integrator |
-| bench/ | ngspice decks and their includes, steps.py (step figures), the model bench, the logic bench and reset test, the ripple sweep and the whole-span traverse |
-| flow/ | config.mk and constraint.sdc of the stock flow, run_flow.sh, sta.tcl and flow_report.py |
+| logic/, model/ | ramp_ctrl.sv, the controller, and ramp_model.sv, the real-number model |
+| bench/ | ngspice decks and includes, the settled reset state, steps.py and the other post scripts, the model and logic benches, the ripple sweep and the traverse |
+| flow/ | The stock flow's configuration, run script and timing report |
 | signoff/ | ramp.toml, ramp_core.toml, the locked ramp.limits.toml, and pending, the open items |
-| tests/ | Unit tests, their input cases and the planted faults |
-| layout/ | ramp_core.tcl, the Magic script of the core, render.py, which draws its picture, and pairs.py, the pair table |
-| sweeps/ | crossings.toml and traverse.toml, configurations of runs outside CI, kept out of signoff/ so CI does not run them |
-| doc/ | The documents above, the datasheet's curves (datasheet/, from datasheet_plots.py), the picture of the core and ripple/, the sweep tables and plots |
+| tests/ | Unit tests, their cases and the planted faults |
+| layout/ | ramp_core.tcl (Magic), render.py and pairs.py |
+| sweeps/ | Configurations of runs outside CI (crossings, traverse, settle) |
+| doc/ | The documents above, the datasheet's curves, the core's picture and the ripple sweeps |

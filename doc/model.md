@@ -106,11 +106,23 @@ switch wire loads were changed. The fault is a row failure at two corners, so si
 
 ## Whole-span traverse
 
-`make traverse CORNER=tt` runs 2,930 steps up from a reset at -0.4 V on the extracted core, about 2 h of one
-core, outside CI. A short `signoff sim sweeps/traverse.toml traverse` run gives the deck and the cells, the
-make target raises the count and runs ngspice directly, and then runs the model bench at that corner.
-bench/traverse.py prints the signed endpoint-fit INL and the fitted first and last step of both into
-build/traverse/CORNER/compare.txt. No traverse finished in this session. The design review's traverse gave
--0.082 mV at tt (steps growing from 273.60 to 273.91 uV), -0.014 mV at ss_cold (273.26 to 273.38 uV) and
-+0.110 mV at ff_hot (273.64 to 273.43 uV). The model follows the sign at tt and ss_cold and not at ff_hot,
-which stands in signoff/pending.
+`make traverse CORNER=tt` runs 2,930 steps up from a reset at -0.4 V on the extracted core, outside CI. A short
+`signoff sim sweeps/traverse.toml traverse` run gives the deck and the cells, the make target raises the count
+and runs ngspice directly, and then runs the model bench at that corner. bench/traverse.py prints the signed
+endpoint-fit INL and the fitted first and last step of both into build/traverse/CORNER/compare.txt.
+
+The traverses below ran on the netlists of eee935b (before the driver resize and the bench's bias mirror),
+with KLU and the settled start (commits b444bbc and ebeb467), and took 7,451 s (tt), 7,528 s (ss_cold) and
+6,956 s (ff_hot) of CPU beside other runs. The model came from the model bench of commit b09466e, with
+the loaded gain in ALPHA.
+
+| Corner | Transistor INL (mV) | Transistor first and last step (uV) | Model INL (mV) | Model first and last step (uV) |
+|---|---|---|---|---|
+| tt | +0.043 | 273.55, 273.43 | +0.047 | 273.27, 273.15 |
+| ss_cold | +0.072 | 273.55, 273.36 | +0.072 | 273.26, 273.06 |
+| ff_hot | +0.074 | 273.63, 273.44 | +0.060 | 273.32, 273.15 |
+
+The model now bends the same way as the transistors at every corner run, and at ff_hot, where the last
+landing's model bent the other way, the steps of both shrink by 0.16 to 0.19 uV along the span. The design
+review's traverse, on the circuit before eee935b's wire loads and self-timed release, gave -0.082 mV at tt,
+-0.014 mV at ss_cold and +0.110 mV at ff_hot.

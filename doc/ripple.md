@@ -1,11 +1,38 @@
 # Supply ripple
 
 The psr bench runs 16 steps without ripple and then with 30 mV of 1 MHz square ripple on VDD, present
-through reset and auto-zero, at each of four phases. The phases are the worst ones that `make ripple-sweep`
-found on the extracted symmetric core at tt: 998, 498, 486 and 986 ns, given as the delay of the rising
-ripple edge (the falling edge follows 500 ns later, and CLK rises at 500 ns).
+through reset and auto-zero, at each of four phases, given as the delay of the rising ripple edge (the
+falling edge follows 500 ns later, and CLK rises at 500 ns). The phases are 999, 499, 998 and 498 ns, the
+worst ones of the 1 ns sweeps below. IBIAS comes from the bench's PMOS mirror on the rippled supply
+(bench/bias_source.inc, below).
 
-## Symmetric core
+## Worst phases of the mismatch samples
+
+The shift of a mismatch sample peaks about 4 ns wide, so `make ripple-sweep` now places the rising edge
+every 1 ns within 10 ns of each CLK edge, 42 phases (`bench/ripple_sweep.py run --edges 0,500 --coarse 500
+--fine 1 --reach 10`). It sweeps the three worst samples of a 30-sample run at tt (seed 0) and ss_cold
+without mismatch. The 30-sample run that ranked the samples ran at the earlier phases 998, 498, 486 and
+986 ns, on this circuit with the bench mirror at its first size of 4/4 um (0.11 to 1.83 %, sigma 0.42 %,
+worst samples 2, 30 and 12); the sweeps ran with the final 8/2 um mirror. Every run below has the extracted
+core and the other blocks as schematics, on the circuit of this commit.
+
+| Sweep | Worst phases (ns: shift) | Table |
+|---|---|---|
+| tt, sample 2 | 999: -1.841 %, 998: -1.837 %, 499: +1.830 %, 498: +1.729 % | ripple/tt_sample_2_fine.csv |
+| tt, sample 30 | 999: -1.537 %, 998: -1.457 %, 499: +1.286 %, 498: +1.130 % | ripple/tt_sample_30_fine.csv |
+| tt, sample 12 | 999: +1.450 %, 998: +1.315 %, 499: -1.139 %, 498: -0.947 % | ripple/tt_sample_12_fine.csv |
+| ss_cold, no mismatch | 999: -0.0133 %, 498: +0.0130 %, 998: -0.0130 %, 499: +0.0126 % | ripple/ss_cold_fine.csv |
+
+Every sweep peaks 1 to 2 ns before a CLK edge, and 997 and 497 ns already read about a quarter less. The
+union of the worst phases is 999 and 499 ns, and 998 and 498 ns fill the bench's other two places.
+`make ripple-mismatch` at those four phases (30 samples at tt, seed 0, after the CI run of b09466e) reads
+0.072 to 1.841 %, sigma 0.438 %, none over 2.5 % and no reversal, worst in samples 2, 30 and 12. In the CI
+run of b09466e the psr rows read 0.016, 0.013 and 0.016 % at tt, ss_cold and ff_hot, and 0.32 to 1.84 % over
+the six samples, with no reversal.
+
+![1 ns ripple sweeps](ripple/sweep_fine.png)
+
+## Symmetric core, before the 1 ns sweeps
 
 The sweep of the extracted core places the rising edge every 2 ns within 20 ns of the CLK edges, where every
 top-plate switch edge falls, and every 50 ns elsewhere, 60 phases in all (`bench/ripple_sweep.py run

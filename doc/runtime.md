@@ -10,43 +10,66 @@ from +0.4 V at ff_hot moved by 20 uV (doc/failures.md).
 
 ## CPU time of CI
 
-The times below are the wall time of each run inside the CI run of this commit (run.sp to its last file, or
-the command's own log), with eight runs of one thread each sharing 8 cores, so they stand for CPU time. The
-last landing's figures, from another machine, are beside them.
+The sign-off's cost was cut in three ways, none of which changes a corner, a sample, a start, a window or a
+tolerance of the [spice] options:
 
-| Bench | Runs in CI | Each run at tt | All runs | At the last landing, each run at tt |
-|---|---|---|---|---|
-| window (90 cycles) | 3 starts at 3 corners, and 18 mismatch runs | 442 s | 181 min | 148 s |
-| psr (five runs of 21 us) | 3, and 6 mismatch runs | 338 s | 64 min | 194 s |
-| top (106 cycles, controller in d_cosim) | 3 | 924 s | 39 min | 338 s |
-| model (three ngspice runs, two at a time, and Icarus) | 3 | 509 s of wall time | 26 min of wall time | 246 s |
-| startup (47 cycles, controller in d_cosim) | 3 | 326 s | 16 min | 135 s |
-| refresh | 3 | 194 s | 9 min | 81 s |
-| loop, noise | 3 each | 2 s | | 2 s, under 1 s |
-| logic, logic_reset | 1 each | 4 s, under 1 s | | 2 s, under 1 s |
-| flow (stock flow and two timing runs, 2 threads) | 1 | 124 s | | 69 s |
-| hold | not in CI, no row uses it | | | |
+- Every transient deck uses KLU (`.option klu`). The loop and noise decks keep Sparse, because KLU breaks
+  .noise and the loop deck's .nodeset.
+- The staircase decks start from the settled reset state of their corner (bench/settled.inc, written by
+  `make settled` with bench/settle.sp and bench/settled_state.py). A run without mismatch then resets for 3
+  cycles in place of 24 (window, refresh, model_params, model_windows, traverse). A mismatch sample still
+  resets for 24 cycles in the window deck, because its common modes settle to their own levels from the
+  nominal state (doc/failures.md).
+- The top and startup decks set `xtrtol=7`, the default trtol of every other transient deck, which XSPICE
+  had lowered to 1 (section below).
 
-| Fault | Row it reruns | Time |
+A window run at tt from 0 V took 161 s with 8 reset cycles from the settled state and KLU, beside about ten
+other runs, and the review measured 217 s of CPU for 30 us of the old deck. The same deck gave the same mean
+step to 0.001 uV (273.569 uV) as the old 24-cycle run with Sparse.
+
+| Run | Before (CI of eee935b) | After (CI of b09466e) |
 |---|---|---|
-| ts_wide_with_dummies | ramp_inl (model bench at three corners, 2 cores) | 620 s |
-| miller_one_unit | phase_margin (make layout, loop) | 13 s |
-| reverse_on_leaving_target | logic_bench | 4 s |
-| cf_unit_to_sn (signoff/ramp_core.toml) | lvs | 7 s |
+| .ci/run wall time | 57 min 15 s | 34 min 50 s |
+| .ci/run CPU (user and system) | 362 min | 213 min |
+| spec stage of signoff/ramp.toml | 2,780 s | 1,693 s |
+| faults of signoff/ramp.toml | 620 s | 366 s |
+| verdicts | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS |
 
-The whole .ci/run on a clean clone with an empty HOME took 57 min 15 s of wall time and 362 CPU minutes
-(21,729 s user and 90 s system) on 8 cores: the spec stage of signoff/ramp.toml 2,780 s, its faults 620 s,
-signoff/ramp_core.toml about 30 s, and the layout, the unit tests and the stock flow's build the rest. That
-is twice the 30 minutes the specification aims at. The spec stage holds about 345 CPU minutes on 8 cores, so
-it is bound by CPU and not by its schedule. Two things add up. This machine runs the same deck of the previous
-circuit about twice as slowly as the machine of the last landing did (26 min 44 s and 153 CPU minutes). And
-the circuit of this commit takes about 45 % longer per simulated microsecond than the previous one: a 30 us
-window at tt took 175 s against 124 s for the previous circuit's deck, run side by side under the same load.
-Replacing the 24 metal resistors of the gate lines by shorts left it at 183 s, so they are not the cause, and
-the rest of the cost has not been traced. The bench time-outs were raised (window, refresh and startup 15 min,
-psr 20, top and model 30) so that a slow machine does not stop a run, and the model bench runs two of its
-ngspice runs at a time (MODEL_JOBS=2 in .ci/run), which cut its wall time at tt from 1,235 s to 429 s on a
-loaded machine. CI time stands in signoff/pending (ci_time).
+Both runs were clean clones with an empty HOME on 8 cores. For part of the after run the machine also held
+one whole-span traverse, two model runs and a 30-sample ripple run, so its CPU reads high. It misses the
+30 minutes and 180 CPU minutes aimed at, which stands in signoff/pending (ci_time). signoff starts the top
+and startup decks last, about 22 minutes into the spec stage, so their five minutes of CPU set the tail of
+the wall time. The per-run times of the after run were not read from its logs, because signoff writes every
+run's deck at the start and the file times hold the queueing. The CPU of the top and startup decks before and
+after is in the section below.
+
+### Every row before and after
+
+Before is the README's table from the CI run of eee935b, after the CI run of b09466e. Both have the extracted
+core and the other blocks as schematics.
+
+| Row | Before (tt, ss_cold, ff_hot) | After (tt, ss_cold, ff_hot) | Reason for a move |
+|---|---|---|---|
+| step_mean from -0.4, 0, +0.4 V (uV) | 273.5-273.6 at every corner | 273.46 to 273.67 | within 0.1 uV; KLU and the settled start |
+| step_mean_mismatch (uV) | 228.1 to 297.0 | 233.71 to 344.08 | the bench's bias mirror adds two devices to every mismatch draw, so each sample draws anew |
+| step_deviation (%) | 0.033, 0.031, 0.036 | 0.026, 0.031, 0.032 | a few nV on one step; KLU, the settled start and the resized drivers |
+| gain (dB) | 96.9, 97.2, 94.4 | 92.1, 92.0, 90.7 | the CMFB charge capacitors now load the loop bench (doc/crossings.md) |
+| phase_margin (deg) | 81.5, 84.9, 78.3 | 81.5, 84.8, 78.3 | |
+| phase_margin_autozero (deg) | 76.9, 78.3, 74.0 | 76.9, 78.3, 74.0 | |
+| cm_phase_margin (deg) | 102.7, 102.9, 102.5 | 101.7, 101.9, 101.3 | the CMFB load |
+| ripple_step_shift (%) | 0.013, 0.013, 0.013 | 0.016, 0.013, 0.016 | new phases (999, 499, 998, 498 ns) and the bias mirror |
+| ripple_step_shift_mismatch (%) | 0.18 to 2.35 | 0.32 to 1.84 | the bias mirror's draws and the new phases |
+| ripple_reversals, also mismatch | 0 | 0 | |
+| step_noise (uV) | 12.3, 11.0, 13.1 | 12.3, 11.0, 13.1 | |
+| ramp_inl (mV) | 0.046, 0.073, 0.064 | 0.047, 0.072, 0.060 | the settled start and the loaded ALPHA |
+| model_agreement (%) | 0.18, 0.19, 0.23 | 0.18, 0.19, 0.23 | |
+| power (mW) | 0.668 | 0.684 | the bench's bias mirror draws its 10 uA reference from VDD as well (18 uW) |
+| function, function_typical | 0 | 0 | |
+| startup (us) | 44.99 | 44.99 | |
+| release_offset_spread (uV) | 4.0, 1.7, 7.4 | 5.2, 2.9, 9.2 | the resized drivers (doc/failures.md) |
+| release_gap (ns) | 1.47, 2.01, 1.16 | 1.46, 1.95, 1.15 | the resized drivers |
+| logic_bench, logic_reset, flow_violations | 0 | 0 | |
+| flow setup and hold slack (ns) | 194.2, 0.107 | 194.2, 0.107 | |
 
 ## The co-simulated decks
 
@@ -83,7 +106,7 @@ of the levels files stayed the same, and every held level of top moved by at mos
 stayed 44.99 us at all three corners, and startup.input_cm_v moved by 22 uV at tt and by 5 and 6 uV at
 ss_cold and ff_hot, within the 90 uV that reltol allows at 0.9 V. In the startup deck the held levels and
 common modes differ by up to 10 uV and 0.2 mV while the supply ramps (cycles 0 to 9), and from cycle 25 on by
-at most 0.01 uV and 50 uV. The table of CI times above predates this change.
+at most 0.01 uV and 50 uV.
 
 ## Make targets
 
