@@ -91,7 +91,8 @@ crossings: layout
 # Ripple phase sweep of the psr deck on the extracted core, outside CI: every 1 ns within 10 ns of each
 # CLK edge, where the worst shifts of the mismatch samples peak about 4 ns wide, for the three worst
 # samples of the last make ripple-mismatch (seed 0) and for ss_cold without mismatch. That is 42 phases,
-# in 11 runs of four and a base run, each configuration. The plot needs matplotlib, which is installed
+# in 11 runs of four and a base run, each configuration. The base run of sample N is a signoff sim of
+# samples 1 to N, so a high sample number costs N short runs first. The plot needs matplotlib, which is installed
 # from PyPI into build/venv. The other tables in doc/ripple are earlier sweeps (doc/ripple.md).
 SWEEP := doc/ripple
 SWEEP_JOBS ?= 4

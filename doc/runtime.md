@@ -115,7 +115,9 @@ The main job, the whole-circuit staircase at typical with the controller in the 
 
     make staircase
 
-One bench at one corner while designing: `make bench BENCH=window CORNER=tt`. The core's GDS alone:
+One bench at one corner while designing: `make bench BENCH=window CORNER=tt`. After any change to the circuit,
+the layout or the bench sources, `make settled` writes bench/settled.inc again (six runs of 40 us, about 3 min on
+3 workers). The core's GDS alone:
 `make layout`, and its picture: `make picture`. The controller through the stock flow alone: `make flow`.
 The datasheet's curves from the last sign-off run in build/signoff/ramp: `make datasheet` (it installs
 matplotlib from PyPI into build/venv).
