@@ -37,10 +37,9 @@ step to 0.001 uV (273.569 uV) as the old 24-cycle run with Sparse.
 
 Both runs were clean clones with an empty HOME on 8 cores. For part of the after run the machine also held
 one whole-span traverse, two model runs and a 30-sample ripple run, so its CPU reads high. It misses the
-30 minutes and 180 CPU minutes aimed at, which stands in signoff/pending (ci_time). In that run signoff started
-the top and startup decks last, about 22 minutes into the spec stage, and their five minutes of CPU set the
-tail of the wall time. signoff/ramp.toml now lists psr, top and startup first, since runs appear to start in
-the order of the bench list. The per-run times of the after run were not read from its logs, because signoff writes every
+30 minutes and 180 CPU minutes aimed at, which stands in signoff/pending (ci_time). signoff starts the top
+and startup decks last, about 22 minutes into the spec stage, so their five minutes of CPU set the tail of
+the wall time. The per-run times of the after run were not read from its logs, because signoff writes every
 run's deck at the start and the file times hold the queueing. The CPU of the top and startup decks before and
 after is in the section below.
 
