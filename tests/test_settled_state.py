@@ -7,15 +7,42 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
 import settled_state  # noqa: E402
 
-CASES = os.path.join(os.path.dirname(__file__), "cases", "settle")
 SCRIPT = os.path.join(os.path.dirname(__file__), "..", "bench", "settled_state.py")
+TIMES = [39.2e-6, 39.3e-6, 39.8e-6, 40.3e-6]
+# xdut.o1p rises 20 uV over the last cycle; the clock-generator stack node moves 5 mV and is not checked
+NODES = {"v(xdut.o1p)": [0.74, 0.74, 0.74001, 0.74002], "v(xdut.xclk.run_request_p0)": [1.3, 1.3, 1.302, 1.305],
+         "v(outp)": [0.9, 0.9, 0.9, 0.9], "v(clk_s)": [1.8, 0, 0, 0], "vdd#branch": [-1e-4] * 4}
 
 
-def case(name):
-    return os.path.join(CASES, name)
+def write_raw(path, nodes, flags="real", drop=0):
+    """A small ASCII raw file in ngspice's layout, written for each test."""
+    lines = ["Title: * settle test case", "Date: none", "Plotname: Transient Analysis", f"Flags: {flags}",
+             f"No. Variables: {len(nodes) + 1}", f"No. Points: {len(TIMES)}", "Variables:", "\t0\ttime\ttime"]
+    for index, name in enumerate(nodes, 1):
+        lines.append(f"\t{index}\t{name}\t{'current' if '#branch' in name else 'voltage'}")
+    lines.append("Values:")
+    values = []
+    for point, time in enumerate(TIMES):
+        values.append(f" {point}\t{time:.12e}")
+        values.extend(f"\t{nodes[name][point]:.12e}" for name in nodes)
+    if drop:
+        values = values[:-drop]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines + values) + "\n")
 
 
-def test_raw_reads_voltages_only():
+@pytest.fixture
+def case(tmp_path):
+    moving = dict(NODES)
+    moving["v(xdut.o1p)"] = [0.74, 0.74, 0.7405, 0.7410]
+    write_raw(tmp_path / "settled.raw", NODES)
+    write_raw(tmp_path / "moving.raw", moving)
+    write_raw(tmp_path / "cut.raw", NODES, drop=3)
+    write_raw(tmp_path / "complex.raw", NODES, flags="complex")
+    return lambda name: str(tmp_path / name)
+
+
+def test_raw_reads_voltages_only(case):
     times, nodes = settled_state.read_raw(case("settled.raw"))
     assert times == pytest.approx([39.2e-6, 39.3e-6, 39.8e-6, 40.3e-6])
     assert sorted(nodes) == ["clk_s", "outp", "xdut.o1p", "xdut.xclk.run_request_p0"]
@@ -23,7 +50,7 @@ def test_raw_reads_voltages_only():
 
 
 @pytest.mark.parametrize("name", ["cut.raw", "complex.raw", "missing.raw"])
-def test_bad_raw_fails(name):
+def test_bad_raw_fails(case, name):
     with pytest.raises(settled_state.StateError):
         settled_state.read_raw(case(name))
 
@@ -37,7 +64,7 @@ def test_interpolation():
         settled_state.value_at(times, values, 3.5)
 
 
-def test_state_and_movement():
+def test_state_and_movement(case):
     state, (moved, node) = settled_state.settled_state(case("settled.raw"))
     # the bench's clock source is left out; the clock generator's stack node is kept but not checked
     assert sorted(state) == ["outp", "xdut.o1p", "xdut.xclk.run_request_p0"]
@@ -70,20 +97,20 @@ def test_unequal_node_sets_fail():
                                      "ff_hot": [{"a": 1.0}, {"a": 1.0}]})
 
 
-def corner_run(root, raw_name, skip=None):
+def corner_run(case, root, raw_name, skip=None):
     for corner in ("tt", "ss_cold", "ff_hot"):
         for vstart in (-0.4, 0.4):
             if (corner, vstart) == skip:
                 continue
-            folder = root / f"{corner}_vstart_{vstart}"
-            folder.mkdir()
+            folder = root / "runs" / f"{corner}_vstart_{vstart}"
+            folder.mkdir(parents=True)
             (folder / "state.raw").write_text(open(case(raw_name)).read())
 
 
-def test_script_writes_the_include(tmp_path):
-    corner_run(tmp_path, "settled.raw")
+def test_script_writes_the_include(case, tmp_path):
+    corner_run(case, tmp_path, "settled.raw")
     out = tmp_path / "settled.inc"
-    result = subprocess.run([sys.executable, SCRIPT, str(tmp_path), "--out", str(out)],
+    result = subprocess.run([sys.executable, SCRIPT, str(tmp_path / "runs"), "--out", str(out)],
                             capture_output=True, text=True)
     assert result.returncode == 0
     lines = [line for line in out.read_text().splitlines() if line.startswith(".ic")]
@@ -92,10 +119,10 @@ def test_script_writes_the_include(tmp_path):
 
 
 @pytest.mark.parametrize("raw_name, skip", [("moving.raw", None), ("settled.raw", ("ff_hot", 0.4))])
-def test_script_refuses_unsettled_or_missing_runs(tmp_path, raw_name, skip):
-    corner_run(tmp_path, raw_name, skip)
+def test_script_refuses_unsettled_or_missing_runs(case, tmp_path, raw_name, skip):
+    corner_run(case, tmp_path, raw_name, skip)
     out = tmp_path / "settled.inc"
-    result = subprocess.run([sys.executable, SCRIPT, str(tmp_path), "--out", str(out)],
+    result = subprocess.run([sys.executable, SCRIPT, str(tmp_path / "runs"), "--out", str(out)],
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert not out.exists()
