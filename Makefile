@@ -19,11 +19,20 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
+# The smaller configurations run beside signoff/ramp.toml, whose spec stage keeps most cores busy, and
+# print their logs when it ends.
+SIDE_CONFIGS := $(filter-out signoff/ramp.toml,$(SIGNOFF_CONFIGS))
 signoff: layout cosim
-	@for config in $(SIGNOFF_CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/signoff-logs
+	@pids=""; for config in $(SIDE_CONFIGS); do \
+	  signoff run $$config > build/signoff-logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	echo "== signoff run signoff/ramp.toml"; signoff run signoff/ramp.toml; status=$$?; \
+	set -- $$pids; for config in $(SIDE_CONFIGS); do \
+	  wait $$1 || status=1; shift; \
+	  echo "== signoff run $$config"; cat build/signoff-logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 # the controller compiled for d_cosim in the top and startup decks
 cosim:
@@ -56,13 +65,18 @@ staircase:
 bench:
 	signoff sim signoff/ramp.toml $(BENCH) --corner $(CORNER)
 
-# The settled reset state of every corner, from which the staircase decks start (bench/settled.inc is
-# committed). Run it again after any change to the circuit or the layout.
+# The settled reset state of every corner and of the sign-off's mismatch samples at tt, from which the
+# staircase decks start (bench/settled.inc is committed). Run it again after any change to the circuit,
+# the layout or the bench sources, since a sample's draws follow the order of the devices.
+SETTLED_SAMPLES := 6
 settled: layout
-	rm -rf build/settle
+	rm -rf build/settle build/settle_samples
 	signoff sim sweeps/settle.toml settle --corner tt,ss_cold,ff_hot --at vstart=-0.4,0.4 --samples 0 -j 3 \
 	  --out build/settle
-	$(PYTHON) bench/settled_state.py build/settle/spec/settle --out bench/settled.inc
+	signoff sim sweeps/settle.toml settle --corner tt --at vstart=-0.4,0.4 --samples $(SETTLED_SAMPLES) -j 3 \
+	  --out build/settle_samples
+	$(PYTHON) bench/settled_state.py build/settle/spec/settle --samples $(SETTLED_SAMPLES) \
+	  --sample-run build/settle_samples/spec/settle --out bench/settled.inc
 
 # the window at tt from 0 V again, with every tolerance ten times tighter, and the largest step change
 WINDOW_RUN := build/signoff/ramp.sim.window/spec/window/tt_vstart_0.0

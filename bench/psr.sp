@@ -19,8 +19,16 @@ VUP up_s 0 {vdd}
 .csparam ripple_edge2={ripple_edge2}
 .csparam ripple_edge3={ripple_edge3}
 .csparam ripple_edge4={ripple_edge4}
+.csparam mismatch={MC_MM_SWITCH}
 
 .control
+* a mismatch sample at tt starts from its own settled state (bench/settled.inc), picked by its seed,
+* and keeps its draws across alterparam and reset
+if mismatch > 0
+  alterparam settle_sample=$rndseed
+  reset
+end
+
 save v(outp) v(outn)
 echo "# held differential output in uV relative to cycle 4 of each run" > levels.txt
 compose runs values 0 ripple_edge1 ripple_edge2 ripple_edge3 ripple_edge4

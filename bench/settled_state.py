@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Settled reset state of the whole circuit at each corner, written as .ic lines for the staircase decks."""
+"""Settled reset state of the whole circuit at each corner and in each mismatch sample at tt, as .ic lines."""
 
 import argparse
 import os
@@ -19,6 +19,11 @@ RESOLUTION_V = 1e-6
 
 # largest movement of a node outside the clock generator over the last cycle
 SETTLED_V = 100e-6
+
+# Mismatch samples run at tt alone. A deck picks a sample's state by setting settle_sample to its seed,
+# which signoff gives as the sample's number.
+SAMPLE_CORNER = "tt"
+SAMPLE_TEST = "vdd >= 1.75 && vdd <= 1.85"
 
 
 class StateError(Exception):
@@ -132,52 +137,87 @@ def corner_expression(low, high):
     return f"({middle:.6f}{slope:+.6f}*vstart)"
 
 
-def include_lines(states):
-    """The .ic lines, each choosing its corner's value by the supply."""
+def include_lines(states, samples=()):
+    """The .ic lines, each choosing its corner's value by the supply, and at tt a sample's by settle_sample."""
     nodes = sorted(states["tt"][0])
     for corner, _ in CORNERS:
         for state in states[corner]:
             if sorted(state) != nodes:
                 raise StateError(f"{corner}: the runs hold different nodes")
+    for number, pair in enumerate(samples, 1):
+        for state in pair:
+            if sorted(state) != nodes:
+                raise StateError(f"sample {number}: the runs hold different nodes")
     lines = []
     for node in nodes:
         values = {corner: corner_expression(states[corner][0][node], states[corner][1][node])
                   for corner, _ in CORNERS}
+        for number in range(len(samples), 0, -1):
+            pair = samples[number - 1]
+            inner = values[SAMPLE_CORNER]
+            values[SAMPLE_CORNER] = (f"settle_sample == {number} ? {corner_expression(pair[0][node], pair[1][node])}"
+                                     f" : " + (inner if number == len(samples) else f"({inner})"))
         expression = values["tt"]
         for corner, test in CORNERS:
             if test:
                 expression = f"{test} ? {values[corner]} : " + (expression if expression == values["tt"]
-                                                                 else f"({expression})")
+                                                                 and not samples else f"({expression})")
         lines.append(f".ic v({node})={{{expression}}}")
     return lines
+
+
+def parameter_lines(count):
+    """settle_sample, which a mismatch deck sets, and settled_sample, 1 where a sample's own state applies."""
+    return [".param settle_sample=0",
+            f".param settled_sample={{settle_sample >= 1 && settle_sample <= {count} && {SAMPLE_TEST} ? 1 : 0}}"]
+
+
+def checked_state(path):
+    state, (moved, node) = settled_state(path)
+    if moved > SETTLED_V:
+        raise StateError(f"{path}: {node} still moves by {moved * 1e6:.1f} uV a cycle")
+    return state, moved, node
 
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="folder with one settle run a corner and preset, CORNER_vstart_V")
+    parser.add_argument("--samples", type=int, default=0, help="mismatch samples 1 to N at tt")
+    parser.add_argument("--sample-run", help="folder with the sample runs, tt_vstart_V_sample_N")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv[1:])
     try:
+        if args.samples < 0 or (args.samples and not args.sample_run):
+            raise StateError("--samples needs a count and --sample-run")
         states = {}
         for corner, _ in CORNERS:
             states[corner] = []
             for vstart in VSTARTS:
                 path = os.path.join(args.run, f"{corner}_vstart_{vstart}", "state.raw")
-                state, (moved, node) = settled_state(path)
+                state, moved, node = checked_state(path)
                 print(f"{corner} vstart {vstart:+.1f} V: {len(state)} nodes, largest movement over the last "
                       f"cycle {moved * 1e6:.2f} uV at {node}")
-                if moved > SETTLED_V:
-                    raise StateError(f"{path}: {node} still moves by {moved * 1e6:.1f} uV a cycle")
                 states[corner].append(state)
-        lines = include_lines(states)
+        samples = []
+        for number in range(1, args.samples + 1):
+            pair = []
+            for vstart in VSTARTS:
+                path = os.path.join(args.sample_run, f"{SAMPLE_CORNER}_vstart_{vstart}_sample_{number}", "state.raw")
+                state, moved, node = checked_state(path)
+                print(f"{SAMPLE_CORNER} sample {number} vstart {vstart:+.1f} V: largest movement over the last "
+                      f"cycle {moved * 1e6:.2f} uV at {node}")
+                pair.append(state)
+            samples.append(pair)
+        lines = parameter_lines(len(samples)) + include_lines(states, samples)
     except StateError as error:
         print(f"settled_state.py: {error}", file=sys.stderr)
         return 1
     with open(args.out, "w") as handle:
         handle.write("* Settled reset state at ss_cold, ff_hot and tt, told apart by the supply, with the preset\n"
-                     "* as vstart. Generated by bench/settled_state.py from bench/settle.sp (make settled).\n")
+                     f"* as vstart, and at tt in mismatch samples 1 to {len(samples)} by settle_sample.\n"
+                     "* Generated by bench/settled_state.py from bench/settle.sp (make settled).\n")
         handle.write("\n".join(lines) + "\n")
-    print(f"{len(lines)} nodes written to {args.out}")
+    print(f"{len(lines) - 2} nodes written to {args.out}")
     return 0
 
 

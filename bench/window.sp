@@ -7,13 +7,14 @@
 * controls launched at CLK falling edges: reset cycles 0 to reset_cycles - 1, a hold cycle, 64 steps
 * and a hold cycle
 * The deck starts from the settled reset state of its corner (bench/settled.inc, made by make settled),
-* so a run without mismatch needs only the 3 reset cycles of a running part. A mismatch sample starts
-* from that nominal state too, and its common modes move by about 10 mV to their own levels and then
-* settle with a ratio of about 0.7 a cycle (4 uV in the last of 24 cycles in sample 1 at tt), so it
-* keeps the 24 cycles. The kit's mismatch switch tells the two apart. The crossings, whose corners the
-* settled state does not cover, pass reset_cycles=24.
-.param reset_cycles={MC_MM_SWITCH > 0 ? 24 : 3}
+* so it needs only the 3 reset cycles of a running part. A mismatch sample at tt takes its own settled
+* state, which the control block picks by the sample's seed. Any other sample starts from the nominal
+* state, so its common modes move by about 10 mV to their own levels and settle with a ratio of about
+* 0.7 a cycle, and it keeps 24 cycles. The crossings, whose corners the settled state does not cover,
+* pass reset_cycles=24.
+.param reset_cycles={MC_MM_SWITCH > 0 && settled_sample == 0 ? 24 : 3}
 .csparam reset_cycles={reset_cycles}
+.csparam mismatch={MC_MM_SWITCH}
 VRST rst_s 0 pwl(0 {vdd} {reset_cycles*1u} {vdd} {reset_cycles*1u+1n} 0)
 VAZ az_s 0 pwl(0 {vdd} {reset_cycles*1u} {vdd} {reset_cycles*1u+1n} 0)
 VSTEP step_s 0 pwl(0 0 {(reset_cycles+1)*1u} 0 {(reset_cycles+1)*1u+1n} {vdd} {(reset_cycles+65)*1u} {vdd}
@@ -21,6 +22,12 @@ VSTEP step_s 0 pwl(0 0 {(reset_cycles+1)*1u} 0 {(reset_cycles+1)*1u+1n} {vdd} {(
 VUP up_s 0 {vdd}
 
 .control
+* a sample keeps its mismatch draws across alterparam and reset
+if mismatch > 0
+  alterparam settle_sample=$rndseed
+  reset
+end
+
 save v(outp) v(outn) v(xdut.sp) v(xdut.sn) v(xdut.o1p) v(xdut.o1n)
 let hold = reset_cycles
 let tstop = (hold + 66)*1u
@@ -42,6 +49,14 @@ if abs(cm2_b - cm2_a)*1e6 > cm_move_uv
   let cm_move_uv = abs(cm2_b - cm2_a)*1e6
 end
 echo "cm_move_uv = $&cm_move_uv"
+
+* A stale settled state (a circuit changed without make settled) leaves the common modes moving by
+* hundreds of uV a cycle, and the window would then not start from a running part's state. The largest
+* seen from a good start is 5.5 uV.
+if cm_move_uv > 20
+  echo "the start has not settled, run make settled"
+  quit 1
+end
 
 * summing-node offset left by the release, late in phi1 of the hold cycle
 * A failed measure keeps an old value, so the offset starts out of range and is only printed once set.

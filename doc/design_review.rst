@@ -149,9 +149,9 @@ yet, and stand in signoff/pending until they are.
      - bench/initial.inc picks the second-stage hold level by the supply and starts every mismatch sample
        from nominal levels, so the first steps of one sample drifted by 0.8 %.
      - degrades margin
-     - The window holds RST and AZ for 24 cycles (a running part needs 3) and prints cm_move_uv, the
-       movement of both common modes over the last reset cycle. A scratch run of that sample with 10 cycles
-       gave a first step within 0.1 uV of the rest (doc/failures.md).
+     - Every window run starts from the settled state of its corner or of its mismatch sample at tt
+       (bench/settled.inc, from make settled), resets for 3 cycles, prints cm_move_uv, the movement of both
+       common modes over the last reset cycle, and stops above 20 uV (doc/failures.md).
      - ``window`` at every corner and sample (step_deviation, cm_move_uv), and ``make crossings``.
    * - 13
      - startup.settle_us is the schedule, 44.99 us at every corner, and cannot show a slower start-up.

@@ -126,3 +126,80 @@ def test_script_refuses_unsettled_or_missing_runs(case, tmp_path, raw_name, skip
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert not out.exists()
+
+
+def sample_states(value):
+    return [{"xdut.cmc2": value - 0.001}, {"xdut.cmc2": value + 0.001}]
+
+
+def spice_value(lines, vdd, sample, vstart):
+    """Evaluate an .ic expression and settled_sample in ngspice itself, as a deck would."""
+    expression = lines[-1].split("=", 1)[1]
+    deck = ["* settled state expression", f".param vdd={vdd} vstart={vstart}"] + lines[:2]
+    deck = [line.replace("settle_sample=0", f"settle_sample={sample}") for line in deck]
+    deck += [f".param state={expression}", ".csparam state={state}", ".csparam chosen={settled_sample}",
+             "V1 a 0 1", "R1 a 0 1", ".control", "echo \"state = $&state chosen = $&chosen\"", ".endc", ".end"]
+    result = subprocess.run(["ngspice", "-b"], input="\n".join(deck) + "\n", capture_output=True, text=True)
+    words = [line.split() for line in result.stdout.splitlines() if line.startswith("state =")]
+    assert words, result.stdout + result.stderr
+    return float(words[0][2]), int(float(words[0][5]))
+
+
+def test_sample_choice_in_ngspice():
+    corners = {"tt": sample_states(0.759), "ss_cold": sample_states(0.785), "ff_hot": sample_states(0.725)}
+    samples = [sample_states(0.70), sample_states(0.80)]
+    lines = settled_state.parameter_lines(2) + settled_state.include_lines(corners, samples)
+    # each sample at tt gets its own state with its own preset slope, any other sample the corner's
+    assert spice_value(lines, 1.8, 0, 0.4) == (pytest.approx(0.760), 0)
+    assert spice_value(lines, 1.8, 1, -0.4) == (pytest.approx(0.699), 1)
+    assert spice_value(lines, 1.8, 2, 0.4) == (pytest.approx(0.801), 1)
+    assert spice_value(lines, 1.8, 3, 0.0) == (pytest.approx(0.759), 0)
+    # the samples were taken at tt, so the other corners keep their own state
+    assert spice_value(lines, 1.71, 2, 0.0) == (pytest.approx(0.785), 0)
+    assert spice_value(lines, 1.89, 1, 0.0) == (pytest.approx(0.725), 0)
+
+
+def sample_run(case, root, count, raw_name="settled.raw", skip=None):
+    for number in range(1, count + 1):
+        for vstart in (-0.4, 0.4):
+            if (number, vstart) == skip:
+                continue
+            folder = root / "samples" / f"tt_vstart_{vstart}_sample_{number}"
+            folder.mkdir(parents=True)
+            (folder / "state.raw").write_text(open(case(raw_name)).read())
+
+
+def test_script_writes_the_samples(case, tmp_path):
+    corner_run(case, tmp_path, "settled.raw")
+    sample_run(case, tmp_path, 2)
+    out = tmp_path / "settled.inc"
+    result = subprocess.run([sys.executable, SCRIPT, str(tmp_path / "runs"), "--samples", "2", "--sample-run",
+                             str(tmp_path / "samples"), "--out", str(out)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    text = out.read_text()
+    assert ".param settled_sample={settle_sample >= 1 && settle_sample <= 2 && vdd >= 1.75 && vdd <= 1.85 ? 1 : 0}" in text
+    assert "settle_sample == 1 ? 0.740020 : (settle_sample == 2 ? 0.740020 : 0.740020)" in text
+
+
+@pytest.mark.parametrize("raw_name, skip, arguments", [
+    ("settled.raw", (2, 0.4), ["--samples", "2"]),
+    ("moving.raw", None, ["--samples", "2"]),
+    ("settled.raw", None, ["--samples", "3"]),
+])
+def test_script_refuses_bad_sample_runs(case, tmp_path, raw_name, skip, arguments):
+    corner_run(case, tmp_path, "settled.raw")
+    sample_run(case, tmp_path, 2, raw_name, skip)
+    out = tmp_path / "settled.inc"
+    result = subprocess.run([sys.executable, SCRIPT, str(tmp_path / "runs"), *arguments, "--sample-run",
+                             str(tmp_path / "samples"), "--out", str(out)], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert not out.exists()
+
+
+def test_samples_need_their_folder(case, tmp_path):
+    corner_run(case, tmp_path, "settled.raw")
+    out = tmp_path / "settled.inc"
+    result = subprocess.run([sys.executable, SCRIPT, str(tmp_path / "runs"), "--samples", "2", "--out", str(out)],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert not out.exists()

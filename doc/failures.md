@@ -244,5 +244,14 @@ without mismatch, but each of the six mismatch samples still moved its common mo
 last reset cycle (sample 1: 316.5 uV, against 4.4 uV with 24 cycles). A cycle-by-cycle trace of sample 1
 showed why. From the nominal state its output common mode rises by 12 mV over the first four cycles, and then
 it settles back with a ratio of about 0.7 a cycle, 42 uV a cycle after 16 cycles and 4 uV after 24. Each sample
-has its own settled state, which a state per corner cannot hold. The window deck now resets for 3 cycles
-without mismatch and keeps 24 with it, told apart by the kit's mismatch switch (MC_MM_SWITCH).
+has its own settled state, which a state per corner cannot hold. The window deck then reset for 3 cycles
+without mismatch and kept 24 with it, told apart by the kit's mismatch switch (MC_MM_SWITCH).
+
+The fix that followed gives each sign-off sample its own state. `make settled` also runs the settle deck in
+mismatch samples 1 to 6 at tt, and bench/settled.inc picks a sample's state by the parameter settle_sample,
+which the window and psr decks set to the run's seed (signoff seeds sample N with N). A sample then resets
+for 3 cycles like a nominal run. In samples 1 and 2 at tt every mean step stayed within 0.003 uV of the
+24-cycle run and every release offset within 0.09 uV, and cm_move_uv read 0.4 to 1.8 uV, against 0.6 to
+4.2 uV with 24 cycles from the nominal state. A sample without a state of its own (past 6, or away from tt)
+keeps the 24 cycles, and the window deck stops with an error when cm_move_uv exceeds 20 uV, which is what a
+state left stale by a changed circuit gives.

@@ -48,8 +48,9 @@ Both sets come from `signoff sim signoff/ramp.toml refresh --corner tt,ss_cold,f
 equal-driver skews computed by bench/steps.py from the release.txt of that run on 7d3692b. This branch also feeds
 IBIAS from the bench's bias source (bench/bias_source.inc), which the previous runs did not.
 
-Every window deck holds RST and AZ for 24 cycles before its hold cycle, because it starts from estimated
-levels and not from settled ones (a running part needs 3). window.cm_move_uv, the movement of both common
+Every window deck now starts from the settled reset state of its corner, or of its mismatch sample at tt
+(bench/settled.inc), and holds RST and AZ for the 3 cycles of a running part before its hold cycle. The
+runs quoted here held them for 24 cycles from estimated levels. window.cm_move_uv, the movement of both common
 modes over the last reset cycle, shows the start has settled. Each cycle the top plates carry the offset
 that auto-zero leaves on the summing nodes into the step, scaled by 0.0377, so that offset must not depend
 on the level at which auto-zero ended. The refresh bench releases after a reset and after an auto-zero
