@@ -161,17 +161,17 @@ def report(parameters, spent):
     print(f"# ideal step {parameters['ideal_step'] * 1e6:.3f} uV, charge transfer {parameters['transfer']:.8f},"
           f" charge gain {parameters['charge_gain']:.5f}, from ac run model_amp")
     offsets = ", ".join(f"{value * 1e6:.2f}" for value in parameters["offsets"].values())
-    print(f"# summing-node offsets after release at -0.4, 0, +0.4 V: {offsets} uV,"
-          f" from transient model_params ({spent['model_params']:.0f} s)")
+    print(f"# summing-node offsets after release at -0.4, 0, +0.4 V: {offsets} uV, from transients"
+          f" model_params ({spent['model_params']:.0f} s) and model_windows ({spent['model_windows']:.0f} s)")
     for name, (level, part) in parameters["level_parts"].items():
         print(f"# level part of the step at {level:+.4f} V: {part * 1e6:.3f} uV, from transient model_params")
     sources = {
         "GAIN": "ideal step and charge transfer, ac run model_amp",
         "VREF": "bench reference, 1.0 V",
         "ALPHA": "gain and capacitors, ac run model_amp",
-        "LEAK_V": "held level with the clock stopped, transient model_params",
+        "LEAK_V": "held level with the clock stopped, transient model_windows",
         "LEVEL_SLOPE": "level parts at -0.4, +0.37 and -0.4 V after one release, transient model_params",
-        "OFFSET_V": "offsets and charge gain, transient model_params and ac run model_amp",
+        "OFFSET_V": "offsets and charge gain, transients model_params and model_windows and ac run model_amp",
         "OFFSET_SLOPE": "same",
         "OFFSET_CURVE": "same",
     }
@@ -207,22 +207,24 @@ def main():
             amp, spent["model_amp"] = finish_spice(runs["model_amp"])
             fill()
             params, spent["model_params"] = finish_spice(runs["model_params"])
-            parameters = model_figures.parameters(amp, params)
-            report(parameters, spent)
-            model, spent["icarus"] = run_model(folder, parameters["model"])
             fill()
             windows, spent["model_windows"] = finish_spice(runs["model_windows"])
         finally:
             stop_all(runs.values())
+        parameters = model_figures.parameters(amp, params, windows)
+        report(parameters, spent)
+        model, spent["icarus"] = run_model(folder, parameters["model"])
         wall = time.monotonic() - started
-        figures, model_steps, transistor_steps = model_figures.model_figures(model, windows)
+        transistors = model_figures.transistor_windows(params, windows)
+        settle = model_figures.settling(params, windows)
+        figures, model_steps, transistor_steps = model_figures.model_figures(model, transistors)
     except (BenchError, LevelError, OSError, KeyError, StopIteration, ValueError) as error:
         print(f"model_bench.py: {error}", file=sys.stderr)
         return 1
 
-    settle = ", ".join(f"{value:.1f}" for value in windows.get("settle", []))
-    print(f"# transistor windows from model_windows ({spent['model_windows']:.0f} s), common modes moved"
-          f" {settle} uV over the last reset cycle")
+    moves = ", ".join(f"{value:.1f}" for value in settle.values())
+    print(f"# transistor windows from -0.4 V in model_params and from 0 and +0.4 V in model_windows,"
+          f" common modes moved {moves} uV over the last reset cycle")
     for name in model_figures.STARTS:
         print(f"# mean step from {model_figures.STARTS[name]:+.1f} V: model {model_steps[name]:.3f} uV,"
               f" transistors {transistor_steps[name]:.3f} uV")

@@ -12,8 +12,9 @@ from steps import LevelError, mean, read_levels  # noqa: E402
 CAP_COLUMNS = ["tp", "tn", "sp", "sn", "fp", "fn", "b1p", "b2p", "b1n", "b2n", "ap", "an"]
 CAP_ROWS = ["tp", "tn", "sp", "sn", "ap", "an"]
 
-# window starts, as segment names of the level files
+# window starts, as segment names of the level files, and levels of a 16-step window
 STARTS = {"low": -0.4, "mid": 0.0, "high": 0.4}
+WINDOW_LEVELS = 17
 
 # steps at each level of the single-release part of model_params.sp, in time order, and the least
 # move between them
@@ -21,7 +22,7 @@ LEVELS = ("low", "high", "back")
 LEVEL_STEPS = 8
 MIN_LEVEL_SPAN_V = 0.5
 
-# seconds between reads of the held level with the clock stopped, in model_params.sp
+# seconds between reads of the held level with the clock stopped, in model_windows.sp
 STOPPED_HOLD_S = 20e-6
 CLOCK_PERIOD_S = 1e-6
 
@@ -81,7 +82,20 @@ def step_error(model_steps, transistor_steps):
 
 
 def window_steps(segments):
-    return {name: mean_step(need(segments, name, 17)) for name in STARTS}
+    return {name: mean_step(need(segments, name, WINDOW_LEVELS)) for name in STARTS}
+
+
+def transistor_windows(param_segments, window_segments):
+    """The three transistor windows: the first 16 steps of model_params and both of model_windows."""
+    return {"low": need(param_segments, "window", WINDOW_LEVELS),
+            "mid": need(window_segments, "mid", WINDOW_LEVELS),
+            "high": need(window_segments, "high", WINDOW_LEVELS)}
+
+
+def settling(param_segments, window_segments):
+    """Common-mode movement over the last reset cycle before each window, in uV, by start."""
+    moves = need(param_segments, "settle", 1) + need(window_segments, "settle", 2)
+    return dict(zip(STARTS, moves))
 
 
 def model_figures(model_segments, transistor_segments):
@@ -126,7 +140,7 @@ def island_charge(table, top, summing):
     return -sum((table[(top, plate)] + table[(summing, plate)]) * move for plate, move in swing.items())
 
 
-def parameters(amp_segments, param_segments):
+def parameters(amp_segments, param_segments, window_segments):
     """Model parameters and the figures they come from."""
     gain_db = need(amp_segments, "gain", 1)[0]
     if not 20.0 < gain_db < 200.0:
@@ -154,14 +168,15 @@ def parameters(amp_segments, param_segments):
     held = mean(list(alpha.values()))
     charge_gain = mean([values["switched"] / values["cf"] for values in sides.values()])
 
-    # release offset per step at each auto-zero level
-    offsets = [value * 1e-6 for value in need(param_segments, "offset", 3)]
-    starts = [value * 1e-6 for value in need(param_segments, "start", 3)]
+    # release offset per step at each auto-zero level, -0.4 V from model_params and 0 and +0.4 V
+    # from model_windows
+    offsets = [value * 1e-6 for value in need(param_segments, "offset", 1) + need(window_segments, "offset", 2)]
+    starts = [value * 1e-6 for value in need(param_segments, "start", 1) + need(window_segments, "start", 2)]
     releases = [charge_gain * offset for offset in offsets]
     constant, slope, curve = quadratic(starts, releases)
 
     # held level with the clock stopped
-    stopped = need(param_segments, "stopped", 2)
+    stopped = need(window_segments, "stopped", 2)
     leak = (stopped[1] - stopped[0]) * 1e-6 / STOPPED_HOLD_S * CLOCK_PERIOD_S
 
     # Level part of the step at levels reached from the same release at -0.4 V: the mean step less what
@@ -219,11 +234,12 @@ def quadratic(xs, ys):
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: model_figures.py MODEL_LEVELS TRANSISTOR_LEVELS", file=sys.stderr)
+    if len(argv) != 4:
+        print("usage: model_figures.py MODEL_LEVELS PARAMS WINDOWS", file=sys.stderr)
         return 2
     try:
-        figures, _, _ = model_figures(read_levels(argv[1]), read_levels(argv[2]))
+        transistors = transistor_windows(read_levels(argv[2]), read_levels(argv[3]))
+        figures, _, _ = model_figures(read_levels(argv[1]), transistors)
     except LevelError as error:
         print(f"model_figures.py: {error}", file=sys.stderr)
         return 1

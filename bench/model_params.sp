@@ -1,23 +1,17 @@
-* model parameters: steps at -0.4 V, near +0.4 V and back after one release, offsets after releases at -0.4, 0 and +0.4 V, held level
+* model parameters and the first window: steps at -0.4 V, near +0.4 V and back after one release
 .include ../netlist/ramp_top.spice
 .include stimulus.inc
 .include settled.inc
 .option klu
-.param vstart=-0.4 vstart_late=0 preset_move=53u vstart_last=0.4 preset_move_last=59u
+.param vstart=-0.4
 
 * controls launched at CLK falling edges:
 * reset at -0.4 V 0 to 2, hold 3, steps 4 to 19, hold 20 and 21 while the level moves up, steps 22 to 37,
 * hold 38 and 39 while it moves back, steps 40 to 51, hold 52
-* reset at 0 V 53 to 57, hold 58
-* reset at +0.4 V 59 to 63, hold 64, then the clock stops high at the rise of 65
-* The first reset starts from the settled reset state of the corner (bench/settled.inc), so it needs
-* only the 3 cycles of a running part. The later ones get 5 because the common modes still moved by
-* 0.6 mV in the last of 3 after the move from -0.4 V.
-.param clock_pulses=65 clock_stop=65.5u
-VRST rst_s 0 pwl(0 {vdd} 3u {vdd} 3.001u 0 53u 0 53.001u {vdd} 58u {vdd} 58.001u 0
-+ 59u 0 59.001u {vdd} 64u {vdd} 64.001u 0)
-VAZ az_s 0 pwl(0 {vdd} 3u {vdd} 3.001u 0 53u 0 53.001u {vdd} 58u {vdd} 58.001u 0
-+ 59u 0 59.001u {vdd} 64u {vdd} 64.001u 0)
+* The reset starts from the settled reset state of the corner (bench/settled.inc), so it needs only
+* the 3 cycles of a running part. The first 16 steps are also the transistor window from -0.4 V.
+VRST rst_s 0 pwl(0 {vdd} 3u {vdd} 3.001u 0)
+VAZ az_s 0 pwl(0 {vdd} 3u {vdd} 3.001u 0)
 VSTEP step_s 0 pwl(0 0 4u 0 4.001u {vdd} 20u {vdd} 20.001u 0 22u 0 22.001u {vdd} 38u {vdd} 38.001u 0
 + 40u 0 40.001u {vdd} 52u {vdd} 52.001u 0)
 VUP up_s 0 {vdd}
@@ -32,44 +26,78 @@ VUP up_s 0 {vdd}
 .param move_up=21.1u move_down=39.1u move_time=1.8u move_charge=3.2p
 
 .control
-save v(outp) v(outn) v(xdut.sp) v(xdut.sn)
-tran 1n 86u 0 100n
+save v(outp) v(outn) v(xdut.sp) v(xdut.sn) v(xdut.o1p) v(xdut.o1n)
+tran 1n 53u 0 100n
 let vd = v(outp) - v(outn)
 let vs = v(xdut.sp) - v(xdut.sn)
+let cm1 = (v(xdut.o1p) + v(xdut.o1n))/2
+let cm2 = (v(outp) + v(outn))/2
 
 * A failed measure keeps an old value, so every figure starts out of range and is checked once set.
-echo "# summing-node offsets and held levels in uV" > params.txt
+echo "# common-mode movement over the last reset cycle, summing-node offset and held levels in uV" > params.txt
 
-* summing-node offset and held level late in phi1 of each hold cycle after a release
-let hold_cycles = vector(3)
-let hold_cycles[0] = 3
-let hold_cycles[1] = 58
-let hold_cycles[2] = 64
-let index = 0
-while index < 3
-  let offset = 1
-  let level = 10
-  let tk = (hold_cycles[index] + 0.99)*1u
-  meas tran offset find vs at=$&tk
-  meas tran level find vd at=$&tk
-  if abs(offset) > 0.1
-    echo "offset measure failed"
-    quit 1
-  end
-  if abs(level) > 1
+* common-mode movement over the last reset cycle
+let cm1_a = 10
+let cm1_b = 10
+let cm2_a = 10
+let cm2_b = 10
+meas tran cm1_a find cm1 at=1.99u
+meas tran cm1_b find cm1 at=2.99u
+meas tran cm2_a find cm2 at=1.99u
+meas tran cm2_b find cm2 at=2.99u
+let moved = abs(cm1_b - cm1_a)
+if abs(cm2_b - cm2_a) > moved
+  let moved = abs(cm2_b - cm2_a)
+end
+if moved > 1
+  echo "common-mode measure failed"
+  quit 1
+end
+let moved_uv = moved*1e6
+echo "settle 0 $&moved_uv" >> params.txt
+
+* summing-node offset and held level late in phi1 of the hold cycle after the release
+let offset = 1
+let level = 10
+meas tran offset find vs at=3.99u
+meas tran level find vd at=3.99u
+if abs(offset) > 0.1
+  echo "offset measure failed"
+  quit 1
+end
+if abs(level) > 1
+  echo "level measure failed"
+  quit 1
+end
+let offset_uv = offset*1e6
+let level_uv = level*1e6
+echo "offset 0 $&offset_uv" >> params.txt
+echo "start 0 $&level_uv" >> params.txt
+
+* window of the first 16 steps, held levels of cycles 4 to 20 from the first, because a measure
+* keeps about seven digits, which is 0.1 uV at 0.4 V
+let first = 10
+meas tran first find vd at=4.99u
+if abs(first) > 1
+  echo "level measure failed"
+  quit 1
+end
+let moved_uv = (vd - first)*1e6
+let k = 0
+while k <= 16
+  let rel = 1e6
+  let tk = (4 + k + 0.99)*1u
+  meas tran rel find moved_uv at=$&tk
+  if abs(rel) > 1e5
     echo "level measure failed"
     quit 1
   end
-  let offset_uv = offset*1e6
-  let level_uv = level*1e6
-  echo "offset $&index $&offset_uv" >> params.txt
-  echo "start $&index $&level_uv" >> params.txt
-  let index = index + 1
+  echo "window $&k $&rel" >> params.txt
+  let k = k + 1
 end
 
 * held levels of the last 8 steps at each level, cycles 12 to 20, 30 to 38 and 44 to 52, each in uV
-* from its first, which is printed apart. Each is measured on the difference, because a measure
-* keeps about seven digits, which is 0.1 uV at 0.4 V.
+* from its first, which is printed apart
 let first_cycles = vector(3)
 let first_cycles[0] = 12
 let first_cycles[1] = 30
@@ -108,22 +136,5 @@ while window < 3
   end
   let window = window + 1
 end
-
-* held level with the clock stopped high, at 65.99 us and 85.99 us
-let first = 10
-meas tran first find vd at=65.99u
-let moved_uv = (vd - first)*1e6
-let drift = 1e6
-meas tran drift find moved_uv at=85.99u
-if abs(first) > 1
-  echo "hold measure failed"
-  quit 1
-end
-if abs(drift) > 1e5
-  echo "hold measure failed"
-  quit 1
-end
-echo "stopped 0 0" >> params.txt
-echo "stopped 1 $&drift" >> params.txt
 .endc
 .end

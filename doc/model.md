@@ -22,8 +22,8 @@ extracted layout (capacitance only) and the other blocks are schematics.
 |---|---|---|
 | GAIN | Ideal step times the charge transfer 1/(1 + 1/T) | model_amp (AC) |
 | ALPHA | (1 + (1 - Cs/Cisl)/T)/(1 + 1/T), the share of the level kept by a STEP cycle | model_amp |
-| LEAK_V | Drift of the held output over 20 us with the clock stopped high after the last steps at +0.4 V, per 1 us | model_params (transient) |
-| OFFSET_V, OFFSET_SLOPE, OFFSET_CURVE | Parabola through the summing-node offsets after a release at -0.4, 0 and +0.4 V, times the charge gain Cs/CF | model_params and model_amp |
+| LEAK_V | Drift of the held output over 20 us with the clock stopped high after the last steps from +0.4 V, per 1 us | model_windows (transient) |
+| OFFSET_V, OFFSET_SLOPE, OFFSET_CURVE | Parabola through the summing-node offsets after a release at -0.4, 0 and +0.4 V, times the charge gain Cs/CF | model_params, model_windows and model_amp |
 | LEVEL_SLOPE | Slope of the step with the output level after one release at -0.4 V: the last 8 steps at about +0.37 V against the mean of the last 8 at -0.4 V before and after | model_params |
 
 model_amp is one AC deck. Its first part measures the amplifier's DC gain A under its integrating load, as
@@ -37,24 +37,29 @@ plate pushes into both islands for a 1 V reference, over CF, taken as P minus N.
 T = A (C_AZ / C_amp) (CF / Cisl). As an example at tt, dC is 1.143 fF a side and CF 8368 fF, so the ideal step
 is 273.19 uV, T is about 2.9e4, and 1 - ALPHA is 1.0e-6.
 
-model_params is one transient of the whole circuit. It resets at -0.4 V for 24 cycles and takes 16 steps
-there. Two current sources that the bench places on the summing nodes then move 3.2 pC from SP to SN, so
+model_params is one transient of the whole circuit. It resets at -0.4 V for 3 cycles from the settled reset
+state (bench/settled.inc) and takes 16 steps there, which are also the transistor window from -0.4 V. Two
+current sources that the bench places on the summing nodes then move 3.2 pC from SP to SN, so
 the output moves to about +0.37 V without a release. After 16 steps there the charge moves back and the
 ramp takes 12 more steps. The release part of the step is the same at every level, and the mean of the two
 low levels takes out the slow rise of the step after the release, so the level slope reads the level alone.
 After every release the step rises by about 0.3 uV over some 40 cycles, and 16-step windows that each
 followed their own release read that rise in place of the level and bent the model the other way
-(doc/failures.md). The deck then releases at 0 and +0.4 V after 5 reset cycles each for the summing-node
-offsets, and holds with the clock stopped for the leakage. The three ngspice runs of the bench go side by
-side up to MODEL_JOBS at once, which .ci/run sets to 2.
+(doc/failures.md).
+
+model_windows is the second transient. It resets at 0 V for 3 cycles from the settled state and takes 16
+steps, then resets at +0.4 V for 6 cycles and takes 16 more, and then holds with the clock stopped for the
+leakage. The summing-node offset and the auto-zero level are read late in phi1 of the hold cycle after each
+of the three releases, and each deck also prints how far the common modes moved over the last reset cycle.
+The two transients and model_amp go side by side up to MODEL_JOBS at once, which .ci/run sets to 2.
 
 The bench then compiles the model, logic/ramp_ctrl.sv and bench/model_tb.sv with Icarus. In the testbench
 the controller drives the model through an ideal 10-bit ADC over 0.8 V, from a preset of -0.4 V to target
 code 1022 with refresh on. A second controller drives a second model from +0.4 V to code 1. Each traverse
 runs until the refresh that follows its first reversal. model.inl_mv is the larger endpoint-fit INL of the
 two traverses. The in-flight level read twice after the hold cycle is not counted as a step. The same
-testbench runs three model windows of 16 steps, and model_windows runs the same three windows on the
-transistors in one transient, with the same reset lengths as model_params. model.step_error_pct is the
+testbench runs three model windows of 16 steps, and the transistor windows are the first 16 steps of
+model_params and the two windows of model_windows. model.step_error_pct is the
 largest |model mean step - transistor mean step| / transistor mean step over the three starts.
 bench/model_figures.py holds the figures and parameters and has its own tests (tests/test_model_figures.py).
 
@@ -87,6 +92,17 @@ part is the step less what the release, ALPHA and the leakage put in, so the loa
 per V from ALPHA to LEVEL_SLOPE at tt and leaves the model's steps and INL as they were. The model's
 windows sit 0.3 to 0.6 uV (0.1 to 0.2 %) below the transistors' at every start and corner. That part is not in
 the capacitor table, and it has not been traced.
+
+## Held-level drift
+
+LEAK_V reads more than the leakage. We read the held output every few us of the stopped clock at tt, in
+copies of the decks run outside the bench. In each the output first settles within 0.5 us of the first
+read, by -27 nV one cycle after a release at +0.4 V (the earlier model_params, which stopped there) and by
++12 or +29 nV after 16 steps from +0.4 V (model_windows with 5 or 6 reset cycles at +0.4 V). After that it
+rises by 0.105 to 0.109 nV per us in all three, which is the leakage. The 20 us reads hold both, so LEAK_V
+moved from -1.24 to +1.53 nV per cycle at tt when the stop moved behind the steps. Its part of a model step
+is at most 0.003 uV. A first read 1 us after the stop would give the leakage alone (about +0.11 nV per
+cycle), and this has not been made the bench's measurement.
 
 ## Planted model fault
 

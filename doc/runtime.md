@@ -108,6 +108,41 @@ ss_cold and ff_hot, within the 90 uV that reltol allows at 0.9 V. In the startup
 common modes differ by up to 10 uV and 0.2 mV while the supply ramps (cycles 0 to 9), and from cycle 25 on by
 at most 0.01 uV and 50 uV.
 
+## The model bench
+
+The model bench ran two whole-circuit transients a corner, model_params (86 us, of which the last 20 us
+have the clock stopped) and model_windows (67 us), and model_windows' first window repeated the first
+20 us of model_params. Now model_params stops after its -0.4 V part (53 us) and gives the window from
+-0.4 V, and model_windows (66 us, again with the last 20 us stopped) gives the windows from 0 and +0.4 V, the
+offsets after those two releases and the held-level drift. That is about 99 us of clocked simulation a
+corner in place of about 133. The two decks still run side by side with MODEL_JOBS=2 (doc/model.md).
+
+Both runs below are `signoff sim signoff/ramp.toml model --corner tt` with MODEL_JOBS=2, before on commit
+4efc9ff and after on this branch, one after the other on the same machine with other jobs running. The
+extracted core is simulated with the other blocks from their schematics. CPU and wall time are the
+bench's own line.
+
+| Figure at tt | Before | After | Reason for a move |
+|---|---|---|---|
+| bench CPU (s) | 433 | 328 | 34 us less clocked simulation |
+| bench wall time (s) | 224 | 173 | the longer deck has 53 us clocked in place of 67 |
+| model.inl_mv | 0.0465603 | 0.046559 | LEAK_V and the offsets below |
+| model.step_error_pct | 0.182632 | 0.179624 | the model's step from +0.4 V, below |
+| offsets after release at -0.4, 0, +0.4 V (uV) | 0.85, -0.23, -1.28 | 0.85, -0.23, -1.15 | history before the +0.4 V release |
+| level parts at -0.3969, +0.3737, -0.3892 V (uV) | 273.135, 273.801, 273.141 | 273.132, 273.798, 273.139 | LEAK_V is taken out of each |
+| LEAK_V | -1.244450e-09 | 1.533690e-09 | the stop now follows steps (doc/model.md) |
+| LEVEL_SLOPE | 8.640686e-07 | 8.640686e-07 | |
+| model mean step from -0.4, 0, +0.4 V (uV) | 273.275, 273.169, 273.065 | 273.277, 273.172, 273.072 | LEAK_V adds 0.003 uV to every step, the +0.4 V offset 0.005 uV more |
+| transistor mean step from -0.4, 0, +0.4 V (uV) | 273.573, 273.569, 273.565 | 273.573, 273.569, 273.564 | 6 reset cycles at +0.4 V |
+| common modes moved over the last reset cycle (uV) | 1.1, 9.6, 26.1 | 1.1, 0.2, 15.5 | 0 V from the settled state, 6 cycles at +0.4 V |
+
+The offset after the release at +0.4 V depends by about 0.1 uV on what the circuit did 20 cycles and more
+before it. It was -1.26 uV in the earlier model_windows (after the windows from -0.4 and 0 V) and -1.28 uV
+in the earlier model_params (after a hold at 0 V), and it is -1.17 uV after the window from 0 V from the
+settled state with 5 reset cycles and -1.15 uV with 6. The +0.4 V reset has 6 cycles because with 5 the
+common modes moved by 26.8 uV in its last cycle, more than the 26.1 uV of the earlier deck. Each 0.1 uV of
+offset moves a step by 0.004 uV (charge gain 0.0387).
+
 ## Make targets
 
 The main job, the whole-circuit staircase at typical with the controller in the loop (33 steps up, a
