@@ -143,6 +143,11 @@ settled state with 5 reset cycles and -1.15 uV with 6. The +0.4 V reset has 6 cy
 common modes moved by 26.8 uV in its last cycle, more than the 26.1 uV of the earlier deck. Each 0.1 uV of
 offset moves a step by 0.004 uV (charge gain 0.0387).
 
+At ss_cold and ff_hot the bench on this branch gave model.inl_mv 0.0718 and 0.0603 mV and model.step_error_pct
+0.188 and 0.234 %, against 0.072, 0.060 mV and 0.19, 0.23 % in the CI run of b09466e (README). The earlier
+decks were not run again at those corners. The common modes moved by 1.1, 0.5 and 16.6 uV over the last reset
+cycles at ff_hot.
+
 ## Make targets
 
 The main job, the whole-circuit staircase at typical with the controller in the loop (33 steps up, a
