@@ -56,9 +56,8 @@ while slot < length(runs)
     else
       let edge_ns = edge*1e9
       set segment = ripple_{$&edge_ns}
-      alterparam ripple=0.03
-      alterparam ripple_delay=$&edge
-      reset
+      * set in place, which spares a parse of the whole netlist (about 5 s) for each segment
+      alter @vdd[pulse] = [ 0 0.03 $&edge 1n 1n 499n 1u ]
     end
   end
   if wanted
