@@ -375,10 +375,12 @@ of the sign-off were run again on a clean clone. Each finding below has the run 
      - With about ten single-thread runs on 8 cores, 8 of 9 psr runs of a clean-clone CI reached their
        20-minute time-out, and the windows took 12 to 13 of their 15 minutes.
      - blocks CI
-     - Every transient deck uses KLU, the staircase decks start from a settled reset state, and the
-       co-simulated decks keep the default trtol (finding 37).
-     - .ci/run on a clean clone of b09466e: 34 min 50 s and 213 CPU minutes on 8 cores, every run inside its
-       time-out (doc/runtime.md). CI time stays in signoff/pending.
+     - Every transient deck uses KLU, the staircase decks start from a settled reset state of their corner
+       or mismatch sample, the co-simulated decks keep the default trtol (finding 37), and the model bench
+       and psr deck simulate less.
+     - .ci/run on a clean clone of 141f31c: 30 min 20 s and 197 CPU minutes on 8 cores. The longest run of
+       each bench took at most 38 % of its time-out with eight runs at once (window 228 s of 15 min, psr
+       346 s of 20 min, model fault 378 s of 30 min, doc/runtime.md). CI time stays in signoff/pending.
    * - 33
      - The loop bench froze the switches, so the CMFB's 100 fF charge capacitors did not load the outputs and
        loop.gain_db equalled the core's own gain.
@@ -417,7 +419,9 @@ of the sign-off were run again on a clean clone. Each finding below has the run 
      - The sign-off cost 362 CPU-minutes (57 min on 8 cores), half of it in the window bench.
      - blocks further work
      - KLU in every transient deck (Sparse stays in the loop and noise decks), a settled reset state per
-       corner (make settled, bench/settled.inc) from which runs without mismatch reset for 3 cycles, and
-       ``xtrtol=7`` in the co-simulated decks, where XSPICE had cut trtol to 1.
-     - .ci/run on a clean clone of b09466e with every row figure before and after (doc/runtime.md): 34 min
-       50 s and 213 CPU minutes, against 30 min and 180 aimed at (signoff/pending, ci_time).
+       corner and per sign-off mismatch sample (make settled, bench/settled.inc) from which every run resets
+       for 3 cycles, ``xtrtol=7`` in the co-simulated decks, where XSPICE had cut trtol to 1, the model bench
+       in 99 clocked us a corner, and the psr ripple set in place.
+     - .ci/run on clean clones with every row figure and the CPU of each bench before and after
+       (doc/runtime.md): 30 min 19 s and 194 CPU minutes for a4a0c88, 30 min 20 s and 197 for 141f31c,
+       against 30 min and 180 aimed at (signoff/pending, ci_time, third attempt).

@@ -93,7 +93,7 @@ The parameters of ramp_ctrl are listed in doc/controller.md.
 
 ## Results
 
-The figures come from the CI sign-off run of commit b09466e (`.ci/run` on a clean clone), with ramp_core
+The figures come from the CI sign-off run of commit 141f31c (`.ci/run` on a clean clone), with ramp_core
 simulated from the extraction of its layout (capacitance only) and the other blocks from their schematics,
 which is why signoff's table says "met on the schematic". The corners are tt (1.8 V, 27 C), ss_cold (1.71 V,
 0 C, res and cap high) and ff_hot (1.89 V, 85 C, res and cap low), and the mismatch run is six fixed-seed
@@ -129,8 +129,9 @@ samples at tt. The model rows come from the real-number model, and the logic row
 
 Every row of the specification is met at every corner and every planted fault is caught, and both
 configurations end in SIGNOFF PASS. The gain is now read with the CMFB charge capacitors' load, and IBIAS
-comes from a PMOS mirror on the rippled supply. The whole .ci/run took 34 min 50 s and 213 CPU minutes on 8
-cores, over the 30 minutes aimed at (doc/runtime.md), and the open items stand in signoff/pending.
+comes from a PMOS mirror on the rippled supply. The whole .ci/run took 30 min 20 s and 197 CPU minutes on 8
+cores, over the 30 minutes and 180 CPU minutes aimed at (doc/runtime.md), and the open items stand in
+signoff/pending.
 
 ## Floorplan and wire estimates
 

@@ -10,43 +10,94 @@ from +0.4 V at ff_hot moved by 20 uV (doc/failures.md).
 
 ## CPU time of CI
 
-The sign-off's cost was cut in three ways, none of which changes a corner, a sample, a start, a window or a
-tolerance of the [spice] options:
+The sign-off's cost was cut in three rounds, none of which changes a corner, a sample, a preset (vstart), a window
+or a tolerance of the [spice] options.
+
+First and second rounds:
 
 - Every transient deck uses KLU (`.option klu`). The loop and noise decks keep Sparse, because KLU breaks
   .noise and the loop deck's .nodeset.
 - The staircase decks start from the settled reset state of their corner (bench/settled.inc, written by
   `make settled` with bench/settle.sp and bench/settled_state.py). A run without mismatch then resets for 3
-  cycles in place of 24 (window, refresh, model_params, model_windows, traverse). A mismatch sample still
-  resets for 24 cycles in the window deck, because its common modes settle to their own levels from the
-  nominal state (doc/failures.md).
+  cycles in place of 24 (window, refresh, model_params, model_windows, traverse).
 - The top and startup decks set `xtrtol=7`, the default trtol of every other transient deck, which XSPICE
   had lowered to 1 (section below).
 
-A window run at tt from 0 V took 161 s with 8 reset cycles from the settled state and KLU, beside about ten
-other runs, and the review measured 217 s of CPU for 30 us of the old deck. The same deck gave the same mean
-step to 0.001 uV (273.569 uV) as the old 24-cycle run with Sparse.
+Third round:
 
-| Run | Before (CI of eee935b) | After (CI of b09466e) |
-|---|---|---|
-| .ci/run wall time | 57 min 15 s | 34 min 50 s |
-| .ci/run CPU (user and system) | 362 min | 213 min |
-| spec stage of signoff/ramp.toml | 2,780 s | 1,693 s |
-| faults of signoff/ramp.toml | 620 s | 366 s |
-| verdicts | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS |
+- Each of the sign-off's six mismatch samples starts from its own settled state at tt. `make settled` runs
+  the settle deck in samples 1 to 6 as well, and the window and psr decks set settle_sample to the run's seed
+  with alterparam and reset, which keeps the sample's draws. A sample then resets for 3 cycles in place of 24
+  (doc/failures.md). Every mean step of samples 1 and 2 stayed within 0.003 uV of the 24-cycle run.
+- The model bench simulates 99 us of clocked circuit a corner in place of 133 (section below).
+- The psr deck sets its ripple source in place with `alter` for each segment, in place of alterparam and
+  reset, which spares four parses of the netlist (about 5 s each) a run. Every held level stayed within
+  0.03 uV at tt and in samples 1 and 2.
+- The Makefile runs signoff/ramp_core.toml beside signoff/ramp.toml and prints its log at the end.
 
-Both runs were clean clones with an empty HOME on 8 cores. For part of the after run the machine also held
-one whole-span traverse, two model runs and a 30-sample ripple run, so its CPU reads high. It misses the
-30 minutes and 180 CPU minutes aimed at, which stands in signoff/pending (ci_time). signoff starts the top
-and startup decks last, about 22 minutes into the spec stage, so their five minutes of CPU set the tail of
-the wall time. The per-run times of the after run were not read from its logs, because signoff writes every
-run's deck at the start and the file times hold the queueing. The CPU of the top and startup decks before and
-after is in the section below.
+| Run | CI of eee935b | CI of b09466e | CI of a4a0c88 | CI of 141f31c |
+|---|---|---|---|---|
+| .ci/run wall time | 57 min 15 s | 34 min 50 s | 30 min 19 s | 30 min 20 s |
+| .ci/run CPU (user and system) | 362 min | 213 min | 193.6 min | 196.8 min |
+| spec stage of signoff/ramp.toml | 2,780 s | 1,693 s | 1,457 s | 1,511 s |
+| faults of signoff/ramp.toml | 620 s | 366 s | 345 s | 294 s |
+| verdicts | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS |
+
+All four were clean clones with an empty HOME on 8 cores. a4a0c88 has the first two cuts of the third
+round, and 141f31c adds the psr change. The two runs differ by 3 % in CPU, about what the same deck varies
+from run to run on this machine, so the psr change does not show. Both miss the 30 minutes and 180 CPU
+minutes aimed at, which stands in signoff/pending (ci_time) after its third attempt.
+
+### CPU of each bench and fault
+
+The CPU of every ngspice process was read from /proc every 2 s while the runs went on. Before is a
+`signoff sim signoff/ramp.toml window psr refresh top startup model loop noise --corner tt -j 8` of 4efc9ff,
+which ran the tt runs and the six samples of every row, eight at a time. The CI columns hold every corner,
+and the fault is the ts_wide patch's rerun of the model bench.
+
+| Bench | Runs in CI | Before, tt, per run (s) | CI of a4a0c88, total and per run (s) | CI of 141f31c, total and per run (s) |
+|---|---|---|---|---|
+| window, without mismatch | 9 | 211 to 221 | 4,794 for all 27, 160 to 197 | 5,481 for all 27, 172 to 228 |
+| window, mismatch sample | 18 | 263 to 342 | (above) | (above) |
+| psr | 9 | 332 to 372 | 2,700, 282 to 317 | 2,754, 268 to 346 |
+| top | 3 | 363 | 1,100, 336 to 389 | 963, 307 to 346 |
+| model (two ngspice runs) | 3 | 503 | 1,012, 329 to 350 | 867, 274 to 300 |
+| fault ts_wide_with_dummies (model) | 3 | | 914, 266 to 378 | 839, 262 to 289 |
+| startup | 3 | 178 | 505, 165 to 173 | 371, 122 to 125 |
+| refresh | 3 | 101 | 256, 72 to 99 | 220, 70 to 78 |
+| loop, noise, fault miller_one_unit | 3, 3, 3 | 2 | 7, 1, 6 | 6, 1, 5 |
+
+Every other tool (KLayout, Magic, Netgen, Icarus, the flow and Python) took under 3 % of the CPU.
+
+### Why the cost stays over
+
+The rows need 27 windows of 69 us, 9 psr runs of five 21 us segments, three top runs of 107 us, three
+start-ups of 47 us, three refresh runs of 23 us and the model bench with its fault (99 clocked us a corner,
+six times), about 3,930 us of clocked simulation, and CI spends 2.6 to 3.4 s of CPU on each us with eight
+runs at once (2.4 s on one run alone). A 16 us window at tt on its own gave these counts and tries
+(`rusage all`, single thread):
+
+- The circuit takes about 500 accepted and 200 rejected time points a cycle, nearly all within about 1 ns
+  of each edge of the clock generator's taps (0, 4.5 and 10 ns after each CLK edge), and 3.6 Newton
+  iterations a point. Device evaluation of the 435 transistors takes 73 % of the CPU, the KLU factor 15 %.
+- `.option bypass=1` took 28 % off, but moved the level after 10 steps by 31 uV (1.1 % of a step), so it
+  was not taken.
+- The bench's five input buffers, replaced by 1 ohm, changed nothing.
+- The top deck started from the settled state in place of bench/initial.inc took 102,796 Newton iterations
+  for 40 us against 103,646, so the start is not its cost.
+- Dropping the 998 and 498 ns ripple phases would take 40 % off psr, but in samples 1, 3 and 6 at tt those
+  phases give the larger shift (sample 1: +0.634 % at 498 ns against +0.614 % at 499 ns), so the row would
+  read low.
+- Each parse of the netlist takes about 5 s in the kit's subcircuit and parameter expansion, of which the
+  standard-cell library is 0.1 s.
 
 ### Every row before and after
 
 Before is the README's table from the CI run of eee935b, after the CI run of b09466e. Both have the extracted
-core and the other blocks as schematics.
+core and the other blocks as schematics. In the CI run of 141f31c every row printed the same as in b09466e to
+the resolution of this table. ramp_inl (0.046559, 0.071782, 0.060253 mV) and model_agreement (0.180, 0.188,
+0.234 %) moved only in digits past it, with the model bench (section below). window.cm_move_uv read 0.1 to
+1.8 uV in all 27 windows.
 
 | Row | Before (tt, ss_cold, ff_hot) | After (tt, ss_cold, ff_hot) | Reason for a move |
 |---|---|---|---|
@@ -144,7 +195,7 @@ common modes moved by 26.8 uV in its last cycle, more than the 26.1 uV of the ea
 offset moves a step by 0.004 uV (charge gain 0.0387).
 
 At ss_cold and ff_hot the bench on this branch gave model.inl_mv 0.0718 and 0.0603 mV and model.step_error_pct
-0.188 and 0.234 %, against 0.072, 0.060 mV and 0.19, 0.23 % in the CI run of b09466e (README). The earlier
+0.188 and 0.234 %, against 0.072, 0.060 mV and 0.19, 0.23 % in the CI run of b09466e. The earlier
 decks were not run again at those corners. The common modes moved by 1.1, 0.5 and 16.6 uV over the last reset
 cycles at ff_hot.
 
