@@ -69,7 +69,7 @@ over about five cycles, a deviation of 0.76 % against 0.02 % at nominal. bench/i
 sample from the nominal common-mode levels, and in this sample the output common mode started 25 mV below its
 settled level and rose for about seven cycles, while mismatch turned part of that drift into a differential
 one. With the reset held for 10 cycles in a scratch run of the same sample, the first step was 306.7 uV and
-the steps stayed within 0.1 uV. The window now holds RST and AZ for 24 cycles, which also covers ss with res and cap low, where the
+the steps stayed within 0.1 uV. The window then held RST and AZ for 24 cycles, which also covered ss with res and cap low, where the
 outputs start at a rail and the common modes take about 20 cycles, and it prints the common-mode
 movement over its last reset cycle (window.cm_move_uv).
 
