@@ -252,6 +252,7 @@ mismatch samples 1 to 6 at tt, and bench/settled.inc picks a sample's state by t
 which the window and psr decks set to the run's seed (signoff seeds sample N with N). A sample then resets
 for 3 cycles like a nominal run. In samples 1 and 2 at tt every mean step stayed within 0.003 uV of the
 24-cycle run and every release offset within 0.09 uV, and cm_move_uv read 0.4 to 1.8 uV, against 0.6 to
-4.2 uV with 24 cycles from the nominal state. A sample without a state of its own (past 6, or away from tt)
+4.2 uV with 24 cycles from the nominal state. The psr deck, which had reset a sample for 3 cycles from the
+nominal state, moved its six shifts by at most 0.008 % (sample 6: 1.102 to 1.094 %, CI run of 141f31c). A sample without a state of its own (past 6, or away from tt)
 keeps the 24 cycles, and the window deck stops with an error when cm_move_uv exceeds 20 uV, which is what a
 state left stale by a changed circuit gives.
