@@ -99,7 +99,7 @@ number of excursions.
 ## Electrical characteristics
 
 Every figure below comes from the CI sign-off run of this release (`signoff run signoff/ramp.toml`, from
-`bash .ci/run` on a clean clone of commit eee935b, whose circuit and benches are those of this release). Source names what was simulated: "extracted" is ramp_core from the
+`bash .ci/run` on a clean clone of commit 141f31c, whose circuit and benches are those of this release). Source names what was simulated: "extracted" is ramp_core from the
 extraction of its drawn layout (capacitance only) with the other five blocks as schematics, "model" is the
 real-number model with its parameters from block runs on the extracted core at that corner, and the logic
 rows come from Icarus and the stock flow. The worst value is the one nearest its limit over the corners (and
@@ -108,25 +108,25 @@ judges.
 
 | Parameter | Conditions | Limit | Worst | At | Source | Bench |
 |---|---|---|---|---|---|---|
-| Mean step | windows of 64 steps from -0.4, 0 and +0.4 V | 150 to 400 uV | 273.5 uV (273.6 uV greatest) | ss_cold from +0.4 V | extracted | window |
-| Mean step across mismatch | six samples, three starts | 150 to 400 uV | 228.1 uV (297.0 uV greatest) | tt sample 1 | extracted | window |
-| Step deviation from the window mean | | at most 10 %, stretch 3 % | 0.036 % | ff_hot from +0.4 V | extracted | window |
-| Ramp INL over 0.8 V | endpoint fit, controller-driven traverse | at most 1.5 mV | 0.073 mV | ss_cold | model | model |
+| Mean step | windows of 64 steps from -0.4, 0 and +0.4 V | 150 to 400 uV | 273.46 uV (273.67 uV greatest) | ss_cold from +0.4 V | extracted | window |
+| Mean step across mismatch | six samples, three starts | 150 to 400 uV | 344.1 uV (233.7 uV least) | tt sample 3 from -0.4 V | extracted | window |
+| Step deviation from the window mean | | at most 10 %, stretch 3 % | 0.032 % | ff_hot from 0 V | extracted | window |
+| Ramp INL over 0.8 V | endpoint fit, controller-driven traverse | at most 1.5 mV | 0.072 mV | ss_cold | model | model |
 | Model against transistors | mean step of 16-step windows from -0.4, 0, +0.4 V | at most 3 % | 0.23 % | ff_hot | model and extracted | model |
-| Amplifier DC gain | integrating load | at least 85 dB | 94.4 dB | ff_hot | extracted | loop |
+| Amplifier DC gain | integrating load | at least 85 dB | 90.7 dB | ff_hot | extracted | loop |
 | Phase margin, integrating | differential loop | at least 60 deg | 78.3 deg | ff_hot | extracted | loop |
 | Phase margin, auto-zero | differential loop, C_AZ on the outputs | at least 60 deg | 74.0 deg | ff_hot | extracted | loop |
-| Common-mode phase margin | both CMFB loops | at least 45 deg | 102.5 deg | ff_hot | extracted | loop |
-| Step shift under supply ripple | 30 mV square at 1 MHz, four worst phases | at most 5 % | 0.013 % | tt | extracted | psr |
-| Step shift under ripple, mismatch | six samples | at most 5 % | 2.35 % | tt sample 1 | extracted | psr |
+| Common-mode phase margin | both CMFB loops | at least 45 deg | 101.3 deg | ff_hot | extracted | loop |
+| Step shift under supply ripple | 30 mV square at 1 MHz, four worst phases | at most 5 % | 0.016 % | ff_hot | extracted | psr |
+| Step shift under ripple, mismatch | six samples | at most 5 % | 1.84 % | tt sample 2 | extracted | psr |
 | Reversed steps under ripple | also across mismatch | 0 | 0 | every run | extracted | psr |
 | Noise stored by each step | 85 C, estimate from .noise and kT/C | at most 30 uV rms | 13.1 uV rms | ff_hot | extracted | noise |
-| Supply power | while stepping | at most 1.0 mW at tt | 0.668 mW (0.717 mW at ff_hot) | tt | extracted | top |
+| Supply power | while stepping | at most 1.0 mW at tt | 0.684 mW (0.736 mW at ff_hot) | tt | extracted | top |
 | Function, typical | controller-driven run, bad steps | 0 | 0 | tt | extracted with ramp_ctrl | top |
 | Function | same, every corner | 0 | 0 | every corner | extracted with ramp_ctrl | top |
 | Start-up | supply ramp start to settled common modes and a correct first step | at most 50 us | 44.99 us | every corner | extracted with ramp_ctrl | startup |
-| Release offset spread | summing-node offsets after reset and refresh at -0.4 and +0.4 V | at most 18 uV | 7.4 uV | ff_hot | extracted | refresh |
-| Release gap | smaller of AZA open to AZS open and AZS open to RUN on, switch thresholds | at least 1 ns | 1.16 ns | ff_hot | extracted | refresh |
+| Release offset spread | summing-node offsets after reset and refresh at -0.4 and +0.4 V | at most 18 uV | 9.2 uV | ff_hot | extracted | refresh |
+| Release gap | smaller of AZA open to AZS open and AZS open to RUN on, switch thresholds | at least 1 ns | 1.149 ns | ff_hot | extracted | refresh |
 | Logic bench failures | 18 cases | 0 | 0 | | Icarus | logic |
 | Controller outputs unknown after reset | | 0 | 0 | | Icarus | logic_reset |
 | Stock-flow violations | route DRC, antenna, slew, capacitance | 0 | 0 | | OpenROAD, sky130hd | flow |
