@@ -51,8 +51,8 @@ end
 echo "cm_move_uv = $&cm_move_uv"
 
 * A stale settled state (a circuit changed without make settled) leaves the common modes moving by
-* hundreds of uV a cycle, and the window would then not start from a running part's state. The largest
-* seen from a good start is 5.5 uV.
+* hundreds of uV a cycle, and the window would then not start from a running part's state. A good start
+* reads under 2 uV, and 24 reset cycles from the nominal state gave up to 5.5 uV.
 if cm_move_uv > 20
   echo "the start has not settled, run make settled"
   quit 1

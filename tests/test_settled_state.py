@@ -97,14 +97,21 @@ def test_unequal_node_sets_fail():
                                      "ff_hot": [{"a": 1.0}, {"a": 1.0}]})
 
 
-def corner_run(case, root, raw_name, skip=None):
-    for corner in ("tt", "ss_cold", "ff_hot"):
+def write_runs(case, folder, names, raw_name, skip=None):
+    """One settle run folder for each (name, vstart) but skip, each holding the same raw file."""
+    for name in names:
         for vstart in (-0.4, 0.4):
-            if (corner, vstart) == skip:
+            if (name, vstart) == skip:
                 continue
-            folder = root / "runs" / f"{corner}_vstart_{vstart}"
-            folder.mkdir(parents=True)
-            (folder / "state.raw").write_text(open(case(raw_name)).read())
+            run = folder / name.format(vstart=vstart)
+            run.mkdir(parents=True)
+            (run / "state.raw").write_text(open(case(raw_name)).read())
+
+
+def corner_run(case, root, raw_name, skip=None):
+    corners = ("tt", "ss_cold", "ff_hot")
+    skip = skip and (f"{skip[0]}_vstart_{{vstart}}", skip[1])
+    write_runs(case, root / "runs", [f"{corner}_vstart_{{vstart}}" for corner in corners], raw_name, skip)
 
 
 def test_script_writes_the_include(case, tmp_path):
@@ -160,13 +167,9 @@ def test_sample_choice_in_ngspice():
 
 
 def sample_run(case, root, count, raw_name="settled.raw", skip=None):
-    for number in range(1, count + 1):
-        for vstart in (-0.4, 0.4):
-            if (number, vstart) == skip:
-                continue
-            folder = root / "samples" / f"tt_vstart_{vstart}_sample_{number}"
-            folder.mkdir(parents=True)
-            (folder / "state.raw").write_text(open(case(raw_name)).read())
+    skip = skip and (f"tt_vstart_{{vstart}}_sample_{skip[0]}", skip[1])
+    names = [f"tt_vstart_{{vstart}}_sample_{number}" for number in range(1, count + 1)]
+    write_runs(case, root / "samples", names, raw_name, skip)
 
 
 def test_script_writes_the_samples(case, tmp_path):
