@@ -137,7 +137,7 @@ ripple-mismatch: layout
 
 # the controller through the stock OpenROAD flow into build/flow, and its figures
 flow:
-	flow/run_flow.sh
+	flow/run_flow.sh ramp_ctrl
 
 # datasheet curves from the last `signoff run signoff/ramp.toml` (build/signoff/ramp) and the recorded
 # ripple sweep, with the layout picture; matplotlib comes from PyPI into build/venv

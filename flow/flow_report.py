@@ -4,7 +4,6 @@ import os
 import re
 import sys
 
-DESIGN_DIR = os.path.join("sky130hd", "ramp_ctrl", "base")
 CORNERS = ("slow", "fast")
 
 # cell classes of report_cell_usage that are not logic
@@ -131,9 +130,10 @@ def summary(route_log, drc_report, timing):
     return result
 
 
-def collect(work):
-    reports = os.path.join(work, "reports", DESIGN_DIR)
-    logs = os.path.join(work, "logs", DESIGN_DIR)
+def collect(work, design):
+    design_dir = os.path.join("sky130hd", design, "base")
+    reports = os.path.join(work, "reports", design_dir)
+    logs = os.path.join(work, "logs", design_dir)
     route_log = read_text(os.path.join(logs, "5_2_route.log"))
     drc_report = read_text(os.path.join(reports, "5_route_drc.rpt"))
     timing = {name: read_text(os.path.join(work, f"sta_{name}.log")) for name in CORNERS}
@@ -141,14 +141,25 @@ def collect(work):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: flow_report.py WORK_HOME", file=sys.stderr)
+    columns = None
+    if len(argv) == 5 and argv[3] == "--columns":
+        try:
+            columns = int(argv[4])
+        except ValueError:
+            columns = 0
+        if columns < 1:
+            print(f"flow_report: column count {argv[4]!r} is not a positive integer", file=sys.stderr)
+            return 2
+    elif len(argv) != 3:
+        print("usage: flow_report.py WORK_HOME DESIGN [--columns N]", file=sys.stderr)
         return 2
     try:
-        figures = collect(argv[1])
+        figures = collect(argv[1], argv[2])
     except ReportError as error:
         print(f"flow_report: {error}", file=sys.stderr)
         return 1
+    if columns:
+        figures["area_per_column_um2"] = figures["cell_area_um2"] / columns
     for name, value in figures.items():
         if isinstance(value, float):
             print(f"{name} = {value:.3f}")

@@ -98,8 +98,8 @@ def test_no_corner_fails():
 
 # the script on a work folder
 
-def work_folder(root, drop=None):
-    design = os.path.join("sky130hd", "ramp_ctrl", "base")
+def work_folder(root, drop=None, design="ramp_ctrl"):
+    design = os.path.join("sky130hd", design, "base")
     files = {
         os.path.join("logs", design, "5_2_route.log"): "route_dirty.log",
         os.path.join("reports", design, "5_route_drc.rpt"): "route_dirty.rpt",
@@ -115,8 +115,8 @@ def work_folder(root, drop=None):
     return str(root)
 
 
-def run_script(work):
-    return subprocess.run([sys.executable, SCRIPT, work], capture_output=True, text=True)
+def run_script(work, *options, design="ramp_ctrl"):
+    return subprocess.run([sys.executable, SCRIPT, work, design, *options], capture_output=True, text=True)
 
 
 def test_script_prints_figures(tmp_path):
@@ -132,5 +132,28 @@ def test_script_prints_figures(tmp_path):
                                                                 "5_route_drc.rpt")])
 def test_script_fails_without_a_report(tmp_path, drop):
     result = run_script(work_folder(tmp_path, drop=drop))
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_area_per_column(tmp_path):
+    work = work_folder(tmp_path, design="ramp_array_ctrl")
+    whole = dict(line.split(" = ") for line in run_script(work, design="ramp_array_ctrl").stdout.splitlines())
+    result = run_script(work, "--columns", "16", design="ramp_array_ctrl")
+    assert result.returncode == 0
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(lines["area_per_column_um2"]) == pytest.approx(float(whole["cell_area_um2"]) / 16, abs=1e-3)
+    assert "area_per_column_um2" not in whole
+
+
+def test_other_design_folder_fails(tmp_path):
+    result = run_script(work_folder(tmp_path), design="ramp_array_ctrl")
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("count", ["0", "-16", "sixteen"])
+def test_bad_column_count_fails(tmp_path, count):
+    result = run_script(work_folder(tmp_path), "--columns", count)
     assert result.returncode != 0
     assert result.stdout == ""

@@ -7,7 +7,7 @@ export DESIGN_NICKNAME = ramp_ctrl
 export PLATFORM = sky130hd
 
 export VERILOG_FILES = $(PROJECT_DIR)/logic/ramp_ctrl.sv
-export SDC_FILE = $(FLOW_DIR)/constraint.sdc
+export SDC_FILE = $(FLOW_DIR)/ramp_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # timing corners for repair
