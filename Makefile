@@ -139,14 +139,16 @@ ripple-mismatch: layout
 flow:
 	flow/run_flow.sh
 
-# datasheet curves from the last `signoff run signoff/ramp.toml` (build/signoff/ramp) and the recorded
-# ripple sweep, with the layout picture; matplotlib comes from PyPI into build/venv
+# datasheet curves from the last `signoff run signoff/ramp.toml` (build/signoff/ramp), with the array
+# bench's INL tables, and the recorded ripple sweep, with the layout picture; matplotlib comes from
+# PyPI into build/venv
 SIGNOFF_RUN ?= build/signoff/ramp
 datasheet:
 	test -x $(VENV)/bin/python || /usr/bin/python3 -m venv $(VENV)
 	$(VENV)/bin/python -c "import matplotlib" 2>/dev/null || $(VENV)/bin/pip install -q matplotlib
 	$(VENV)/bin/python doc/datasheet_plots.py --run $(SIGNOFF_RUN) --out doc/datasheet \
-	  --ripple tt=$(SWEEP)/tt.csv ss_cold=$(SWEEP)/ss_cold.csv "tt sample 3=$(SWEEP)/tt_sample_3.csv"
+	  --ripple tt=$(SWEEP)/tt.csv ss_cold=$(SWEEP)/ss_cold.csv "tt sample 3=$(SWEEP)/tt_sample_3.csv" \
+	  --array $(SIGNOFF_RUN)/spec/array/tt
 
 # Whole-span traverse on the transistors at one corner, outside CI: reset at -0.4 V and 2,930 steps up,
 # about 2 h of one core. A signoff sim run stops at 30 minutes, so a short run of the deck gives the

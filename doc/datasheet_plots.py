@@ -173,10 +173,63 @@ def model_inl(plt, run, out):
     figure.savefig(out, dpi=110)
 
 
+def read_inl_table(path):
+    """{column: (codes, estimated INL, true INL)} from the table that array_reconstruct.py writes."""
+    if not os.path.isfile(path):
+        raise PlotError(f"no INL table {path}")
+    columns = {}
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if not fields or fields[0].startswith("#"):
+                continue
+            if len(fields) != 4:
+                raise PlotError(f"{path}: expected 'column code estimated true'")
+            codes, estimated, true = columns.setdefault(int(fields[0]), ([], [], []))
+            codes.append(int(fields[1]))
+            estimated.append(float(fields[2]))
+            true.append(float(fields[3]))
+    for column, (codes, _, _) in columns.items():
+        if codes != list(range(1, 1024)):
+            raise PlotError(f"{path}: column {column} lacks codes")
+    return columns
+
+
+def estimate_error(columns, column):
+    _, estimated, true = columns[column]
+    return max(abs(a - b) for a, b in zip(estimated, true))
+
+
+def worst_columns(columns, count=4):
+    """The columns whose estimate lies farthest from their true INL, worst first."""
+    if len(columns) < count:
+        raise PlotError(f"{len(columns)} columns in the INL table, {count} wanted")
+    return sorted(columns, key=lambda column: estimate_error(columns, column), reverse=True)[:count]
+
+
+def array_inl(plt, folder, case, out):
+    columns = read_inl_table(os.path.join(folder, f"{case}.inl.txt"))
+    chosen = worst_columns(columns)
+    figure, axes = plt.subplots(len(chosen), 1, figsize=(4.8, 6.4), sharex=True)
+    for axis, column in zip(axes, chosen):
+        codes, estimated, true = columns[column]
+        axis.plot(codes, true, linewidth=0.8, label="true")
+        axis.plot(codes, estimated, linewidth=0.8, linestyle="--", label="estimated from the search")
+        axis.set_ylabel(f"column {column}\nINL (LSB)", fontsize=8)
+        axis.grid(alpha=0.3)
+    axes[0].set_title(f"array bench, case {case}: the four worst estimates", fontsize=8)
+    axes[0].legend(fontsize=7)
+    axes[-1].set_xlabel("code")
+    figure.tight_layout()
+    figure.savefig(out, dpi=110)
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", required=True, help="sign-off run folder, e.g. build/signoff/ramp")
     parser.add_argument("--ripple", nargs="+", required=True, help="LABEL=TABLE.csv of the ripple sweep")
+    parser.add_argument("--array", required=True, help="run folder of the array bench, e.g. build/array")
+    parser.add_argument("--array-case", default="normal_tt", help="case whose INL table is plotted")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv[1:])
 
@@ -201,6 +254,7 @@ def main(argv):
         loop_gain(plt, args.run, os.path.join(args.out, "loop.png"))
         ripple_shift(plt, tables, os.path.join(args.out, "ripple.png"))
         model_inl(plt, args.run, os.path.join(args.out, "inl.png"))
+        array_inl(plt, args.array, args.array_case, os.path.join(args.out, "array_inl.png"))
     except (PlotError, steps.LevelError, KeyError, ValueError) as error:
         print(f"datasheet_plots.py: {error}", file=sys.stderr)
         return 1

@@ -7,6 +7,8 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "doc"))
+sys.path.insert(0, os.path.join(ROOT, "bench"))
+import array_reconstruct  # noqa: E402
 import datasheet_plots  # noqa: E402
 
 
@@ -30,3 +32,37 @@ def test_known_bow_and_its_sign():
 def test_short_traverse_fails():
     with pytest.raises(datasheet_plots.steps.LevelError):
         datasheet_plots.inl_curve([0.0, 273.0])
+
+
+# estimated against true INL of the array bench
+
+def write_inl_table(path, errors, codes=1023):
+    columns = {}
+    for column, error in enumerate(errors):
+        true = [0.4 * ((code % 256) / 128.0 - 1.0) for code in range(1, codes + 1)]
+        estimated = list(true)
+        estimated[300 + column] += error
+        columns[column] = {"inl": estimated, "true_inl": true}
+    array_reconstruct.write_table(str(path), "normal_tt", columns)
+
+
+def test_array_table_gives_the_four_worst_columns(tmp_path):
+    path = tmp_path / "normal_tt.inl.txt"
+    write_inl_table(path, [0.05, 0.31, -0.12, 0.02, -0.44, 0.2])
+    columns = datasheet_plots.read_inl_table(str(path))
+    assert sorted(columns) == list(range(6))
+    assert columns[1][0][0] == 1 and len(columns[1][1]) == 1023
+    assert datasheet_plots.worst_columns(columns) == [4, 1, 5, 2]
+
+
+def test_array_table_that_lacks_codes_or_columns_fails(tmp_path):
+    short = tmp_path / "short.inl.txt"
+    write_inl_table(short, [0.1] * 4, codes=1000)
+    with pytest.raises(datasheet_plots.PlotError):
+        datasheet_plots.read_inl_table(str(short))
+    few = tmp_path / "few.inl.txt"
+    write_inl_table(few, [0.1] * 3)
+    with pytest.raises(datasheet_plots.PlotError):
+        datasheet_plots.worst_columns(datasheet_plots.read_inl_table(str(few)))
+    with pytest.raises(datasheet_plots.PlotError):
+        datasheet_plots.read_inl_table(str(tmp_path / "none.inl.txt"))
