@@ -269,9 +269,9 @@ def fit_weights(widths, references):
     A code that was read at least once has a width, so its lower transition is the DAC sum of its
     own bits, and each such code gives one equation from its transition to the next transition of
     that kind in its run of consecutive targets (or the run's top). A code never read is missing or
-    nearly so, and adds its zero width to the code below it. A width offset common to every read
-    code (the read noise at the reversals biases each count alike) is fitted beside the weights,
-    and the calibration distance keeps it out of them.
+    nearly so, and adds its zero width to the code below it. We fit a width offset common to every
+    read code beside the weights, so that a bias the reversals might leave in each count goes into
+    the gain, which the endpoint fit removes, and the calibration distance keeps it out of the weights.
     """
     rows = []
     values = []

@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
 """Development tool, not a sign-off figure: a Python model of the array search to choose the target list."""
 
-# The model reads 16 binary-weighted SAR columns with 0.15 LSB rms of transition noise on a ramp of
-# exact up and down steps (g + e and g - e), with the controller's one step in flight, the moves, the
-# reversals once every column has passed and the calibration traverses. It writes the counts as the
-# array bench's readout does and judges them with bench/array_reconstruct.py.
+# The ramp here takes exact steps of g + e up and g - e down, without the model's leak and level
+# slope, and never holds for a readout, so its cycle counts leave out the calibration and the holds.
 
 import argparse
 import bisect
@@ -94,7 +92,7 @@ def calibrate(array, references):
                      first["down_low"][column] - first["down_high"][column], False) for column in range(count)}
 
 
-def search(array, targets, excursions, by_motion=False):
+def search(array, targets, excursions, by_motion=True):
     count = len(array.curves)
     blocks = []
     cycles = 0
@@ -145,7 +143,7 @@ def search(array, targets, excursions, by_motion=False):
     return blocks, cycles
 
 
-def run(seed, targets, step_uv, offset_uv, excursions=8, spread=1.0, by_motion=False):
+def run(seed, targets, step_uv, offset_uv, excursions=8, spread=1.0, by_motion=True):
     rng = random.Random(seed)
     curves = [make_column(rng, spread) for _ in range(COLUMNS)]
     up = (step_uv + offset_uv) / LSB_UV
@@ -157,7 +155,7 @@ def run(seed, targets, step_uv, offset_uv, excursions=8, spread=1.0, by_motion=F
     blocks, cycles = search(array, targets, excursions, by_motion)
     readout = {"path": f"seed {seed}", "case": "sim", "columns": COLUMNS, "excursions": excursions,
                "references": REFERENCES, "calibration": calibration, "targets": blocks, "cycles": cycles}
-    truth = {"path": f"seed {seed}", "case": "sim", "columns": COLUMNS, "lsb_v": LSB_UV * 1e-6,
+    truth = {"path": f"seed {seed}", "case": "sim", "columns": COLUMNS, "lsb_v": 1.0,
              "curves": {column: curve for column, curve in enumerate(curves)}}
     return reconstruct.compare(readout, truth, allow_stuck=True), readout
 
@@ -174,14 +172,14 @@ def main(argv):
     parser.add_argument("--seeds", type=int, default=10)
     parser.add_argument("--first-seed", type=int, default=1)
     parser.add_argument("--excursions", type=int, default=8)
-    parser.add_argument("--by-motion", action="store_true",
-                        help="count the level read just after a reversal in the excursion that reached it")
+    parser.add_argument("--by-register", action="store_true",
+                        help="count the level read just after a reversal in the new excursion, not the one that made it")
     parser.add_argument("--spread", type=float, default=1.0, help="scale of the weight errors of the bench's columns")
     args = parser.parse_args(argv[1:])
 
     targets = read_targets(args.targets) if args.targets else reconstruct.target_list()
     print(f"# {len(targets)} targets, {args.excursions} excursions, {args.seeds} arrays of {COLUMNS} columns")
-    print(f"{'step uV':>8} {'e uV':>6} {'inl worst':>10} {'inl mean':>9} {'dnl worst':>10} {'cycles':>8} {'stuck':>6}")
+    print(f"{'step uV':>8} {'e uV':>6} {'inl worst':>10} {'inl mean':>9} {'dnl worst':>10} {'search cycles':>14} {'stuck':>6}")
     for step in (float(text) for text in args.steps.split(",")):
         for offset in (float(text) for text in args.offsets.split(",")):
             inl = []
@@ -190,13 +188,13 @@ def main(argv):
             stuck = 0
             for seed in range(args.first_seed, args.first_seed + args.seeds):
                 result, readout = run(seed, targets, step, offset, args.excursions, args.spread,
-                                      args.by_motion)
+                                      not args.by_register)
                 inl.append(result["inl_error_lsb"])
                 dnl.append(result["dnl_error_lsb"])
                 cycles.append(readout["cycles"])
                 stuck += COLUMNS - len(result["columns"])
             print(f"{step:>8.2f} {offset:>6.1f} {max(inl):>10.3f} {sum(inl) / len(inl):>9.3f} {max(dnl):>10.3f}"
-                  f" {max(cycles):>8d} {stuck:>6d}")
+                  f" {max(cycles):>14d} {stuck:>6d}")
     return 0
 
 
