@@ -126,7 +126,7 @@ module array_case #(
 
     // monitors
     real   last_fall;
-    int    cycles, steps, late_steps, edge_errors, hold_violations, waits, reset_errors;
+    int    cycles, steps, late_steps, edge_errors, hold_violations, waits, reset_errors, move_errors;
     int    frames_at_done, valid_at_done, tail;
     bit    done_seen;
     string messages[$];
@@ -137,6 +137,7 @@ module array_case #(
         steps = 0;
         late_steps = 0;
         hold_violations = 0;
+        move_errors = 0;
         waits = 0;
         frames_at_done = -1;
         valid_at_done = 0;
@@ -186,6 +187,14 @@ module array_case #(
         if (rst_n) begin
             if (!done_seen) cycles++;
             if (dut.state == 4'd6) waits++;
+
+            // a search starts with every column that is not stuck below its target
+            if (dut.phase == 3'd3 && dut.ending) begin
+                for (int column = 0; column < COLUMNS; column++) begin
+                    if (column != STUCK_COLUMN && codes[column] >= dut.target) move_errors++;
+                end
+            end
+
             if (done && !done_seen) begin
                 done_seen = 1;
                 frames_at_done = tester.frames;
@@ -339,6 +348,7 @@ module array_case #(
             check(tester.frames == tester.targets.size() + 1, $sformatf("%0d frames read out", tester.frames));
             check(valid_at_done == 0, "done rose during a frame");
             check(late_steps == 0, $sformatf("%0d steps after done", late_steps));
+            check(move_errors == 0, $sformatf("%0d columns not below the target when a search started", move_errors));
             check(hold_violations == 0, $sformatf("%0d steps while a readout was pending", hold_violations));
             check(!EXPECT_HOLD || waits > 0, "the ramp never held for a readout");
             if (tester.frames == tester.targets.size() + 1) check_counts();

@@ -66,12 +66,12 @@ module array_tb;
     array_case #(.NAME("odd_excursions"), .LIST("255 511 767"), .EXCURSIONS(7), .EXPECT_ERROR(1))
         odd_excursions (.clk(clk), .sample(sample), .finished(finished[7]));
 
-    // adjacent targets and a list of one
+    // Adjacent targets, and a list of one code below the calibration's end, which needs a move
     array_case #(.NAME("adjacent"), .LIST("600 601"), .GAIN(TT_GAIN), .ALPHA(TT_ALPHA), .LEAK_V(TT_LEAK_V),
                  .LEVEL_SLOPE(TT_LEVEL_SLOPE), .OFFSET_V(TT_OFFSET_V), .OFFSET_SLOPE(TT_OFFSET_SLOPE),
                  .OFFSET_CURVE(TT_OFFSET_CURVE), .NOISE_LSB(0.0))
         adjacent (.clk(clk), .sample(sample), .finished(finished[8]));
-    array_case #(.NAME("one_code"), .LIST("511"), .GAIN(TT_GAIN), .ALPHA(TT_ALPHA), .LEAK_V(TT_LEAK_V),
+    array_case #(.NAME("one_code"), .LIST("24"), .GAIN(TT_GAIN), .ALPHA(TT_ALPHA), .LEAK_V(TT_LEAK_V),
                  .LEVEL_SLOPE(TT_LEVEL_SLOPE), .OFFSET_V(TT_OFFSET_V), .OFFSET_SLOPE(TT_OFFSET_SLOPE),
                  .OFFSET_CURVE(TT_OFFSET_CURVE), .NOISE_LSB(0.0))
         one_code (.clk(clk), .sample(sample), .finished(finished[9]));
