@@ -119,8 +119,9 @@ module column_monitor #(
             run_stuck <= next_run_stuck;
 
             // The shadow takes this read's count as well, since the last reversal is decided on it.
+            // A disabled column reads out as stuck, since nothing waited for it.
             if (take) begin
-                shadow       <= {next_run_stuck || next_target_stuck, next_up, next_down};
+                shadow       <= {!enable || next_run_stuck || next_target_stuck, next_up, next_down};
                 count_up     <= '0;
                 count_down   <= '0;
                 target_stuck <= 1'b0;

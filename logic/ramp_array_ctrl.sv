@@ -1,10 +1,10 @@
 // Array controller of the many-column search: one ramp steps for a group of column monitors.
-// The tester shifts a list of target codes in, and the run starts with a calibration traverse up
-// and down over the span, then takes each target in turn: a move down without counting until
-// every column reads below it, then the excursions, each reversed when every active column has
-// passed or at most BOUND_STEPS steps after half of them have. The counts of each target go to
-// the monitors' shadows at its last reversal and out on the tester's shift clock while the next
-// target runs. Ramp timing follows ramp_ctrl: controls launched at the CLK fall, one step in flight.
+// Once the tester has shifted in a list of target codes, a calibration traverse up and down over the
+// span measures every column, and each target in turn gets a move down until every column reads below
+// it and then its excursions, each reversed when every active column has passed or BOUND_STEPS steps
+// after half of them have. The counts of a target go to the monitors' shadows at its last reversal and
+// out on the tester's shift clock while the next target runs. Ramp timing follows ramp_ctrl: controls
+// launched at the CLK fall, one step in flight.
 
 `timescale 1ns / 1ps
 
@@ -13,7 +13,7 @@ module ramp_array_ctrl #(
     parameter int HOLD_CYCLES = 32,
     parameter int REFRESH_CYCLES = 2,
     parameter int STEP_LIMIT = 6400,
-    // 8 LSB of column spread and a 4 LSB code at 6.2 steps an LSB of the slowest step
+    // 8 LSB of column spread and a 4 LSB code at 6.2 steps an LSB (126.6 uV), with margin
     parameter int BOUND_STEPS = 96,
     parameter int REFERENCE_LOW = 32,
     parameter int REFERENCE_HIGH = 992,
