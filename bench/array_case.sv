@@ -17,6 +17,7 @@ module array_case #(
     parameter real   VPRE = -0.43,
     parameter real   NOISE_LSB = 0.15,
     parameter real   SHIFT_NS = 307.0,
+    parameter int    EXTRA_BITS = 0,
     parameter int    STUCK_COLUMN = -1,
     parameter int    STUCK_CODE = 0,
     parameter int    OFF_COLUMN = -1,
@@ -91,7 +92,8 @@ module array_case #(
         .out(out)
     );
 
-    array_tester #(.COLUMNS(COLUMNS), .COUNT_BITS(COUNT_BITS), .SHIFT_NS(SHIFT_NS), .LIST(LIST)) tester (
+    array_tester #(.COLUMNS(COLUMNS), .COUNT_BITS(COUNT_BITS), .SHIFT_NS(SHIFT_NS), .LIST(LIST),
+                   .EXTRA_BITS(EXTRA_BITS)) tester (
         .running(!finished),
         .rst_n(rst_n),
         .read_valid(read_valid),

@@ -4,7 +4,7 @@
 
 module array_tb;
 
-    localparam int CASES = 14;
+    localparam int CASES = 15;
     localparam int MAX_CYCLES = 60000;
     localparam int COLUMNS = 16;
 
@@ -65,28 +65,30 @@ module array_tb;
         descending (.clk(clk), .sample(sample), .finished(finished[6]));
     array_case #(.NAME("odd_excursions"), .LIST("255 511 767"), .EXCURSIONS(7), .EXPECT_ERROR(1))
         odd_excursions (.clk(clk), .sample(sample), .finished(finished[7]));
+    array_case #(.NAME("empty_list"), .LIST(""), .EXTRA_BITS(5), .EXPECT_ERROR(1))
+        empty_list (.clk(clk), .sample(sample), .finished(finished[8]));
 
     // Adjacent targets, and a list of one code below the calibration's end, which needs a move
     array_case #(.NAME("adjacent"), .LIST("600 601"), .GAIN(TT_GAIN), .ALPHA(TT_ALPHA), .LEAK_V(TT_LEAK_V),
                  .LEVEL_SLOPE(TT_LEVEL_SLOPE), .OFFSET_V(TT_OFFSET_V), .OFFSET_SLOPE(TT_OFFSET_SLOPE),
                  .OFFSET_CURVE(TT_OFFSET_CURVE), .NOISE_LSB(0.0))
-        adjacent (.clk(clk), .sample(sample), .finished(finished[8]));
+        adjacent (.clk(clk), .sample(sample), .finished(finished[9]));
     array_case #(.NAME("one_code"), .LIST("24"), .GAIN(TT_GAIN), .ALPHA(TT_ALPHA), .LEAK_V(TT_LEAK_V),
                  .LEVEL_SLOPE(TT_LEVEL_SLOPE), .OFFSET_V(TT_OFFSET_V), .OFFSET_SLOPE(TT_OFFSET_SLOPE),
                  .OFFSET_CURVE(TT_OFFSET_CURVE), .NOISE_LSB(0.0))
-        one_code (.clk(clk), .sample(sample), .finished(finished[9]));
+        one_code (.clk(clk), .sample(sample), .finished(finished[10]));
 
     // Runs whose counts must equal those of the quiet run: a constant e, no leak and no noise, so
     // that extra cycles of hold, auto-zero or reset leave every level where it was.
     array_case #(.NAME("quiet"), .LIST(QUIET_LIST), .OFFSET_V(4.0e-6), .NOISE_LSB(0.0))
-        quiet (.clk(clk), .sample(sample), .finished(finished[10]));
+        quiet (.clk(clk), .sample(sample), .finished(finished[11]));
     array_case #(.NAME("refresh"), .LIST(QUIET_LIST), .OFFSET_V(4.0e-6), .NOISE_LSB(0.0), .REFRESH(1))
-        refresh (.clk(clk), .sample(sample), .finished(finished[11]));
+        refresh (.clk(clk), .sample(sample), .finished(finished[12]));
     array_case #(.NAME("slow_readout"), .LIST(QUIET_LIST), .OFFSET_V(4.0e-6), .NOISE_LSB(0.0), .SHIFT_NS(2003.0),
                  .EXPECT_HOLD(1))
-        slow_readout (.clk(clk), .sample(sample), .finished(finished[12]));
+        slow_readout (.clk(clk), .sample(sample), .finished(finished[13]));
     array_case #(.NAME("restart"), .LIST(QUIET_LIST), .OFFSET_V(4.0e-6), .NOISE_LSB(0.0), .RESTART_NS(7000200))
-        restart (.clk(clk), .sample(sample), .finished(finished[13]));
+        restart (.clk(clk), .sample(sample), .finished(finished[14]));
 
     int failures;
 
@@ -124,6 +126,7 @@ module array_tb;
         offset_40.report();        failures += offset_40.failures;
         descending.report();       failures += descending.failures;
         odd_excursions.report();   failures += odd_excursions.failures;
+        empty_list.report();       failures += empty_list.failures;
         adjacent.report();         failures += adjacent.failures;
         one_code.report();         failures += one_code.failures;
         quiet.report();            failures += quiet.failures;

@@ -7,6 +7,7 @@ module array_tester #(
     parameter int  COUNT_BITS = 13,
     parameter real SHIFT_NS = 307.0,
     parameter      LIST = "file",
+    parameter int  EXTRA_BITS = 0,
     parameter int  MAX_FRAMES = 80
 ) (
     input  logic running,
@@ -86,6 +87,7 @@ module array_tester #(
         end else begin
             parse(LIST);
         end
+        if (targets.size() == 0 && EXTRA_BITS == 0) $fatal(1, "array_tester: an empty list can't be shifted in");
     end
 
     task automatic clear();
@@ -114,6 +116,12 @@ module array_tester #(
                     list_in = code[bit_index];
                     @(negedge shift_clk);
                 end
+            end
+            // a partial word, which the controller must refuse
+            for (int bit_index = 0; bit_index < EXTRA_BITS && rst_n; bit_index++) begin
+                list_load = 1'b1;
+                list_in = 1'b1;
+                @(negedge shift_clk);
             end
             list_load = 1'b0;
             list_in = 1'b0;
