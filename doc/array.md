@@ -56,7 +56,7 @@ Each monitor holds these registers.
 The list is shifted in after reset. The tester holds list_load high and gives each code as 10 bits,
 most significant first, one bit per shift_clk rise. The fall of list_load ends the list. A list whose
 bit count is not a multiple of 10, or that holds more than MAX_TARGETS codes, is rejected like an
-unsorted one.
+unsorted one. An empty list can only reach the controller that way, as a few bits and no whole code.
 
 A frame holds COLUMNS words of 2 COUNT_BITS + 1 bits (432 bits for 16 columns), column 0 first. Each
 word is the stuck flag, then the up count and the down count, most significant bit first. read_valid
@@ -127,7 +127,8 @@ Each column ADC is a binary-weighted SAR. Bit i weighs 2^i LSB plus a seeded err
 for bit 0 and 0.65 LSB for bit 9, and the code is the largest k whose weight sum is at or below the
 input. Offsets are up to 4 LSB and gain errors up to 1 %, over 0.8 V of full scale centred on 0 V.
 Transition noise of 0.15 LSB rms is drawn at every sample. With seed 1 the DNL of the 16 columns lies
-between -1 and +1.1 LSB and three columns have missing codes. The ramp model starts from a preset
+between -1 and +1.1 LSB and three columns have missing codes. The runs at the ends of the step range
+use seeds 2 and 3, so they see other columns. The ramp model starts from a preset
 of -0.43 V, below code 0 of every column.
 
 Every case checks that the run ends, that done rises only after the last frame and never during one,
@@ -148,6 +149,7 @@ within 2 steps (plus the noise band) of T(992) - T(32) over the step.
 | offset_40 | tt, column 12 off by +40 LSB | target list | Column 12 calibrated, then stuck at every target by the 96-step bound, the other 15 counted |
 | descending | ideal | 700 600 500 | Rejected with error, no step and no frame |
 | odd_excursions | ideal, 7 excursions | 255 511 767 | Same |
+| empty_list | ideal | 5 bits, no whole code | Same |
 | adjacent | tt | 600 601 | Both targets counted in full |
 | one_code | tt | 24 | One frame after the calibration, and done after it. Code 24 lies below the calibration's end, so it needs a move |
 | quiet | 272 uV, e = 4 uV | 8 codes | Reference for the three runs below |
@@ -155,17 +157,17 @@ within 2 steps (plus the noise band) of T(992) - T(32) over the step.
 | slow_readout | same, shift clock of 2 us | same | The ramp holds for the readout, and every count equals those of quiet |
 | restart | same, reset at 7 ms | same | The run after the reset gives the counts of quiet, and every output is at its reset value during the reset |
 
-The stuck cases and the comparisons run without transition noise, so that the counts are held to whole
-levels. The bench prints one line per case, the test time of each stuck case against normal_tt,
+The stuck cases, adjacent, one_code and the comparisons run without transition noise, so that the
+counts are held to whole levels. The bench prints one line per case, the test time of each stuck case against normal_tt,
 `failures = N` (row array_bench, at most 0) and `test_cycles = N`. The script adds the Icarus CPU time
 and the reconstruction's inl_error_lsb (row array_inl_error, at most 0.5 LSB), dnl_error_lsb and
 codes_measured_pct.
 
-In the array bench run of commit 0a8f82d on the interim list (Icarus, model and behavioural columns),
+In the array bench run of commit f868010 on the interim list (Icarus, model and behavioural columns),
 every case passed. The normal run at tt took 22,465 cycles from the release of reset to done, the
 150 uV run 39,051 and the 400 uV run 15,009. stuck_low took 26,053 cycles, since its calibration
 traverse up runs to the step limit, stuck_high 28,871, since the first move does, and offset_40 32,855,
-since every target needs a longer move and ends its down excursions on the bound. The run took 60 s of
+since every target needs a longer move and ends its down excursions on the bound. The run took 65 s of
 Icarus CPU. The reconstruction had not landed, so no INL figure came from that run.
 
 tests/faults/array_reverse_on_any.patch makes a traverse end when any column is ready in place of
