@@ -173,19 +173,19 @@ module ramp_array_ctrl #(
 
     // CLK domain
 
-    state_t                state;
-    phase_t                phase;
-    logic [TIMER_BITS-1:0] timer;
-    logic [LIMIT_BITS-1:0] traverse_steps;
-    logic [BOUND_BITS-1:0] bound_steps;
-    logic [7:0]            reversals;
+    state_t                 state;
+    phase_t                 phase;
+    logic [TIMER_BITS-1:0]  timer;
+    logic [LIMIT_BITS-1:0]  traverse_steps;
+    logic [BOUND_BITS-1:0]  bound_steps;
+    logic [7:0]             reversals;
     logic [TARGET_BITS-1:0] target_index, check_index;
-    logic                  step_moved, moved_up;
-    logic                  level_fresh, level_up;
-    logic                  released;
-    logic                  list_meta, list_ready;
-    logic                  ack_meta, ack_sync;
-    logic                  refresh_pending;
+    logic                   step_moved, moved_up;
+    logic                   level_fresh, level_up;
+    logic                   released;
+    logic                   list_meta, list_ready;
+    logic                   ack_meta, ack_sync;
+    logic                   refresh_pending;
 
     // what the level read at this fall shows
     logic                   sample_valid, fresh_now, fresh_up;
