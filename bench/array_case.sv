@@ -150,6 +150,7 @@ module array_case #(
     initial begin
         preset = VPRE;
         rst_n = 1'b0;
+        clear_reading();
         finished = 1'b0;
         edge_errors = 0;
         reset_errors = 0;
@@ -173,6 +174,65 @@ module array_case #(
 
     always @(ramp_rst or ramp_az or ramp_step or ramp_up) begin
         if (rst_n && $realtime != last_fall) edge_errors++;
+    end
+
+    // The bench's own reading of the counts: a level read on the target while the controller is in a
+    // search, at the first read that RST and AZ leave valid after the level moved.
+    localparam int MAX_FRAMES = 80;
+
+    bit latched_rst, latched_az, latched_step, latched_up;
+    bit level_moved, level_up;
+    int expected_frames, mismatches;
+    int hits_up [COLUMNS];
+    int hits_down [COLUMNS];
+    int expected_up [MAX_FRAMES * COLUMNS];
+    int expected_down [MAX_FRAMES * COLUMNS];
+
+    task automatic clear_reading();
+        {latched_rst, latched_az, latched_step, latched_up} = 4'b1100;
+        level_moved = 0;
+        expected_frames = 0;
+        foreach (hits_up[column]) begin
+            hits_up[column] = 0;
+            hits_down[column] = 0;
+        end
+    endtask
+
+    always @(negedge rst_n) clear_reading();
+
+    always @(posedge case_clk) begin
+        if (rst_n) begin
+            if (latched_step && !latched_az && !latched_rst) begin
+                level_moved = 1;
+                level_up = latched_up;
+            end
+            {latched_rst, latched_az, latched_step, latched_up} = {ramp_rst, ramp_az, ramp_step, ramp_up};
+        end
+    end
+
+    always @(negedge case_clk) begin
+        if (rst_n) begin
+            if (!latched_az && !latched_rst) begin
+                if (dut.phase == 3'd4 && level_moved) begin
+                    for (int column = 0; column < COLUMNS; column++) begin
+                        if (codes[column] == dut.target) begin
+                            if (level_up) hits_up[column]++;
+                            else hits_down[column]++;
+                        end
+                    end
+                end
+                level_moved = 0;
+            end
+            if (dut.take && expected_frames < MAX_FRAMES) begin
+                for (int column = 0; column < COLUMNS; column++) begin
+                    expected_up[expected_frames * COLUMNS + column] = hits_up[column];
+                    expected_down[expected_frames * COLUMNS + column] = hits_down[column];
+                    hits_up[column] = 0;
+                    hits_down[column] = 0;
+                end
+                expected_frames++;
+            end
+        end
     end
 
     // steps as the model latches them
@@ -354,6 +414,16 @@ module array_case #(
             check(hold_violations == 0, $sformatf("%0d steps while a readout was pending", hold_violations));
             check(!EXPECT_HOLD || waits > 0, "the ramp never held for a readout");
             if (tester.frames == tester.targets.size() + 1) check_counts();
+
+            // every target frame, stuck columns included, against the bench's own reading
+            mismatches = 0;
+            for (int slot = COLUMNS; slot < tester.frames * COLUMNS && slot < MAX_FRAMES * COLUMNS; slot++) begin
+                if (tester.count_up[slot] != expected_up[slot] || tester.count_down[slot] != expected_down[slot])
+                    mismatches++;
+            end
+            check(expected_frames == tester.frames, $sformatf("%0d frames taken, %0d read out", expected_frames,
+                                                              tester.frames));
+            check(mismatches == 0, $sformatf("%0d column counts differ from the bench's reading", mismatches));
         end
         check(edge_errors == 0, $sformatf("%0d control changes away from a CLK fall", edge_errors));
         check(reset_errors == 0, "outputs not at their reset values during the reset");

@@ -4,7 +4,7 @@
 
 module array_tb;
 
-    localparam int CASES = 15;
+    localparam int CASES = 16;
     localparam int MAX_CYCLES = 60000;
     localparam int COLUMNS = 16;
 
@@ -90,6 +90,13 @@ module array_tb;
     array_case #(.NAME("restart"), .LIST(QUIET_LIST), .OFFSET_V(4.0e-6), .NOISE_LSB(0.0), .RESTART_NS(7000200))
         restart (.clk(clk), .sample(sample), .finished(finished[14]));
 
+    // Refresh with noise, where the level read again after each refresh can fall back on the target
+    // and must not count twice.
+    array_case #(.NAME("refresh_noise"), .LIST(QUIET_LIST), .GAIN(TT_GAIN), .ALPHA(TT_ALPHA), .LEAK_V(TT_LEAK_V),
+                 .LEVEL_SLOPE(TT_LEVEL_SLOPE), .OFFSET_V(TT_OFFSET_V), .OFFSET_SLOPE(TT_OFFSET_SLOPE),
+                 .OFFSET_CURVE(TT_OFFSET_CURVE), .REFRESH(1))
+        refresh_noise (.clk(clk), .sample(sample), .finished(finished[15]));
+
     int failures;
 
     // every frame of a run against the quiet run's
@@ -133,6 +140,7 @@ module array_tb;
         refresh.report();          failures += refresh.failures;
         slow_readout.report();     failures += slow_readout.failures;
         restart.report();          failures += restart.failures;
+        refresh_noise.report();    failures += refresh_noise.failures;
         `COMPARE_QUIET(refresh)
         `COMPARE_QUIET(slow_readout)
         `COMPARE_QUIET(restart)

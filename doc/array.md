@@ -134,7 +134,9 @@ of -0.43 V, below code 0 of every column.
 Every case checks that the run ends, that done rises only after the last frame and never during one,
 that no step is taken after done, that every control changes only at a CLK fall, that every search
 starts with each column below its target, and that no step of a target is taken before every earlier
-frame is out. Counts are checked against each column's own curve and the model's steps. On each
+frame is out. The bench also reads the counts itself, from the steps the model latched and the codes of
+the columns, and every count of every target frame must equal that reading. Counts are further checked
+against each column's own curve and the model's steps. On each
 target a column reads between floor(W/s) and ceil(W/s) levels per excursion for a code of width W and
 a step s, widened by 5 sigma of noise on each edge in the noisy runs. The calibration counts must lie
 within 2 steps (plus the noise band) of T(992) - T(32) over the step.
@@ -156,6 +158,7 @@ within 2 steps (plus the noise band) of T(992) - T(32) over the step.
 | refresh | same, refresh at each reversal | same | Every count equal to those of quiet |
 | slow_readout | same, shift clock of 2 us | same | The ramp holds for the readout, and every count equals those of quiet |
 | restart | same, reset at 7 ms | same | The run after the reset gives the counts of quiet, and every output is at its reset value during the reset |
+| refresh_noise | tt, noise, refresh at each reversal | same | The level read again after each refresh, which noise can put back on the target, counts once |
 
 The stuck cases, adjacent, one_code and the comparisons run without transition noise, so that the
 counts are held to whole levels. The bench prints one line per case, the test time of each stuck case against normal_tt,
