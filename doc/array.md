@@ -166,11 +166,11 @@ counts are held to whole levels. The bench prints one line per case, the test ti
 and the reconstruction's inl_error_lsb (row array_inl_error, at most 0.5 LSB), dnl_error_lsb and
 codes_measured_pct.
 
-In the array bench run of commit b72c0d5 on the interim list (Icarus, model and behavioural columns),
+In the array bench run of commit ebf25a6 on the interim list (Icarus, model and behavioural columns),
 every case passed (failures = 0, test_cycles = 22465). The normal run at tt took 22,465 cycles from
 the release of reset to done, the 150 uV run 39,051 and the 400 uV run 15,009. stuck_low took 26,053 cycles, since its calibration
 traverse up runs to the step limit, stuck_high 28,871, since the first move does, and offset_40 32,855,
-since every target needs a longer move and ends its down excursions on the bound. The run took 77 s of
+since every target needs a longer move and ends its down excursions on the bound. The run took 89 s of
 Icarus CPU. The reconstruction had not landed, so no INL figure came from that run.
 
 tests/faults/array_reverse_on_any.patch makes a traverse end when any column is ready in place of
