@@ -8,11 +8,11 @@ sources="bench/array_tb.sv bench/array_case.sv bench/array_adc.sv bench/array_te
  logic/column_monitor.sv model/ramp_model.sv"
 normal_runs="normal_tt normal_step_150 normal_step_400"
 
-# The reconstruction's own list, or ours until it lands.
+# the tester's list, written by bench/array_reconstruct.py --targets
 targets="$root/tests/cases/array_targets.txt"
-if [ ! -f "$targets" ]; then
-    targets="$root/bench/array_targets_interim.txt"
-    echo "array.sh: tests/cases/array_targets.txt is missing, so the interim list bench/array_targets_interim.txt is used"
+if [ ! -s "$targets" ]; then
+    echo "array.sh: the target list $targets is missing" >&2
+    exit 1
 fi
 
 # CPU seconds of the children so far, user and system, from the times builtin of this shell

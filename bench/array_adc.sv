@@ -17,7 +17,8 @@ module array_adc #(
 
     localparam int  CODES = 1024;
     localparam real LSB = 0.8 / 1024;
-    localparam real LOW_V = -0.4;
+    // The column samples OUTP and OUTN, so a reference error scales its input about mid-scale (0 V).
+    localparam real MIDDLE = 512.0;
 
     real weight [0:9];
     real offset_lsb, gain;
@@ -102,7 +103,7 @@ module array_adc #(
         least = sum[CODES-1];
         for (int value = CODES - 1; value >= 1; value--) begin
             if (sum[value] < least) least = sum[value];
-            transition[value] = LOW_V + (least - offset_lsb) * LSB / gain;
+            transition[value] = (least - MIDDLE - offset_lsb) * LSB / gain;
         end
 
         missing = 0;

@@ -125,7 +125,7 @@ carries in bench/array_targets_interim.txt.
 
 Each column ADC is a binary-weighted SAR. Bit i weighs 2^i LSB plus a seeded error of up to 0.05 LSB
 for bit 0 and 0.65 LSB for bit 9, and the code is the largest k whose weight sum is at or below the
-input. Offsets are up to 4 LSB and gain errors up to 1 %, over 0.8 V of full scale centred on 0 V.
+input. Offsets are up to 4 LSB and gain errors up to 1 % about mid-scale (0 V), since the column samples OUTP and OUTN, over 0.8 V of full scale centred on 0 V.
 Transition noise of 0.15 LSB rms is drawn at every sample. With seed 1 the DNL of the 16 columns lies
 between -1 and +1.1 LSB and three columns have missing codes. The runs at the ends of the step range
 use seeds 2 and 3, so they see other columns. The ramp model starts from a preset
