@@ -68,7 +68,7 @@ def test_adc_transitions_follow_its_weights(tmp_path, column):
     least = sums[1023]
     for value in range(1023, 0, -1):
         least = min(least, sums[value])
-        expected = -0.4 + (least - adc["offset"]) * LSB / adc["gain"]
+        expected = (least - 512 - adc["offset"]) * LSB / adc["gain"]
         assert adc["transition"][value] == pytest.approx(expected, abs=1e-12), value
 
     # whole-LSB weights within their spread, offset within 4 LSB, gain within 1 %
@@ -134,6 +134,8 @@ def project_copy(tmp_path, reconstruct="good"):
     for name in ("bench", "logic", "model"):
         shutil.copytree(os.path.join(ROOT, name), folder / name)
     (folder / "bench" / "array_reconstruct.py").write_text(RECONSTRUCT[reconstruct])
+    (folder / "tests" / "cases").mkdir(parents=True)
+    shutil.copy(os.path.join(ROOT, "tests", "cases", "array_targets.txt"), folder / "tests" / "cases")
     tools = tmp_path / "tools"
     tools.mkdir()
     vvp = tools / "vvp"
@@ -191,8 +193,16 @@ def test_wrapper_fails_when_the_controller_does_not_compile(tmp_path):
 def test_wrapper_fails_on_a_garbled_target_list(tmp_path):
     # the real simulation, which stops at time 0 on the list
     folder, _ = project_copy(tmp_path)
-    (folder / "tests" / "cases").mkdir(parents=True)
     (folder / "tests" / "cases" / "array_targets.txt").write_text("# test list\n255\n5x1\n767\n")
     result = run_wrapper(folder)
     assert result.returncode != 0
+    assert figures(result.stdout) == []
+
+
+def test_wrapper_fails_without_the_target_list(tmp_path):
+    folder, tools = project_copy(tmp_path)
+    os.remove(folder / "tests" / "cases" / "array_targets.txt")
+    result = run_wrapper(folder, tools)
+    assert result.returncode != 0
+    assert "target list" in result.stderr
     assert figures(result.stdout) == []
