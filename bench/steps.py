@@ -19,6 +19,12 @@ EXPECTED = {
 }
 PSR_LEVELS = 17
 
+# The columns deck writes, for each level of its window, the held level just before the samplers
+# close (ahead) and what each column holds at the end of sampling (column0 to column15).
+COLUMNS = 16
+COLUMN_NAMES = tuple(f"column{index}" for index in range(COLUMNS))
+EXPECTED["columns"] = {**EXPECTED["window"], "ahead": 65, **{name: 65 for name in COLUMN_NAMES}}
+
 # The settling after a release compares the first step with the mean of the window's last steps.
 SETTLED_STEPS = 16
 
@@ -104,6 +110,19 @@ def window_figures(segments):
     settle = (steps[0] - settled) / settled * 100.0
     return {"step_mean_uv": step_mean, "step_dev_pct": deviation, "step_level_uv": level_part,
             "step_settle_pct": settle}
+
+
+def columns_figures(segments):
+    """Window figures with the samplers, and the largest error of a column's sample in uV."""
+    check_counts(segments, EXPECTED["columns"])
+    extra = sorted(set(segments) - set(EXPECTED["columns"]))
+    if extra:
+        raise LevelError(f"unexpected segments {', '.join(extra)}")
+    figures = window_figures(segments)
+    ahead = segments["ahead"]
+    figures["column_settle_uv"] = max(abs(held - before) for name in COLUMN_NAMES
+                                      for held, before in zip(segments[name], ahead))
+    return figures
 
 
 def refresh_figures(segments):
@@ -330,7 +349,7 @@ def startup_figures(segments):
             "cm_settle_us": cm_cycle + SAMPLE_US}
 
 
-FIGURES = {"window": window_figures, "refresh": refresh_figures, "psr": psr_figures,
+FIGURES = {"window": window_figures, "columns": columns_figures, "refresh": refresh_figures, "psr": psr_figures,
            "top": top_figures, "startup": startup_figures}
 
 
@@ -372,7 +391,7 @@ def main(argv):
             return 1
         return 0
     if len(argv) not in (2, 3) or argv[1] not in FIGURES:
-        print("usage: steps.py window|refresh|psr|top|startup [levels file], or compare FILE FILE, or show FILE", file=sys.stderr)
+        print("usage: steps.py window|columns|refresh|psr|top|startup [levels file], or compare FILE FILE, or show FILE", file=sys.stderr)
         return 2
     if len(argv) == 3:
         path = argv[2]

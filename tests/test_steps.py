@@ -119,6 +119,79 @@ def test_window_script_prints_figures(tmp_path):
     assert figures["step_settle_pct"] == pytest.approx(-50.0, rel=1e-5)
 
 
+# columns
+
+def columns_run(steps_uv, sag=4.0, errors=None, offset=0.0):
+    """A window with its levels before sampling (sag uV under each held level) and 16 columns that
+    hold those levels, plus errors {(column, level): uV}."""
+    segments = window_run(steps_uv, offset=offset)
+    segments["ahead"] = [level - sag for level in segments["run"]]
+    for column in range(16):
+        segments[f"column{column}"] = [level + (errors or {}).get((column, index), 0.0)
+                                       for index, level in enumerate(segments["ahead"])]
+    return segments
+
+
+def test_columns_exact_samples_read_zero():
+    figures = steps.columns_figures(columns_run([260.0] * 64))
+    assert figures["column_settle_uv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["step_mean_uv"] == pytest.approx(260.0, abs=1e-9)
+    assert figures["step_dev_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_columns_worst_error_either_sign():
+    # against the level before sampling, not the held level 4 uV above it
+    for low, high, expected in ((-12.5, 7.5, 12.5), (-7.5, 12.5, 12.5), (-3.0, 2.0, 3.0)):
+        errors = {(3, 10): low, (15, 64): high}
+        figures = steps.columns_figures(columns_run([260.0] * 64, errors=errors))
+        assert figures["column_settle_uv"] == pytest.approx(expected, abs=1e-9)
+
+
+def test_columns_step_rows_as_the_window():
+    run = columns_run([130.0, 390.0] * 32, offset=-50.0)
+    figures = steps.columns_figures(run)
+    window = steps.window_figures(run)
+    assert figures == {**window, "column_settle_uv": pytest.approx(0.0, abs=1e-9)}
+    assert figures["step_dev_pct"] == pytest.approx(50.0, rel=1e-9)
+
+
+def test_columns_refuses_missing_or_short_columns():
+    run = columns_run([260.0] * 64)
+    del run["column15"]
+    with pytest.raises(steps.LevelError):
+        steps.columns_figures(run)
+    run = columns_run([260.0] * 64)
+    run["column7"] = run["column7"][:-1]
+    with pytest.raises(steps.LevelError):
+        steps.columns_figures(run)
+    run = columns_run([260.0] * 64)
+    del run["ahead"]
+    with pytest.raises(steps.LevelError):
+        steps.columns_figures(run)
+    run = columns_run([260.0] * 64)
+    run["column16"] = run["column0"]
+    with pytest.raises(steps.LevelError):
+        steps.columns_figures(run)
+
+
+def test_columns_script_prints_figures(tmp_path):
+    path = tmp_path / "levels.txt"
+    write_levels(path, columns_run([260.0] * 64, errors={(9, 33): -6.25}))
+    result = run_script("columns", str(path))
+    assert result.returncode == 0
+    figures = figures_of(result.stdout)
+    assert figures["column_settle_uv"] == pytest.approx(6.25, rel=1e-5)
+    assert figures["step_mean_uv"] == pytest.approx(260.0, rel=1e-5)
+    with open(path, "a") as handle:
+        handle.write("column4 65 ten\n")
+    garbled = run_script("columns", str(path))
+    assert garbled.returncode != 0
+    assert garbled.stdout == ""
+    missing = run_script("columns", str(tmp_path / "absent.txt"))
+    assert missing.returncode != 0
+    assert missing.stdout == ""
+
+
 # refresh
 
 def test_refresh_mean_step():
