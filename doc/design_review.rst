@@ -296,8 +296,9 @@ so each stands with its fix in the plan and no run.
      - blocks the design
      - In the plan: 125 fF a side a column, a group of 2 pF over that, 16 columns. A larger group is a
        separate mode with a stronger output stage and rows of its own.
-     - Not built yet. A whole-circuit deck with 16 switched column sampling capacitors in place of the 2 pF,
-       and the array bench with 16 columns, come with the mode.
+     - ``columns`` bench: the window from +0.4 V with 16 column samplers of 125 fF a side in place of the
+       2 pF, rows column_settle, column_step_mean and column_step_deviation at every corner
+       (doc/columns.md). The array bench with 16 columns comes with the mode.
    * - 26
      - One dead column at target 511 keeps the ramp going to the 6,400-step limit, about 8,000 cycles
        against about 240 for a target, and with the stuck flag cleared per target this repeats for every

@@ -185,6 +185,7 @@ Before, 66 of 134 entries were over their tolerance (TP/TN, B1 and B2 were equal
 | doc/ripple.md | Supply rejection, the ripple phase sweep and the mismatch runs |
 | doc/crossings.md | Every block at the crossings of the supply, temperature and passive ranges |
 | doc/runtime.md | Transient tolerances and the CPU time of each bench and fault |
+| doc/columns.md | The ramp loaded by 16 column samplers in place of the 2 pF |
 | doc/layout.md | The drawn core, its extraction and its pair table |
 | doc/controller.md | The servo-loop controller, its bench and its planted fault |
 | doc/model.md | The real-number model, its parameters and its agreement with the transistors |

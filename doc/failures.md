@@ -256,3 +256,26 @@ for 3 cycles like a nominal run. In samples 1 and 2 at tt every mean step stayed
 nominal state, moved its six shifts by at most 0.008 % (sample 6: 1.102 to 1.094 %, CI run of 141f31c). A sample without a state of its own (past 6, or away from tt)
 keeps the 24 cycles, and the window deck stops with an error when cm_move_uv exceeds 20 uV, which is what a
 state left stale by a changed circuit gives.
+
+## Column gates at minimum width
+
+The first column sampler had 0.42 um gates, a transmission gate to sample and an NMOS alone to reset to VCM.
+Checked against ideal sources at ss_cold, a sample 10 mV either side of VCM was still 74 and 147 uV short after
+the 250 ns of sampling, and the reset left 155 mV of a +225 mV sample. At 0.42 um the kit's narrow-width
+threshold shift leaves both devices nearly off near VCM at ss and 0 C. With 1 um devices and a transmission
+gate for the reset as well, both were complete to the microvolt at tt and ss_cold.
+
+With a 1 um PMOS in the sampling gate the columns bench then read column_settle_uv 4.3 uV at tt from +0.4 V.
+Every column held about 4 uV less than the output, although the output itself was back on its level. The P
+side of the gate, carried by its PMOS at 1.1 V, lagged 1.4 ns (tt) to 2.7 ns (ss_cold) more than the N side,
+carried by its NMOS at 0.7 V. Near the end of sampling the P capacitor was 5.0 uV behind OUTP and the N
+capacitor 0.8 uV behind OUTN, both still closing, which we read as the slow return of the output common mode
+after each kick reaching the two capacitors differently. A 3 um PMOS evens the two sides and took the figure
+to 1.1 uV.
+
+## m=16 on the column sampler
+
+One instance of bench/column_sampler.inc with m=16, tried as a cheap stand-in for the 16 columns, ran the
+window at tt in 229 s of CPU against 316 s and read column_settle_uv 0.2 uV. Fed from 1.1 V through 1 kohm,
+that instance drew 26.9 fC a cycle where 16 instances drew 431 fC, so ngspice had not applied the multiplier
+to our subcircuit (a subcircuit holding only the MIM did take it). The deck keeps 16 instances.

@@ -199,6 +199,29 @@ At ss_cold and ff_hot the bench on this branch gave model.inl_mv 0.0718 and 0.06
 decks were not run again at those corners. The common modes moved by 1.1, 0.5 and 16.6 uV over the last reset
 cycles at ff_hot.
 
+## The columns bench
+
+The columns bench (doc/columns.md) is the window from +0.4 V with 16 column samplers in place of the 2 pF,
+one run a corner, with the window's tolerances and options. Its 16 columns add 128 transistors and 32 MIM
+capacitors to the 435 transistors of the circuit, and the samplers' kick in every cycle adds time points. It
+costs about 1.8 times the window from the same start. The times below are user and system CPU from
+/usr/bin/time around `signoff sim ... -j 1` on this branch, with up to three of these runs at once on the 8
+cores and other jobs beside them. signoff's own part of each is about 4 s.
+
+| Run, from +0.4 V | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| columns (s) | 316 | 316 | 307 |
+| window, --samples 0 (s) | 175 | 164 | 159 |
+
+The columns runs at tt from -0.4 and 0 V took 296 and 323 s, and at ss_cold from -0.4 V 324 s. The three CI
+runs add about 940 s of CPU, and each takes about 5 min of wall time against its 15-minute time-out.
+
+Two cheaper forms were tried at tt with ngspice alone on the run deck. One column_sampler with m=16 took
+229 s, but loaded each output with one column's charge, because ngspice did not apply m to our subcircuit.
+One column scaled by 16 (16 and 48 um gates, one 2 pF MIM a side) took 243 s, 23 % less, and read
+column_settle_uv 1.6 uV against 1.1 uV, likely because a 16 um device lacks the narrow-width threshold shift
+of the 1 um ones. The deck keeps 16 instances.
+
 ## Make targets
 
 The main job, the whole-circuit staircase at typical with the controller in the loop (33 steps up, a
