@@ -263,8 +263,8 @@ Findings on the work beyond the specification
 
 The extraction of the drawn core was read pair by pair, and the plan's section on the work beyond the
 specification (symmetric core, switch network drawn, self-timed release, many-column search mode) was worked
-through by hand. Findings 25, 26, 28 and 29 belong to the many-column search mode, which is not built yet,
-so each stands with its fix in the plan and no run.
+through by hand. Findings 25, 26, 28 and 29 belong to the many-column search mode, whose runs are the ``columns`` and
+``array`` benches.
 
 .. list-table::
    :header-rows: 1
@@ -294,20 +294,22 @@ so each stands with its fix in the plan and no run.
        Columns of 194 fF load each output with about 13 pF, and the phase margins fall to about 41 to 54
        degrees, or the second stage needs about 1.8 mW.
      - blocks the design
-     - In the plan: 125 fF a side a column, a group of 2 pF over that, 16 columns. A larger group is a
-       separate mode with a stronger output stage and rows of its own.
+     - 125 fF a side a column, a group of 2 pF over that, 16 columns (the COLUMNS parameter of
+       ramp_array_ctrl). A larger group is a separate mode with a stronger output stage and rows of its own.
      - ``columns`` bench: the window from +0.4 V with 16 column samplers of 125 fF a side in place of the
        2 pF, rows column_settle, column_step_mean and column_step_deviation at every corner
-       (doc/columns.md). The array bench with 16 columns comes with the mode.
+       (doc/columns.md). ``array`` bench with 16 behavioural columns and row array_inl_error.
    * - 26
      - One dead column at target 511 keeps the ramp going to the 6,400-step limit, about 8,000 cycles
        against about 240 for a target, and with the stuck flag cleared per target this repeats for every
        target, about 320,000 cycles.
      - misses a figure
-     - In the plan: a calibration traverse marks dead columns for the whole run, and a search excursion
-       reverses at most 96 steps after half the columns have passed and marks the rest stuck.
-     - Not built yet. Array bench cases with a column stuck at code 0, one at 1023 and one 40 LSB off, each
-       with its test time.
+     - A calibration traverse marks dead columns for the whole run, and a search excursion reverses at most
+       96 steps after half the columns have passed and marks the rest stuck for that target.
+     - logic/ramp_array_ctrl.sv: the calibration traverse marks a column that never passes for the run, and
+       an excursion reverses at most 96 steps after half the columns have passed. ``array`` bench cases
+       stuck_low, stuck_high and offset_40 (each flags its column, the other 15 are counted, and its test
+       time is printed against the normal run), row array_bench (doc/array.md).
    * - 27
      - A self-timed release that takes AZS from the far end of AZA alone does not bound AZAB, the later edge,
        and RUN taken from AZS has the same hole on AZSB.
@@ -324,16 +326,19 @@ so each stands with its fix in the plan and no run.
        target of 596 finds a third of the columns already past it, so code 596 reads 12.5 % narrow. An odd
        count of excursions or an unsorted list does the same.
      - misses a figure
-     - In the plan: the controller rejects an empty or unsorted list and an odd count, and before each target
-       moves without counting until every enabled column reads below it.
-     - Not built yet. Array bench cases with a descending list, an odd count and adjacent targets 600 and 601.
+     - The controller rejects an empty or unsorted list and an odd or zero count, and before each target moves
+       without counting until every enabled column reads below it.
+     - ``array`` bench cases descending, odd_excursions and empty_list (each raises error with no step and
+       no frame) and adjacent (targets 600 and 601, counts against each column's curve), row array_bench.
    * - 29
      - Shadows taken at each change of target leave the last target's counts in the live counters, so a
        one-code list reads out nothing.
      - misses a figure
-     - In the plan: shadows are taken at the last reversal of every target, the last included, and done rises
-       only after the last shadow is shifted out.
-     - Not built yet. Array bench with a one-code list and a readout slowed so that the ramp must hold.
+     - Shadows are taken at the last reversal of every target, the last included, and done rises only after
+       the last shadow is shifted out.
+     - ``array`` bench cases one_code (one target, read out before done) and slow_readout (the ramp holds
+       with STEP low until the frame is out, and every frame equals that of the same run read fast), row
+       array_bench.
    * - 30
      - A whole-span transistor traverse gives an endpoint-fit INL of -0.082 mV at tt, -0.014 mV at ss_cold and
        +0.110 mV at ff_hot, and the model +0.139, +0.160 and +0.153 mV, bending the other way at two corners,

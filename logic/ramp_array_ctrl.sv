@@ -18,7 +18,7 @@ module ramp_array_ctrl #(
     parameter int REFERENCE_LOW = 32,
     parameter int REFERENCE_HIGH = 992,
     parameter int COUNT_BITS = 13,
-    parameter int MAX_TARGETS = 64
+    parameter int MAX_TARGETS = 48
 ) (
     input  logic                    clk,
     input  logic                    rst_n,

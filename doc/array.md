@@ -38,7 +38,7 @@ code read while RST or AZ is applied is never counted or compared.
 | BOUND_STEPS | 96 | Steps allowed in an excursion once half the columns have passed |
 | REFERENCE_LOW, REFERENCE_HIGH | 32, 992 | Calibration reference codes |
 | COUNT_BITS | 13 | Width of each count |
-| MAX_TARGETS | 64 | Length of the list store |
+| MAX_TARGETS | 48 | Length of the list store, room for the 40 codes of the tester's list and a few more |
 
 Each monitor holds these registers.
 
