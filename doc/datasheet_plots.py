@@ -221,7 +221,7 @@ def array_inl(plt, folder, case, out):
     axes[0].legend(fontsize=7)
     axes[-1].set_xlabel("code")
     figure.tight_layout()
-    figure.savefig(out, dpi=110)
+    figure.savefig(out, dpi=90)
 
 
 def main(argv):

@@ -47,6 +47,7 @@ the transistors in the logic bench and in the linearity run that sets the ramp's
 | ramp_clkgen | Non-overlapping phi1 and phi2, early phi1a and phi2a, the control latch, the release sequence and the switch drivers |
 | ramp_ctrl (logic/) | Servo-loop controller: reset hold, auto-zero refresh, steps toward a target code, excursion and hit counts, step limit. Taken through the stock OpenROAD flow on sky130hd |
 | ramp_model (model/) | Real-number model of the integrator with the control ports of ramp_top, its parameters from block runs at each corner |
+| ramp_array_ctrl, column_monitor (logic/) | Many-column search mode: one ramp for a group of 16 columns, a target list shifted in, a calibration traverse, the excursions of each target for the whole group and every column's counts on a serial port. Taken through the stock flow on sky130hd |
 
 ## Ports
 
@@ -90,6 +91,14 @@ once those of AZS and AZSB do. Entering auto-zero, RUN opens before either auto-
 | hits[HIT_BITS-1:0] | out | Levels read on the target code over the run. Saturates |
 
 The parameters of ramp_ctrl are listed in doc/controller.md.
+
+### ramp_array_ctrl
+
+The many-column search mode drives one ramp for a group of 16 columns (2 pF of column capacitance a
+side, 125 fF a column) and reads each column's counts out on the tester's shift clock. Its pins,
+registers, frame format and sequence are in the datasheet (doc/datasheet.md, Many-column search mode),
+and its parameters and clock crossings in doc/array.md. The tester's reconstruction of each column's DNL
+and INL from the counts is bench/array_reconstruct.py.
 
 ## Results
 
@@ -185,11 +194,12 @@ Before, 66 of 134 entries were over their tolerance (TP/TN, B1 and B2 were equal
 | doc/ripple.md | Supply rejection, the ripple phase sweep and the mismatch runs |
 | doc/crossings.md | Every block at the crossings of the supply, temperature and passive ranges |
 | doc/runtime.md | Transient tolerances and the CPU time of each bench and fault |
+| doc/array.md | The many-column search: array controller, column monitors, their bench and the reconstruction |
 | doc/columns.md | The ramp loaded by 16 column samplers in place of the 2 pF |
 | doc/layout.md | The drawn core, its extraction and its pair table |
 | doc/controller.md | The servo-loop controller, its bench and its planted fault |
 | doc/model.md | The real-number model, its parameters and its agreement with the transistors |
-| doc/flow.md | The controller through the stock OpenROAD flow |
+| doc/flow.md | The controllers through the stock OpenROAD flow |
 | doc/design_review.rst | Findings of the design reviews and the test or run that covers each |
 | doc/failures.md | Design failures met so far, with their causes and fixes |
 
@@ -219,8 +229,8 @@ sign-off tool installed on this machine.
 | Path | Contents |
 |---|---|
 | netlist/ | The six leaf blocks and ramp_top |
-| logic/, model/ | ramp_ctrl.sv, the controller, and ramp_model.sv, the real-number model |
-| bench/ | ngspice decks and includes, the settled reset state, steps.py and the other post scripts, the model and logic benches, the ripple sweep and the traverse |
+| logic/, model/ | ramp_ctrl.sv, the controller, ramp_array_ctrl.sv and column_monitor.sv, the many-column search, and ramp_model.sv, the real-number model |
+| bench/ | ngspice decks and includes, the settled reset state, steps.py and the other post scripts, the model, logic and array benches, the reconstruction, the ripple sweep and the traverse |
 | flow/ | The stock flow's configuration, run script and timing report |
 | signoff/ | ramp.toml, ramp_core.toml, the locked ramp.limits.toml, and pending, the open items |
 | tests/ | Unit tests, their cases and the planted faults |

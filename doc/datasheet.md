@@ -177,6 +177,89 @@ Model INL over the span, endpoint fit, for the traverse from -0.4 V to code 1022
 
 ![model INL](datasheet/inl.png)
 
+## Many-column search mode
+
+In this mode one ramp drives a group of columns through their test switches, and ramp_array_ctrl
+(logic/ramp_array_ctrl.sv, with one logic/column_monitor.sv a column) takes the place of ramp_ctrl. The
+tester loads a list of target codes, the controller runs a calibration traverse and then the excursions of
+each target for the whole group, and every column's counts come back on a serial port while the next
+target runs. The tester's program (bench/array_reconstruct.py) turns the counts into each column's bit
+weights, and from them its DNL and INL over all 1023 codes. For a binary-weighted column ADC the width of
+the code just below a carry of bit b is w_b less the sum of the lower weights, so the 40 codes of the list
+(3.9 % of the codes, runs below the carries of bits 6 to 9 and single codes for bits 1 to 6) give every
+weight.
+
+Each output is specified for 2 pF, so a group holds 2 pF over the column's sampling capacitance a side:
+16 columns of 125 fF, whose kT/C is 0.36 LSB rms at 85 C. A larger group loads the output stage past its
+phase margin or its power, and needs a stronger output stage, which is a separate mode with rows of its own.
+
+| Pin of ramp_array_ctrl | Direction | Clock | Description |
+|---|---|---|---|
+| clk, rst_n | in | | Ramp clock (CLK, 1 MHz, falling edge) and asynchronous reset of both clock domains |
+| codes[16][10] | in | clk | Codes of the 16 columns, read at every CLK fall |
+| column_enable[16] | in | static | Columns taking part. A disabled column is never waited for and reads out as stuck |
+| excursions[7:0], refresh | in | static | Excursions a target (even, not zero) and an auto-zero refresh at each reversal |
+| shift_clk | in | | Tester's shift clock, free-running and unrelated to CLK (constrained to 10 MHz) |
+| list_load, list_in | in | shift_clk | Target list, 10 bits a code, most significant first, while list_load is high |
+| read_valid, read_data | out | shift_clk | Readout frames |
+| ramp_rst, ramp_az, ramp_step, ramp_up | out | clk | RST, AZ, STEP and UP of ramp_top |
+| done | out | clk | The last frame has been shifted out |
+| error | out | clk | The list or the excursion count was rejected, and no step was taken |
+
+| Register (each monitor) | Bits | Contents |
+|---|---|---|
+| count_up, count_down | 13 each | Calibration steps up and down, then the levels read on the current target in up and in down excursions |
+| run_stuck | 1 | Missed the calibration or a move, and left out until reset |
+| target_stuck | 1 | Had not passed when the 96-step bound ended an excursion of this target |
+| shadow | 27 | Stuck flag and both counts of the last finished target, for the readout |
+
+A frame is 16 words of 27 bits, column 0 first, each the stuck flag, the up count and the down count, most
+significant bit first. The first frame carries the calibration and each further frame one target in list
+order, so a list of 40 codes gives 41 frames. doc/array.md has the parameters, the clock crossings and the
+special cases.
+
+The sequence of a run:
+
+1. After reset RST and AZ stay high for 32 cycles and until the list is in. A list that is empty, not
+   strictly ascending, longer than 48 codes or cut inside a code, and an odd or zero excursion count, raise
+   error, and the ramp stays in reset.
+2. Calibration: the ramp moves below code 32 for every column, traverses up until every column has read
+   992 and back down below 32. Each monitor counts the steps between its first reads of codes 32 and 992
+   in each direction, so the step of each direction and their difference 2e need no calibration. A column
+   that never passes is marked stuck for the whole run, and the traverse ends at 6,400 steps.
+3. Each target: a move without counting until every column reads below it, then the excursions, each
+   reversed when every column that is not stuck has passed, or 96 steps after half of them have, which marks
+   the rest stuck for that target.
+4. At the last reversal of a target the counts go to the shadows and out. The ramp holds with STEP low
+   while a frame is still being shifted, and done rises only after the last frame is out.
+
+| Test time, group of 16 columns, 40 codes, 8 excursions | Cycles | At 1 MHz |
+|---|---|---|
+| One histogram ramp of 100 hits a code | 102,400 | 102 ms |
+| Search, steps of 273 uV (the model at tt) | 20,052 | 20 ms |
+| Search, steps of 150 uV, e = +11.7 uV | 33,774 | 34 ms |
+| Search, steps of 400 uV, e = -11.7 uV | 12,661 | 13 ms |
+| Search with a column stuck at code 0 (calibration up ends at the limit) | 23,673 | 24 ms |
+| Search with a column stuck at code 1023 | 26,486 | 26 ms |
+| Search with a column 40 LSB off (marked stuck at each target) | 30,819 | 31 ms |
+
+The array bench (bench/array.sh, Icarus) runs the controller with the real-number model, 16 behavioural
+binary-weighted columns (DNL up to about 1 LSB with missing codes, offsets up to 4 LSB, gain errors up to
+1 %, 0.15 LSB rms of transition noise) and a tester model, in 19 self-checking cases. Over its three normal
+runs the reconstructed INL of every column is within 0.22 LSB of the true INL at every code, and the DNL
+within 0.25 LSB (row array_inl_error, at most 0.5 LSB). These figures and the test times come from
+`bash bench/array.sh` on commit 7762333. The four columns with the largest error in the run at the
+model's tt step:
+
+![estimated against true INL](datasheet/array_inl.png)
+
+With 16 column samplers of 125 fF a side in place of the 2 pF (columns bench, extracted core, a window
+from +0.4 V), what a column holds at the end of sampling is within 1.1, 2.0 and 0.7 uV of the held output
+at tt, ss_cold and ff_hot (doc/columns.md), and the mean step stays at 273.6 to 273.9 uV.
+
+The controller with its 16 monitors goes through the stock flow on sky130hd with no violation (the
+array_flow bench and its rows).
+
 ## Layout
 
 The core (ramp_core) is drawn mirror-symmetric about a vertical axis by layout/ramp_core.tcl with the kit's

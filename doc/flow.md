@@ -1,4 +1,4 @@
-# Controller through the stock flow
+# Controllers through the stock flow
 
 ramp_ctrl goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts in $FLOW_HOME) on the
 sky130hd platform. flow/run_flow.sh ramp_ctrl empties build/flow/ramp_ctrl, runs the flow from synthesis
@@ -76,3 +76,26 @@ flip-flops on the same edge of the same leaf buffer. Before the controller gaine
 flop, flow/sta.tcl run by hand on the routed design at the other kit libraries at the ends of the range gave
 195.250 and 0.606 ns (ss, 1.60 V, 100 C), 198.262 and 0.138 ns (ff, 1.95 V, 100 C) and 197.431 and 0.256 ns
 (tt, 1.80 V, 25 C). The bench does not run them.
+
+## Array controller
+
+ramp_array_ctrl with its 16 column monitors goes through the same flow and the same timing script
+(`flow/run_flow.sh ramp_array_ctrl 16`, bench `array_flow`, rows array_flow_violations,
+array_flow_setup_slack and array_flow_hold_slack), with flow/ramp_array_ctrl.mk and
+flow/ramp_array_ctrl.sdc. The settings are those of ramp_ctrl, and the report adds the cell area over the
+16 columns (area_per_column_um2, the controller's share included).
+
+The tester's shift clock is a second clock, constrained at 10 MHz. It comes from the tester, unrelated
+to CLK, so the two are asynchronous groups. Only single-bit toggles and the list-done flag cross, each
+through two flops, and the wide list and frame registers are static while the other side reads them
+(doc/array.md). rst_n also clears the shift-clock flops, so it is constrained against both clocks.
+
+| Ports | Against | Max delay (ns) | Min delay (ns) |
+|---|---|---|---|
+| codes | input, CLK rise | 300 | 0 |
+| column_enable, excursions, refresh, rst_n | input, CLK rise | 50 | 0 |
+| rst_n | input, shift_clk rise | 20 | 0 |
+| list_load, list_in | input, shift_clk rise | 20 | 0 |
+| read_valid, read_data | output, shift_clk rise | 20 | 0 |
+| ramp_rst, ramp_az, ramp_step, ramp_up | output, CLK rise | 20 | -10 |
+| done, error | output, CLK rise | 50 | 0 |
