@@ -54,26 +54,34 @@ grep -v -E "^(failures|test_cycles) = " "$log"
 echo "Icarus CPU time: $(awk -v a="$after" -v b="$before" 'BEGIN { printf "%.1f", a - b }') s"
 
 # reconstruction of the normal runs
+# A controller that fails its cases (a planted fault, say) can leave readouts that the reconstruction
+# rejects. The failures already fail the bench's row, and with no inl_error_lsb its own row fails as not
+# measured, so the script ends normally there. With no failure, a reconstruction that fails is an error.
+bench_failures=$(sed -n 's/^failures = //p' "$log")
+reconstruction_failed() {
+    echo "array.sh: $1" >&2
+    if [ "$bench_failures" -eq 0 ]; then
+        exit 1
+    fi
+    grep -E "^(failures|test_cycles) = " "$log"
+    exit 0
+}
 pairs=""
 for run in $normal_runs; do
     for kind in readout truth; do
         if [ ! -s "$out/$run.$kind.txt" ]; then
-            echo "array.sh: $out/$run.$kind.txt is missing" >&2
-            exit 1
+            reconstruction_failed "$out/$run.$kind.txt is missing"
         fi
     done
     pairs="$pairs $out/$run.readout.txt $out/$run.truth.txt"
 done
 if ! figures=$(python3 bench/array_reconstruct.py $pairs); then
-    echo "$figures"
-    echo "array.sh: the reconstruction failed" >&2
-    exit 1
+    echo "$figures" | grep -v " = "
+    reconstruction_failed "the reconstruction failed"
 fi
 if [ "$(echo "$figures" | grep -cE "^inl_error_lsb = [-+0-9.eE]+$")" -ne 1 ]; then
-    echo "$figures"
-    echo "array.sh: the reconstruction printed no inl_error_lsb" >&2
-    exit 1
+    echo "$figures" | grep -v " = "
+    reconstruction_failed "the reconstruction printed no inl_error_lsb"
 fi
-
 grep -E "^(failures|test_cycles) = " "$log"
 echo "$figures"

@@ -84,7 +84,8 @@ module ramp_array_ctrl #(
     logic [9:0]             list_word;
     logic [3:0]             list_bits;
     logic [TARGET_BITS-1:0] list_count;
-    logic                   list_loading, list_done, list_garbled;
+    logic [9:0]             list_last;
+    logic                   list_loading, list_done, list_garbled, list_unsorted;
     logic                   request_meta, request_sync, frame_ack, shifting;
     logic [INDEX_BITS-1:0]  frame_index;
     logic [FRAME_BITS-1:0]  frame;
@@ -103,18 +104,24 @@ module ramp_array_ctrl #(
     // list input, ten bits a code, most significant first
     always_ff @(posedge shift_clk or negedge shift_rst_n) begin
         if (!shift_rst_n) begin
-            list_word    <= '0;
-            list_bits    <= '0;
-            list_count   <= '0;
-            list_loading <= 1'b0;
-            list_done    <= 1'b0;
-            list_garbled <= 1'b0;
+            list_word     <= '0;
+            list_last     <= '0;
+            list_bits     <= '0;
+            list_count    <= '0;
+            list_loading  <= 1'b0;
+            list_done     <= 1'b0;
+            list_garbled  <= 1'b0;
+            list_unsorted <= 1'b0;
         end else if (!list_done) begin
             list_loading <= list_load;
             if (list_load) begin
                 list_word <= {list_word[8:0], list_in};
                 if (list_bits == 4'd9) begin
                     list_bits <= '0;
+                    list_last <= {list_word[8:0], list_in};
+                    if (list_count != 0 && {list_word[8:0], list_in} <= list_last) begin
+                        list_unsorted <= 1'b1;
+                    end
                     if (list_count == TARGET_BITS'(MAX_TARGETS)) begin
                         list_garbled <= 1'b1;
                     end else begin
@@ -179,7 +186,7 @@ module ramp_array_ctrl #(
     logic [LIMIT_BITS-1:0]  traverse_steps;
     logic [BOUND_BITS-1:0]  bound_steps;
     logic [7:0]             reversals;
-    logic [TARGET_BITS-1:0] target_index, check_index;
+    logic [TARGET_BITS-1:0] target_index;
     logic                   step_moved, moved_up;
     logic                   level_fresh, level_up;
     logic                   released;
@@ -274,7 +281,6 @@ module ramp_array_ctrl #(
             bound_steps     <= '0;
             reversals       <= '0;
             target_index    <= '0;
-            check_index     <= '0;
             step_moved      <= 1'b0;
             moved_up        <= 1'b1;
             level_fresh     <= 1'b0;
@@ -317,25 +323,20 @@ module ramp_array_ctrl #(
                     end else if (timer != TIMER_BITS'(HOLD_CYCLES - 1)) begin
                         timer <= timer + 1'b1;
                     end else if (list_ready) begin
-                        check_index <= 1;
-                        state       <= CHECK;
+                        state <= CHECK;
                     end
                 end
 
-                // one pair of codes a cycle, RST and AZ still applied
+                // The loader compared each code with the one before it, so the list has one read
+                // port, the target's.
                 CHECK: begin
-                    if (list_garbled || list_count == 0 || excursions == 0 || excursions[0]) begin
-                        error <= 1'b1;
-                        state <= REJECTED;
-                    end else if (check_index >= list_count) begin
-                        ramp_rst <= 1'b0;
-                        ramp_az  <= 1'b0;
-                        state    <= HOLD;
-                    end else if (list[check_index] <= list[check_index - 1'b1]) begin
+                    if (list_garbled || list_unsorted || list_count == 0 || excursions == 0 || excursions[0]) begin
                         error <= 1'b1;
                         state <= REJECTED;
                     end else begin
-                        check_index <= check_index + 1'b1;
+                        ramp_rst <= 1'b0;
+                        ramp_az  <= 1'b0;
+                        state    <= HOLD;
                     end
                 end
 

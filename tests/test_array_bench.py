@@ -117,7 +117,7 @@ for run in normal_tt normal_step_150 normal_step_400; do
     echo "case $run" > "$run.readout.txt"
 done
 echo "case normal_tt            pass"
-echo "failures = 0"
+[ "${FAKE_RUN:-good}" = "failing" ] && echo "failures = 3" || echo "failures = 0"
 echo "test_cycles = 22465"
 echo "array bench ended"
 """
@@ -206,3 +206,13 @@ def test_wrapper_fails_without_the_target_list(tmp_path):
     assert result.returncode != 0
     assert "target list" in result.stderr
     assert figures(result.stdout) == []
+
+
+# A failing controller keeps its failure count, and the INL row is left without a figure.
+@pytest.mark.parametrize("reconstruct", ["crash", "silent"])
+def test_wrapper_keeps_the_failures_of_a_failing_bench(tmp_path, reconstruct):
+    folder, tools = project_copy(tmp_path, reconstruct=reconstruct)
+    result = run_wrapper(folder, tools, fake_run="failing")
+    assert result.returncode == 0, result.stderr
+    assert "failures = 3" in result.stdout
+    assert sorted(figures(result.stdout)) == ["failures", "test_cycles"]

@@ -73,8 +73,9 @@ it changes.
 
 ## Sequence
 
-After reset RST and AZ are held for 32 cycles as in ramp_ctrl, and then until the list is in. The list
-is checked one pair of codes a cycle, still in reset. An empty list, a list that is not strictly
+After reset RST and AZ are held for 32 cycles as in ramp_ctrl, and then until the list is in. The
+loader compares each code with the one before it as it comes in, so the list store needs only the
+target's read port, and the check takes one cycle, still in reset. An empty list, a list that is not strictly
 ascending, a garbled one, and an odd or zero excursion count raise error, and the ramp stays in reset.
 Otherwise RST and AZ are released and the run starts with the calibration.
 
