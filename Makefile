@@ -5,7 +5,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
 .PHONY: all test unit pending signoff cosim layout picture pairs staircase bench settled tolerance crossings ripple-sweep \
-  ripple-mismatch flow datasheet traverse clean
+  ripple-mismatch flow array array-flow datasheet traverse clean
 
 all: unit
 
@@ -135,9 +135,16 @@ ripple-mismatch: layout
 	  $(foreach edge,$(RIPPLE_EDGES),--at $(edge))
 	$(PYTHON) bench/ripple_sweep.py mismatch $(RIPPLE_RUN)/spec/psr --samples 30
 
-# the controller through the stock OpenROAD flow into build/flow, and its figures
+# the controller through the stock OpenROAD flow into build/flow/ramp_ctrl, and its figures
 flow:
 	flow/run_flow.sh ramp_ctrl
+
+# the many-column search: the array bench with the reconstruction, and the array controller through the flow
+array:
+	bash bench/array.sh build/array
+
+array-flow:
+	flow/run_flow.sh ramp_array_ctrl 16
 
 # datasheet curves from the last `signoff run signoff/ramp.toml` (build/signoff/ramp), with the array
 # bench's INL tables, and the recorded ripple sweep, with the layout picture; matplotlib comes from

@@ -112,7 +112,9 @@ tighter run doubles the CPU.
 The column load makes the summing-node offset left by the release (sum_offset_uv) follow the start. From
 +0.4 and -0.4 V it read +3.03 and -3.53 uV at tt and +7.61 and -8.08 uV at ss_cold, against -1.29 and
 -1.66 uV from +0.4 V with the 2 pF. The cause was not traced. The likely path is the
-columns' kick in the hold cycle, 250 ns after the release, which grows with the start. The spread
+columns' kick in the hold cycle, 250 ns after the release, which grows with the start. Note that the deck
+reads the offset where the window deck does, 10 ns before the CLK fall, which here is inside the columns'
+sampling, so the figure may hold part of the kick and not only the release. The spread
 between the two starts at ss_cold, 15.7 uV, comes close to the 18 uV of release_offset_spread, which the
 refresh deck measures with the 2 pF (2.9 uV at ss_cold in CI). It moves the mean step by 0.0377 of the
 offset, 0.6 uV between the two starts. The refresh deck was not run with the columns.

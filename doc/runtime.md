@@ -232,7 +232,7 @@ The main job, the whole-circuit staircase at typical with the controller in the 
 One bench at one corner while designing: `make bench BENCH=window CORNER=tt`. After any change to the circuit,
 the layout or the bench sources, `make settled` writes bench/settled.inc again (six runs of 40 us, about 3 min on
 3 workers). The core's GDS alone:
-`make layout`, and its picture: `make picture`. The controller through the stock flow alone: `make flow`.
+`make layout`, and its picture: `make picture`. The controller through the stock flow alone: `make flow`. The array bench with the reconstruction: `make array`, and the array controller through the flow: `make array-flow`.
 The datasheet's curves from the last sign-off run in build/signoff/ramp: `make datasheet` (it installs
 matplotlib from PyPI into build/venv).
 
