@@ -20,8 +20,8 @@ export SETUP_SLACK_MARGIN = 0.1
 
 # floorplan
 # Two sites of padding a side in global placement and one in detailed placement leave room for pin
-# access. Without them the detailed router began with about 3,800 violations, mostly shorts on met1,
-# against about 3,100, and the whole flow took 25 % longer.
+# access. Without them the detailed router began with 3,814 violations, mostly shorts on met1, against
+# 3,090 with them, and took longer to clear them.
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.55
 export TNS_END_PERCENT = 100
