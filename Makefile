@@ -19,7 +19,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# The other configurations run beside signoff/ramp.toml, whose spec stage keeps most cores busy, and
+# The smaller configurations run beside signoff/ramp.toml, whose spec stage keeps most cores busy, and
 # print their logs when it ends.
 SIDE_CONFIGS := $(filter-out signoff/ramp.toml,$(SIGNOFF_CONFIGS))
 signoff: layout cosim

@@ -232,7 +232,7 @@ sign-off tool installed on this machine.
 | logic/, model/ | ramp_ctrl.sv, the controller, ramp_array_ctrl.sv and column_monitor.sv, the many-column search, and ramp_model.sv, the real-number model |
 | bench/ | ngspice decks and includes, the settled reset state, steps.py and the other post scripts, the model, logic and array benches, the reconstruction, the ripple sweep and the traverse |
 | flow/ | The stock flow's configuration, run script and timing report |
-| signoff/ | ramp.toml, ramp_core.toml, ramp_array.toml (the many-column mode), the locked ramp.limits.toml, and pending, the open items |
+| signoff/ | ramp.toml, ramp_core.toml, the locked ramp.limits.toml, and pending, the open items |
 | tests/ | Unit tests, their cases and the planted faults |
 | layout/ | ramp_core.tcl (Magic), render.py and pairs.py |
 | sweeps/ | Configurations of runs outside CI (crossings, traverse, settle) |

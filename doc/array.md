@@ -116,7 +116,7 @@ a hold cycle, as in ramp_ctrl. A move is not a reversal and gets none.
 
 ## Array bench
 
-`bash bench/array.sh [out]` (command bench `array` in signoff/ramp_array.toml) compiles bench/array_tb.sv
+`bash bench/array.sh [out]` (command bench `array` in signoff/ramp.toml) compiles bench/array_tb.sv
 with Icarus and runs every case side by side on one clock. Each case (bench/array_case.sv) has its own
 controller, ramp model, 16 column ADCs (bench/array_adc.sv) and tester (bench/array_tester.sv). The
 script then runs bench/array_reconstruct.py on the three normal runs. A compile error, a crash, a

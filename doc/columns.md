@@ -58,7 +58,7 @@ belongs to the column's own design (bottom-plate sampling or a differential swit
 with 1 um devices on both halves at tt it came to 3.1 mV differential at ± 0.2 V, so a column must cancel
 it.
 
-The rows are project rows in signoff/ramp_array.toml, the configuration of the many-column mode, at every corner from +0.4 V:
+The rows are project rows in signoff/ramp.toml, at every corner from +0.4 V:
 
 | Row | Figure | Limit |
 |---|---|---|

@@ -80,8 +80,8 @@ flop, flow/sta.tcl run by hand on the routed design at the other kit libraries a
 ## Array controller
 
 ramp_array_ctrl with its 16 column monitors goes through the same flow and the same timing script
-(`flow/run_flow.sh ramp_array_ctrl 16`, bench `array_flow` of signoff/ramp_array.toml, rows
-array_flow_violations, array_flow_setup_slack and array_flow_hold_slack), with flow/ramp_array_ctrl.mk and
+(`flow/run_flow.sh ramp_array_ctrl 16`, bench `array_flow`, rows array_flow_violations,
+array_flow_setup_slack and array_flow_hold_slack), with flow/ramp_array_ctrl.mk and
 flow/ramp_array_ctrl.sdc. The settings are those of ramp_ctrl, and the report adds the cell area over the
 16 columns (area_per_column_um2, the controller's share included).
 
