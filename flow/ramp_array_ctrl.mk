@@ -29,3 +29,6 @@ export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 export EQUIVALENCE_CHECK = 0
+
+# Four threads: signoff starts this flow late in its spec stage, when most cores are free again.
+export NUM_CORES = 4

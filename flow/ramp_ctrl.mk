@@ -27,3 +27,6 @@ export PLACE_DENSITY = 0.55
 export TNS_END_PERCENT = 100
 
 export EQUIVALENCE_CHECK = 0
+
+# two threads
+export NUM_CORES = 2

@@ -27,8 +27,8 @@ fail() {
 rm -rf "$work"
 mkdir -p "$work"
 
-# stock flow, without its lvs target
-flow_make=(make -C "$FLOW_HOME" DESIGN_CONFIG="$config" WORK_HOME="$work" NUM_CORES=2)
+# stock flow, without its lvs target, on the threads its configuration sets
+flow_make=(make -C "$FLOW_HOME" DESIGN_CONFIG="$config" WORK_HOME="$work")
 "${flow_make[@]}" finish > "$work/flow.log" 2>&1 || fail "the stock flow failed" "$work/flow.log"
 results=$work/results/sky130hd/$design/base
 

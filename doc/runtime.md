@@ -222,6 +222,33 @@ One column scaled by 16 (16 and 48 um gates, one 2 pF MIM a side) took 243 s, 23
 column_settle_uv 1.6 uV against 1.1 uV, likely because a 16 um device lacks the narrow-width threshold shift
 of the 1 um ones. The deck keeps 16 instances.
 
+## The array bench and the array flow
+
+The array bench (`bash bench/array.sh`) is one Icarus run of its 16 cases side by side, then the
+reconstruction of the three normal runs. Icarus took 68.5 s of CPU for 0cf5078's bench outside CI (the
+script prints it), and the reconstruction about 1 s. The planted fault array_reverse_on_any reruns it once.
+
+The array flow takes ramp_array_ctrl with its 16 monitors, 7,407 cells, through the stock flow on two
+threads, and costs far more than the 352 cells of ramp_ctrl (about 70 s). Outside CI, on 0cf5078 with
+another flow beside it, it took 13 min 35 s of wall time and 1,468 s of CPU, of which detailed routing took
+9 min 16 s and global routing 1 min 31 s. Two changes cut it:
+
+- The list store holds 48 codes in place of 64, and the loader checks the list's order as the codes come in,
+  so the store has one read port in place of three. Synthesis gave 7,915 cells before, 7,298 with 48 codes
+  and 6,751 with one read port. The first run took 22 min of wall time and 2,461 s of CPU.
+- Two sites of padding a side in global placement and one in detailed placement (flow/ramp_array_ctrl.mk)
+  cut the detailed router's first count of violations from 3,814 to 3,090.
+
+On the first design, lower utilization (25 and 20 % in place of 35 %) lowered the router's first count from
+5,439 to 4,578 and 3,934, and those runs were stopped for the changes above. Dropping the mux4 and enable
+flip-flop cells raised it to 6,322, with or without a router layer adjustment of 0.25, and placement without
+timing drive left 14 slew violations of 0.02 ns at the slow corner, so neither was kept.
+
+signoff starts the benches in the order of the rows that use them, the locked rows first, so the flow
+starts about 20 minutes into the spec stage, when the window and psr runs are done and cores fall free.
+It routes on four threads there (NUM_CORES in flow/ramp_array_ctrl.mk), while signoff counts the command
+as one core.
+
 ## Make targets
 
 The main job, the whole-circuit staircase at typical with the controller in the loop (33 steps up, a
