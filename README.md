@@ -102,7 +102,7 @@ and INL from the counts is bench/array_reconstruct.py.
 
 ## Results
 
-The figures come from the CI sign-off run of commit 141f31c (`.ci/run` on a clean clone), with ramp_core
+The figures come from the CI sign-off run of commit 7b9757a (`.ci/run` on a clean clone), with ramp_core
 simulated from the extraction of its layout (capacitance only) and the other blocks from their schematics,
 which is why signoff's table says "met on the schematic". The corners are tt (1.8 V, 27 C), ss_cold (1.71 V,
 0 C, res and cap high) and ff_hot (1.89 V, 85 C, res and cap low), and the mismatch run is six fixed-seed
@@ -133,14 +133,19 @@ samples at tt. The model rows come from the real-number model, and the logic row
 | Violations left by the stock flow | 0 | 0 | | | OpenROAD, sky130hd |
 | Worst setup slack, slow and fast, 5 % derate (ns) | at least 0 | 194.2 | | | OpenSTA |
 | Worst hold slack, slow and fast, 5 % derate (ns) | at least 0 | 0.107 | | | OpenSTA |
+| Failures of the array bench, project row | 0 | 0 | | | Icarus |
+| Reconstructed INL error, every column and code (LSB), project row | at most 0.5 | 0.189 | | | Icarus and Python |
+| Column sample against the held output, 16 samplers (uV), project row | at most 10 | 1.1 | 2.0 | 0.7 | extracted core |
+| Mean step into 16 column samplers, from +0.4 V (uV), project row | 150 to 400 | 273.8 | 273.9 | 273.6 | extracted core |
+| Violations left by the stock flow on ramp_array_ctrl, project row | 0 | 0 | | | OpenROAD, sky130hd |
+| Worst setup and hold slack of ramp_array_ctrl (ns), project rows | at least 0 | 74.3, 0.106 | | | OpenSTA |
 | Amplifier gain with the core's own capacitors (dB), core_gain | at least 85 | 96.9 | 97.2 | 94.4 | extracted core alone |
 | Worst P/N pair entry over its tolerance, project row | at most 1 | 0.95 | | | extracted core alone |
 
 Every row of the specification is met at every corner and every planted fault is caught, and both
-configurations end in SIGNOFF PASS. The gain is now read with the CMFB charge capacitors' load, and IBIAS
-comes from a PMOS mirror on the rippled supply. The whole .ci/run took 30 min 20 s and 197 CPU minutes on 8
-cores, over the 30 minutes and 180 CPU minutes aimed at (doc/runtime.md), and the open items stand in
-signoff/pending.
+configurations end in SIGNOFF PASS. Every row that 141f31c also ran read the same. The whole .ci/run took
+35 min 31 s and 218 CPU minutes on 8 cores, over the 30 minutes and 180 CPU minutes aimed at
+(doc/runtime.md), and the open items stand in signoff/pending.
 
 ## Floorplan and wire estimates
 

@@ -121,8 +121,7 @@ with Icarus and runs every case side by side on one clock. Each case (bench/arra
 controller, ramp model, 16 column ADCs (bench/array_adc.sv) and tester (bench/array_tester.sv). The
 script then runs bench/array_reconstruct.py on the three normal runs. A compile error, a crash, a
 missing summary line, a missing readout or truth file or a failed reconstruction fails the script. The
-normal runs use tests/cases/array_targets.txt, or until that list exists the 40 codes around the
-carries in bench/array_targets_interim.txt.
+normal runs use tests/cases/array_targets.txt, the tester's list, and the script fails without it.
 
 Each column ADC is a binary-weighted SAR. Bit i weighs 2^i LSB plus a seeded error of up to 0.05 LSB
 for bit 0 and 0.65 LSB for bit 9, and the code is the largest k whose weight sum is at or below the
@@ -167,12 +166,15 @@ counts are held to whole levels. The bench prints one line per case, the test ti
 and the reconstruction's inl_error_lsb (row array_inl_error, at most 0.5 LSB), dnl_error_lsb and
 codes_measured_pct.
 
-In the array bench run of commit ebf25a6 on the interim list (Icarus, model and behavioural columns),
-every case passed (failures = 0, test_cycles = 22465). The normal run at tt took 22,465 cycles from
-the release of reset to done, the 150 uV run 39,051 and the 400 uV run 15,009. stuck_low took 26,053 cycles, since its calibration
-traverse up runs to the step limit, stuck_high 28,871, since the first move does, and offset_40 32,855,
-since every target needs a longer move and ends its down excursions on the bound. The run took 89 s of
-Icarus CPU. The reconstruction had not landed, so no INL figure came from that run.
+In the CI run of 7b9757a (Icarus, model and behavioural columns) every case passed (failures = 0,
+test_cycles = 19983). The normal run at tt took 19,983 cycles from the release of reset to done, the
+150 uV run 33,749 and the 400 uV run 12,608. stuck_low took 23,634 cycles, since its calibration traverse
+up runs to the step limit, stuck_high 26,447, since the first move does, and offset_40 30,780, since every
+target needs a longer move and ends its down excursions on the bound. Icarus took 81.7 s of CPU. The reconstruction gave
+inl_error_lsb 0.189, dnl_error_lsb 0.232 and codes_measured_pct 3.91 (40 codes).
 
 tests/faults/array_reverse_on_any.patch makes a traverse end when any column is ready in place of
-every column. Every case that runs a search then fails.
+every column. Every case that runs a search then fails (29 failures on d80c1a0), and the normal runs
+leave columns marked stuck, which the reconstruction rejects. The script then prints the failures and no
+inl_error_lsb, so row array_bench fails on its figure and row array_inl_error as not measured. A
+reconstruction that fails while the bench has no failure ends the script with an error.

@@ -99,7 +99,8 @@ number of excursions.
 ## Electrical characteristics
 
 Every figure below comes from the CI sign-off run of this release (`signoff run signoff/ramp.toml`, from
-`bash .ci/run` on a clean clone of commit 141f31c, whose circuit and benches are those of this release). Source names what was simulated: "extracted" is ramp_core from the
+`bash .ci/run` on a clean clone of commit 141f31c, whose circuit and benches are those of this release,
+and the CI run of 7b9757a, which added the many-column mode, read every one of them the same). Source names what was simulated: "extracted" is ramp_core from the
 extraction of its drawn layout (capacitance only) with the other five blocks as schematics, "model" is the
 real-number model with its parameters from block runs on the extracted core at that corner, and the logic
 rows come from Icarus and the stock flow. The worst value is the one nearest its limit over the corners (and
@@ -132,9 +133,14 @@ judges.
 | Stock-flow violations | route DRC, antenna, slew, capacitance | 0 | 0 | | OpenROAD, sky130hd | flow |
 | Setup slack | ss 1.60 V and ff 1.95 V at -40 C, 5 % derate | at least 0 ns | 194.2 ns | slow | OpenSTA | flow |
 | Hold slack | same | at least 0 ns | 0.107 ns | fast | OpenSTA | flow |
+| Array bench failures | 19 cases of the many-column search | 0 | 0 | | Icarus | array |
+| Reconstructed INL error | every column and code, three normal runs | at most 0.5 LSB | 0.189 LSB | 273 uV steps | Icarus and Python | array |
+| Column sample against the held output | 16 column samplers, window from +0.4 V | at most 10 uV | 2.0 uV | ss_cold | extracted | columns |
+| Array controller flow violations, setup and hold slack | as for ramp_ctrl | 0, at least 0 ns | 0, 74.3 ns, 0.106 ns | fast for hold | OpenROAD, OpenSTA | array_flow |
 
 The release offset spread is the project's own bound. It keeps the part of the step that the summing-node
-offset sets within 0.25 % of a step between starts and refreshes.
+offset sets within 0.25 % of a step between starts and refreshes. The rows of the many-column mode (the
+last four) are the project's own as well.
 
 ## Noise
 
@@ -236,29 +242,33 @@ The sequence of a run:
 | Test time, group of 16 columns, 40 codes, 8 excursions | Cycles | At 1 MHz |
 |---|---|---|
 | One histogram ramp of 100 hits a code | 102,400 | 102 ms |
-| Search, steps of 273 uV (the model at tt) | 20,052 | 20 ms |
-| Search, steps of 150 uV, e = +11.7 uV | 33,774 | 34 ms |
-| Search, steps of 400 uV, e = -11.7 uV | 12,661 | 13 ms |
-| Search with a column stuck at code 0 (calibration up ends at the limit) | 23,673 | 24 ms |
-| Search with a column stuck at code 1023 | 26,486 | 26 ms |
-| Search with a column 40 LSB off (marked stuck at each target) | 30,819 | 31 ms |
+| Search, steps of 273 uV (the model at tt) | 19,983 | 20 ms |
+| Search, steps of 150 uV, e = +11.7 uV | 33,749 | 34 ms |
+| Search, steps of 400 uV, e = -11.7 uV | 12,608 | 13 ms |
+| Search with a column stuck at code 0 (calibration up ends at the limit) | 23,634 | 24 ms |
+| Search with a column stuck at code 1023 | 26,447 | 26 ms |
+| Search with a column 40 LSB off (marked stuck at each target) | 30,780 | 31 ms |
 
 The array bench (bench/array.sh, Icarus) runs the controller with the real-number model, 16 behavioural
 binary-weighted columns (DNL up to about 1 LSB with missing codes, offsets up to 4 LSB, gain errors up to
 1 %, 0.15 LSB rms of transition noise) and a tester model, in 19 self-checking cases. Over its three normal
-runs the reconstructed INL of every column is within 0.22 LSB of the true INL at every code, and the DNL
-within 0.25 LSB (row array_inl_error, at most 0.5 LSB). These figures and the test times come from
-`bash bench/array.sh` on commit 7762333. The four columns with the largest error in the run at the
-model's tt step:
+runs the reconstructed INL of every column is within 0.19 LSB of the true INL at every code, and the DNL
+within 0.23 LSB (row array_inl_error, at most 0.5 LSB). These figures and the test times come from the
+array bench of the CI run of 7b9757a, and the plot from the same run (`make datasheet`). The four
+columns with the largest error in the run at the model's tt step:
 
 ![estimated against true INL](datasheet/array_inl.png)
 
 With 16 column samplers of 125 fF a side in place of the 2 pF (columns bench, extracted core, a window
 from +0.4 V), what a column holds at the end of sampling is within 1.1, 2.0 and 0.7 uV of the held output
-at tt, ss_cold and ff_hot (doc/columns.md), and the mean step stays at 273.6 to 273.9 uV.
+at tt, ss_cold and ff_hot (row column_settle, at most 10 uV), the mean step is 273.77, 273.90 and
+273.64 uV, and no step deviates from its window's mean by more than 0.55 % (CI run of 7b9757a,
+doc/columns.md).
 
-The controller with its 16 monitors goes through the stock flow on sky130hd with no violation (the
-array_flow bench and its rows).
+The controller with its 16 monitors goes through the stock flow on sky130hd in 7,407 cells (85,194 um² of
+cells at 42 % utilization, 5,325 um² a column with the controller's share) with no violation, and a worst
+setup and hold slack of 74.3 and 0.106 ns at the slow and fast corners with the 5 % derate (array_flow
+bench of the same run, doc/flow.md).
 
 ## Layout
 

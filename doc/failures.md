@@ -279,3 +279,15 @@ One instance of bench/column_sampler.inc with m=16, tried as a cheap stand-in fo
 window at tt in 229 s of CPU against 316 s and read column_settle_uv 0.2 uV. Fed from 1.1 V through 1 kohm,
 that instance drew 26.9 fC a cycle where 16 instances drew 431 fC, so ngspice had not applied the multiplier
 to our subcircuit (a subcircuit holding only the MIM did take it). The deck keeps 16 instances.
+
+## The array script lost the bench's failures under its fault
+
+The first bench/array.sh ran the reconstruction after the Icarus bench and stopped with an error whenever
+the reconstruction failed. With tests/faults/array_reverse_on_any.patch the controller reverses as soon as
+any column has passed, so every normal run leaves columns marked stuck and the reconstruction rejects the
+readout. The script then exited 1 with no figure, so the bench's 29 failures never reached row
+array_bench, and signoff would have seen a crash in place of a failing row, which does not count as a
+catch. The script now prints failures and test_cycles and leaves out inl_error_lsb when the bench itself
+failed (row array_inl_error then fails as not measured), and still ends with an error when the
+reconstruction fails on a bench with no failure. tests/test_array_bench.py holds both cases, and the CI run
+of 7b9757a caught the fault.

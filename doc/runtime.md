@@ -35,18 +35,26 @@ Third round:
   0.03 uV at tt and in samples 1 and 2.
 - The Makefile runs signoff/ramp_core.toml beside signoff/ramp.toml and prints its log at the end.
 
-| Run | CI of eee935b | CI of b09466e | CI of a4a0c88 | CI of 141f31c |
-|---|---|---|---|---|
-| .ci/run wall time | 57 min 15 s | 34 min 50 s | 30 min 19 s | 30 min 20 s |
-| .ci/run CPU (user and system) | 362 min | 213 min | 193.6 min | 196.8 min |
-| spec stage of signoff/ramp.toml | 2,780 s | 1,693 s | 1,457 s | 1,511 s |
-| faults of signoff/ramp.toml | 620 s | 366 s | 345 s | 294 s |
-| verdicts | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS |
+| Run | CI of eee935b | CI of b09466e | CI of a4a0c88 | CI of 141f31c | CI of 7b9757a |
+|---|---|---|---|---|---|
+| .ci/run wall time | 57 min 15 s | 34 min 50 s | 30 min 19 s | 30 min 20 s | 35 min 31 s |
+| .ci/run CPU (user and system) | 362 min | 213 min | 193.6 min | 196.8 min | 218.4 min |
+| spec stage of signoff/ramp.toml | 2,780 s | 1,693 s | 1,457 s | 1,511 s | 1,862 s |
+| faults of signoff/ramp.toml | 620 s | 366 s | 345 s | 294 s | 235 s |
+| verdicts | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS |
 
 All four were clean clones with an empty HOME on 8 cores. a4a0c88 has the first two cuts of the third
 round, and 141f31c adds the psr change. The two runs differ by 3 % in CPU, about what the same deck varies
 from run to run on this machine, so the psr change does not show. Both miss the 30 minutes and 180 CPU
 minutes aimed at, which stands in signoff/pending (ci_time) after its third attempt.
+
+7b9757a adds the many-column mode: the columns bench (3 runs), the array bench and its fault, and the
+array flow. Together they took about 1,970 s of CPU (columns 796 s, the array bench 82 s and its fault
+37 s, and about 1,050 s of openroad read from /proc, which may miss short flow steps; /usr/bin/time gave
+the whole flow 1,468 s outside CI). signoff starts benches in the order of the rows that use them, the
+locked rows first, so the array flow started 21 minutes in and ran 10 min 28 s on two threads, 5 minutes past
+the last column run, and the spec stage grew by 351 s. The commits after it give the flow four threads
+there.
 
 ### CPU of each bench and fault
 
