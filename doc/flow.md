@@ -99,3 +99,24 @@ through two flops, and the wide list and frame registers are static while the ot
 | read_valid, read_data | output, shift_clk rise | 20 | 0 |
 | ramp_rst, ramp_az, ramp_step, ramp_up | output, CLK rise | 20 | -10 |
 | done, error | output, CLK rise | 50 | 0 |
+
+From the CI run of 7b9757a (array_flow bench, gate level, routed, with the flow's extracted parasitics,
+on two threads then; later commits route on four):
+
+| Figure | Slow | Fast |
+|---|---|---|
+| Worst setup slack (ns) | 74.318 | 77.957 |
+| Worst hold slack (ns) | 0.189 | 0.106 |
+| Slew and capacitance violations | 0 | 0 |
+
+| Figure | Value |
+|---|---|
+| array_flow.violations | 0 |
+| Cells, without fill and tap cells | 7,407 |
+| Cell area, without fill and tap cells | 85,194 um² |
+| Cell area a column (area_per_column_um2, the controller's share included) | 5,325 um² |
+| Core utilization | 42 % |
+| Wall time of the bench | 10 min 28 s |
+
+The setup slack is set by the shift-clock paths at 10 MHz. The flow takes far longer than that of ramp_ctrl
+(doc/runtime.md, The array bench and the array flow).
