@@ -118,5 +118,6 @@ on two threads then; later commits route on four):
 | Core utilization | 42 % |
 | Wall time of the bench | 10 min 28 s |
 
-The setup slack is set by the shift-clock paths at 10 MHz. The flow takes far longer than that of ramp_ctrl
+The worst setup path is the release of rst_n into the shift-clock reset flops, against the 100 ns shift
+clock. The flow takes far longer than that of ramp_ctrl
 (doc/runtime.md, The array bench and the array flow).
