@@ -102,7 +102,7 @@ and INL from the counts is bench/array_reconstruct.py.
 
 ## Results
 
-The figures come from the CI sign-off run of commit 7b9757a (`.ci/run` on a clean clone), with ramp_core
+The figures come from the CI sign-off run of commit 44995c7 (`.ci/run` on a clean clone), with ramp_core
 simulated from the extraction of its layout (capacitance only) and the other blocks from their schematics,
 which is why signoff's table says "met on the schematic". The corners are tt (1.8 V, 27 C), ss_cold (1.71 V,
 0 C, res and cap high) and ff_hot (1.89 V, 85 C, res and cap low), and the mismatch run is six fixed-seed
@@ -144,7 +144,7 @@ samples at tt. The model rows come from the real-number model, and the logic row
 
 Every row of the specification is met at every corner and every planted fault is caught, and both
 configurations end in SIGNOFF PASS. Every row that 141f31c also ran read the same. The whole .ci/run took
-35 min 31 s and 218 CPU minutes on 8 cores, over the 30 minutes and 180 CPU minutes aimed at
+29 min 15 s and 197 CPU minutes on 8 cores, within the 30 minutes aimed at but over the 180 CPU minutes
 (doc/runtime.md), and the open items stand in signoff/pending.
 
 ## Floorplan and wire estimates

@@ -100,8 +100,8 @@ through two flops, and the wide list and frame registers are static while the ot
 | ramp_rst, ramp_az, ramp_step, ramp_up | output, CLK rise | 20 | -10 |
 | done, error | output, CLK rise | 50 | 0 |
 
-From the CI run of 7b9757a (array_flow bench, gate level, routed, with the flow's extracted parasitics,
-on two threads then; later commits route on four):
+From the CI run of 44995c7 (array_flow bench, gate level, routed, with the flow's extracted parasitics,
+on four threads; the run of 7b9757a on two threads gave the same figures in 10 min 28 s):
 
 | Figure | Slow | Fast |
 |---|---|---|
@@ -116,7 +116,7 @@ on two threads then; later commits route on four):
 | Cell area, without fill and tap cells | 85,194 um² |
 | Cell area a column (area_per_column_um2, the controller's share included) | 5,325 um² |
 | Core utilization | 42 % |
-| Wall time of the bench | 10 min 28 s |
+| Wall time of the bench | 7 min 4 s |
 
 The worst setup path is the release of rst_n into the shift-clock reset flops, against the 100 ns shift
 clock. The flow takes far longer than that of ramp_ctrl

@@ -35,13 +35,13 @@ Third round:
   0.03 uV at tt and in samples 1 and 2.
 - The Makefile runs signoff/ramp_core.toml beside signoff/ramp.toml and prints its log at the end.
 
-| Run | CI of eee935b | CI of b09466e | CI of a4a0c88 | CI of 141f31c | CI of 7b9757a |
-|---|---|---|---|---|---|
-| .ci/run wall time | 57 min 15 s | 34 min 50 s | 30 min 19 s | 30 min 20 s | 35 min 31 s |
-| .ci/run CPU (user and system) | 362 min | 213 min | 193.6 min | 196.8 min | 218.4 min |
-| spec stage of signoff/ramp.toml | 2,780 s | 1,693 s | 1,457 s | 1,511 s | 1,862 s |
-| faults of signoff/ramp.toml | 620 s | 366 s | 345 s | 294 s | 235 s |
-| verdicts | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS |
+| Run | CI of eee935b | CI of b09466e | CI of a4a0c88 | CI of 141f31c | CI of 7b9757a | CI of 44995c7 |
+|---|---|---|---|---|---|---|
+| .ci/run wall time | 57 min 15 s | 34 min 50 s | 30 min 19 s | 30 min 20 s | 35 min 31 s | 29 min 15 s |
+| .ci/run CPU (user and system) | 362 min | 213 min | 193.6 min | 196.8 min | 218.4 min | 197.2 min |
+| spec stage of signoff/ramp.toml | 2,780 s | 1,693 s | 1,457 s | 1,511 s | 1,862 s | 1,478 s |
+| faults of signoff/ramp.toml | 620 s | 366 s | 345 s | 294 s | 235 s | 254 s |
+| verdicts | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS |
 
 All four were clean clones with an empty HOME on 8 cores. a4a0c88 has the first two cuts of the third
 round, and 141f31c adds the psr change. The two runs differ by 3 % in CPU, about what the same deck varies
@@ -53,8 +53,12 @@ array flow. Together they took about 1,970 s of CPU (columns 796 s, the array be
 37 s, and about 1,050 s of openroad read from /proc, which may miss short flow steps; /usr/bin/time gave
 the whole flow 1,468 s outside CI). signoff starts benches in the order of the rows that use them, the
 locked rows first, so the array flow started 21 minutes in and ran 10 min 28 s on two threads, 5 minutes past
-the last column run, and the spec stage grew by 351 s. The commits after it give the flow four threads
-there.
+the last column run, and the spec stage grew by 351 s. 44995c7 gives the flow four threads there. It
+started 18 minutes in and took 7 min 4 s with the same result (7,407 cells, the same slacks), and .ci/run
+took 29 min 15 s and 197.2 CPU minutes. In that run the new benches took: columns 798 s (260 to 279 s a
+run), the array flow about 1,105 s of openroad, the array bench 69 s of Icarus and its fault 43 s. The
+same decks took 4 to 20 % less CPU than in the run of 7b9757a (window 4,561 s against 5,698 s), which is
+the run-to-run spread of this machine, so the 21 CPU minutes between the two runs are not a saving.
 
 ### CPU of each bench and fault
 
