@@ -60,7 +60,7 @@ Findings on the plan
      - blocks CI
      - Ripple runs use 16-step windows. CMFB hold nodes start from .ic in window and psr. The CPU time of
        each bench is measured at this landing.
-     - CPU times in README.md. The ripple-phase sweep is listed in signoff/pending.
+     - CPU times in doc/runtime.md. The ripple-phase sweep is listed in signoff/pending.
    * - 7
      - .noise on the held output gives the amplifier's own noise, which the ramp does not store.
      - misses a row
@@ -76,7 +76,7 @@ Findings on the plan
        6.740 fF for both, so the wiring adds no imbalance that the extraction resolves. Read against the
        0.03 fF of the plan, the pair differs by more, and all of it adds to the intended dC.
      - Every staircase row of ``signoff/ramp.toml`` runs on the extracted core. The coupling figures are
-       from ``signoff extract signoff/ramp_core.toml ramp_core`` (README, Layout of the core).
+       from ``signoff extract signoff/ramp_core.toml ramp_core`` (doc/layout.md).
    * - 9
      - CMFB hold capacitors start empty after power-up, and 3 reset cycles leave the input pair out of
        saturation at ss_cold.
@@ -286,7 +286,7 @@ through by hand. Findings 25, 26, 28 and 29 belong to the many-column search mod
        0.013 % at every corner, and a 30-sample run at the worst phases reads 0.094 to 2.35 % (1.32 to
        4.64 % before).
      - Pair table (layout/pairs.py, bench ``pairs`` and project row core_pair_balance in
-       signoff/ramp_core.toml), tables in the README. ``make ripple-sweep`` at tt on the extracted core
+       signoff/ramp_core.toml), tables in doc/layout.md. ``make ripple-sweep`` at tt on the extracted core
        (doc/ripple/tt_extracted.csv), ``make ripple-mismatch``, and ``psr`` in CI at the worst phases. The
        sweeps at ss_cold and for the worst sample were not run (signoff/pending, ripple_sweep_coverage).
    * - 25

@@ -28,7 +28,7 @@ signoff/ramp.toml refresh --corner tt,ss_cold,ff_hot --samples 0` on this branch
 The pair table (layout/pairs.py, `make pairs`, and the bench `pairs` of signoff/ramp_core.toml) compares each
 P net of the extraction with its N twin: the total capacitance, the coupling to the supplies and each bias
 net, and the coupling to both members of every other pair, against 2 % or 0.05 fF, whichever is larger.
-The README carries the table before and after the redrawing. In the first drawing, which stacked each group
+The table below holds it before and after the redrawing. In the first drawing, which stacked each group
 in rows with metal4 trunks on the right, AN had 2.81 fF to VDD against 0.57 fF for AP and the step moved by
 up to 2.5 % under supply ripple without mismatch. The symmetric drawing moves it by about 0.01 %
 (doc/ripple.md).
@@ -64,3 +64,42 @@ the ratio of dC to CF, which sets the step, is 0.2 % above the schematic's. Read
 Ci2's longer edge, so the item stays in signoff/pending (bottom_plate_pair_coupling). The planted layout fault
 (tests/faults/cf_unit_to_sn.patch) tabs one P unit of CF to the SN line, and the mirror puts the same slip on
 the N side, so one N unit sits between SP and FN. LVS catches it.
+
+## Pair table before and after
+
+layout/pairs.py compares each P net of its extraction with its N twin against 2 % or 0.05 fF, whichever is larger. Before is the first
+drawing (sign-off run of cf60a00), after the mirror-symmetric one (CI run of eee935b), in fF.
+
+| Pair | Total P / N, before | Worst entry, before | Total P / N, after | Worst entry, after |
+|---|---|---|---|---|
+| AP/AN | 33.85 / 31.95 | XN vs XP: 7.24 / 1.17 | 15.72 / 15.71 | XP vs XN: 0.62 / 0.57 |
+| SP/SN | 522.95 / 539.16 | FN vs FP: 13.92 / 17.28 | 599.60 / 599.70 | FN vs FP: 14.68 / 14.78 |
+| FP/FN | 597.92 / 602.51 | SN vs SP: 17.28 / 13.92 | 673.95 / 673.80 | SN vs SP: 14.78 / 14.68 |
+| O1P/O1N | 98.53 / 100.03 | YN vs YP: 12.96 / 0.90 | 41.68 / 41.68 | all equal |
+| OP/ON | 260.70 / 268.85 | VBN: 0.31 / 7.56 | 200.19 / 200.19 | all equal |
+| XP/XN | 83.54 / 86.39 | YN vs YP: 0.27 / 6.23 | 50.28 / 50.30 | AP vs AN: 0.62 / 0.57 |
+| YP/YN | 54.96 / 59.15 | XN vs XP: 6.23 / 0.27 | 22.35 / 22.35 | all equal |
+| ZP/ZN | 125.22 / 128.34 | ON vs OP: 2.23 / 1.42 | 111.18 / 111.18 | all equal |
+
+Before, 66 of 134 entries were over their tolerance (TP/TN, B1 and B2 were equal), and after, none of 88.
+
+## Floorplan and wire estimates of the other blocks
+
+The other five blocks are still schematics. Every net that leaves them and every switch gate line carries
+a wire estimate of 0.1 fF per um with the lengths below (um). A gate line is split between its ends by the
+kit's metal2 resistor, so the release's sense lines read the far end at the switch gates.
+
+```
+             +---------------------+
+             |     ramp_clkgen     |            gate lines: ramp_azsw 200, ramp_inswitch 240,
+   +---------------------------------------+   P1 P1B P2 P2B 450, sense lines 200 back
+   |  ramp_azsw P      |  ramp_azsw N      |   40 um tall
+   |  ramp_inswitch P  |  ramp_inswitch N  |   40 um tall
+   +---------------------------------------+   B T S 40, F 80, A 230, O 280 each
+   |   ramp_core, mirrored about its axis  |   about 290 um tall
+   |   Ci quad and F plate lines north,    |
+   |   CF array, amplifier south           |
+   +---------------------------------------+
+      |    ramp_bias    |    ramp_cmfb    |   VBP 60, VBNC VBPC VCM1 30, IBIAS 100,
+      +-----------------+-----------------+   O1 O CMC 40 each, VCM 400
+```
