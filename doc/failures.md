@@ -291,3 +291,22 @@ catch. The script now prints failures and test_cycles and leaves out inl_error_l
 failed (row array_inl_error then fails as not measured), and still ends with an error when the
 reconstruction fails on a bench with no failure. tests/test_array_bench.py holds both cases, and the CI run
 of 7b9757a caught the fault.
+
+## The array controller's first netlist in the flow
+
+The first ramp_array_ctrl went through the stock flow in 22 min of wall time and 2,461 s of CPU on two
+threads, against about 70 s for ramp_ctrl, and would have made CI's tail 5 minutes longer. Synthesis gave
+7,915 cells. The list store of 64 codes had three read ports, one for the target and two for the order check
+that compared one pair of codes a cycle, and the detailed router began with 5,439 violations, mostly shorts
+on met1. The store now holds 48 codes and the loader checks the order as the codes come in, so it has one read
+port (6,751 cells), and cell padding for pin access lowered the router's first count to 3,090. The flow took
+13 min 35 s outside CI, and 7 min 4 s in CI on four threads (doc/runtime.md).
+
+## Column gain errors about the bottom code
+
+The first behavioural columns of the array bench applied their gain error about code 0. Near the top of the
+span, gain errors of 1 % then spread the columns by up to about 28 LSB, against the 8 LSB for which the 96-step
+bound of a search excursion was sized, and the Python model of the search (bench/array_search_sim.py) marked
+5 of 1,440 columns stuck at 150 uV steps. A column samples OUTP and OUTN, so a reference error scales its input
+about mid-scale, and bench/array_adc.sv now applies the gain there, so the spread at the ends is at most
+about 18 LSB (8 of offsets and 10 of gain).

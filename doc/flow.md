@@ -2,7 +2,8 @@
 
 ramp_ctrl goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts in $FLOW_HOME) on the
 sky130hd platform. flow/run_flow.sh ramp_ctrl empties build/flow/ramp_ctrl, runs the flow from synthesis
-to the final GDS there with flow/ramp_ctrl.mk and flow/ramp_ctrl.sdc, and then times the routed design in
+to the final GDS there with flow/ramp_ctrl.mk (which includes flow/common.mk, the settings both
+controllers share) and flow/ramp_ctrl.sdc, and then times the routed design in
 OpenSTA inside openroad (flow/sta.tcl). The flow's `make lvs` fails as installed, so the script stops at `finish`.
 flow/flow_report.py reads the reports and prints the figures. It fails, and prints nothing, if a report
 is missing or a line can't be read, and so does the script when a flow step or a timing run fails.
