@@ -149,7 +149,7 @@ configurations end in SIGNOFF PASS. Every row that 141f31c also ran read the sam
 
 ## Layout
 
-ramp_core is drawn by layout/ramp_core.tcl, mirror-symmetric about a vertical axis, and every row runs on
+ramp_core is drawn by layout/ramp_core.tcl, mirror-symmetric about a vertical axis, and every transistor row runs on
 its extraction. The other five blocks are still schematics with wire estimates. doc/layout.md has the
 floorplan, the wire estimates and the extracted pair table before and after the symmetric drawing.
 
