@@ -35,13 +35,13 @@ Third round:
   0.03 uV at tt and in samples 1 and 2.
 - The Makefile runs signoff/ramp_core.toml beside signoff/ramp.toml and prints its log at the end.
 
-| Run | CI of eee935b | CI of b09466e | CI of a4a0c88 | CI of 141f31c | CI of 7b9757a | CI of 44995c7 |
-|---|---|---|---|---|---|---|
-| .ci/run wall time | 57 min 15 s | 34 min 50 s | 30 min 19 s | 30 min 20 s | 35 min 31 s | 29 min 15 s |
-| .ci/run CPU (user and system) | 362 min | 213 min | 193.6 min | 196.8 min | 218.4 min | 197.2 min |
-| spec stage of signoff/ramp.toml | 2,780 s | 1,693 s | 1,457 s | 1,511 s | 1,862 s | 1,478 s |
-| faults of signoff/ramp.toml | 620 s | 366 s | 345 s | 294 s | 235 s | 254 s |
-| verdicts | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS |
+| Run | CI of eee935b | CI of b09466e | CI of a4a0c88 | CI of 141f31c | CI of 7b9757a | CI of 44995c7 | CI of 9eb564e |
+|---|---|---|---|---|---|---|---|
+| .ci/run wall time | 57 min 15 s | 34 min 50 s | 30 min 19 s | 30 min 20 s | 35 min 31 s | 29 min 15 s | 35 min 58 s |
+| .ci/run CPU (user and system) | 362 min | 213 min | 193.6 min | 196.8 min | 218.4 min | 197.2 min | 247.5 min |
+| spec stage of signoff/ramp.toml | 2,780 s | 1,693 s | 1,457 s | 1,511 s | 1,862 s | 1,478 s | 1,855 s |
+| faults of signoff/ramp.toml | 620 s | 366 s | 345 s | 294 s | 235 s | 254 s | 278 s |
+| verdicts | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS |
 
 All four were clean clones with an empty HOME on 8 cores. a4a0c88 has the first two cuts of the third
 round, and 141f31c adds the psr change. The two runs differ by 3 % in CPU, about what the same deck varies
@@ -59,6 +59,14 @@ took 29 min 15 s and 197.2 CPU minutes. In that run the new benches took: column
 run), the array flow about 1,105 s of openroad, the array bench 69 s of Icarus and its fault 43 s. The
 same decks took 4 to 20 % less CPU than in the run of 7b9757a (window 4,561 s against 5,698 s), which is
 the run-to-run spread of this machine, so the 21 CPU minutes between the two runs are not a saving.
+
+9eb564e differs from 44995c7 only in documents, signoff/pending and the flow settings moved to flow/common.mk (both
+flows, run again outside CI, gave the same cells and slacks). Its CI ran after the machine was restarted
+and took 35 min 58 s and 247.5 CPU minutes with the same array, columns and flow figures as that run. The array bench, the same Icarus
+run, took 114.2 s of CPU in that CI against 69.6 s in the CI of 44995c7, and 92.3 s outside CI on the idle
+machine afterwards against 68.5 s outside CI on 0cf5078, so each core of the restarted machine is about 1.3 to
+1.6 times slower, and the wall time over 30 minutes comes from the machine and not from the change. No
+run timed out.
 
 ### CPU of each bench and fault
 
