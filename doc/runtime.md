@@ -234,7 +234,11 @@ cores and other jobs beside them. signoff's own part of each is about 4 s.
 | window, --samples 0 (s) | 175 | 164 | 159 |
 
 The columns runs at tt from -0.4 and 0 V took 296 and 323 s, and at ss_cold from -0.4 V 324 s. The three CI
-runs add about 940 s of CPU, and each takes about 5 min of wall time against its 15-minute time-out.
+runs add about 940 s of CPU, and each takes about 5 min of wall time. In the CI of 9eb564e, on the
+restarted, slower machine, the three runs took 374 to 398 s of wall time with 8 runs on 8 cores, so ten runs
+sharing them would take about 500 s, past half of the 15-minute time-out first set. The time-out is now
+20 minutes, as for psr, the other deck of that cost. The slowest window run of that CI took 235 s, under half
+of its 15 minutes with ten runs sharing the cores.
 
 Two cheaper forms were tried at tt with ngspice alone on the run deck. One column_sampler with m=16 took
 229 s, but loaded each output with one column's charge, because ngspice did not apply m to our subcircuit.
