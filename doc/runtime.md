@@ -35,13 +35,13 @@ Third round:
   0.03 uV at tt and in samples 1 and 2.
 - The Makefile runs signoff/ramp_core.toml beside signoff/ramp.toml and prints its log at the end.
 
-| Run | CI of eee935b | CI of b09466e | CI of a4a0c88 | CI of 141f31c | CI of 7b9757a | CI of 44995c7 | CI of 9eb564e |
-|---|---|---|---|---|---|---|---|
-| .ci/run wall time | 57 min 15 s | 34 min 50 s | 30 min 19 s | 30 min 20 s | 35 min 31 s | 29 min 15 s | 35 min 58 s |
-| .ci/run CPU (user and system) | 362 min | 213 min | 193.6 min | 196.8 min | 218.4 min | 197.2 min | 247.5 min |
-| spec stage of signoff/ramp.toml | 2,780 s | 1,693 s | 1,457 s | 1,511 s | 1,862 s | 1,478 s | 1,855 s |
-| faults of signoff/ramp.toml | 620 s | 366 s | 345 s | 294 s | 235 s | 254 s | 278 s |
-| verdicts | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS |
+| Run | CI of eee935b | CI of b09466e | CI of a4a0c88 | CI of 141f31c | CI of 7b9757a | CI of 44995c7 | CI of 9eb564e | CI of 4b2c8cb |
+|---|---|---|---|---|---|---|---|---|
+| .ci/run wall time | 57 min 15 s | 34 min 50 s | 30 min 19 s | 30 min 20 s | 35 min 31 s | 29 min 15 s | 35 min 58 s | 34 min 34 s |
+| .ci/run CPU (user and system) | 362 min | 213 min | 193.6 min | 196.8 min | 218.4 min | 197.2 min | 247.5 min | 231.3 min |
+| spec stage of signoff/ramp.toml | 2,780 s | 1,693 s | 1,457 s | 1,511 s | 1,862 s | 1,478 s | 1,855 s | 1,765 s |
+| faults of signoff/ramp.toml | 620 s | 366 s | 345 s | 294 s | 235 s | 254 s | 278 s | 285 s |
+| verdicts | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS |
 
 All four were clean clones with an empty HOME on 8 cores. a4a0c88 has the first two cuts of the third
 round, and 141f31c adds the psr change. The two runs differ by 3 % in CPU, about what the same deck varies
@@ -66,7 +66,9 @@ and took 35 min 58 s and 247.5 CPU minutes with the same array, columns and flow
 run, took 114.2 s of CPU in that CI against 69.6 s in the CI of 44995c7, and 92.3 s outside CI on the idle
 machine afterwards against 68.5 s outside CI on 0cf5078, so each core of the restarted machine is about 1.3 to
 1.6 times slower, and the wall time over 30 minutes comes from the machine and not from the change. No
-run timed out.
+run timed out. The CI of 4b2c8cb (the columns time-out, below) on the same machine took 34 min 34 s and 231.3 CPU
+minutes, with every row, the array bench and the flow figures as in the CI of 44995c7; the array bench's
+Icarus run took 87.2 s of CPU and the array flow 9 min 28 s of wall time.
 
 ### CPU of each bench and fault
 
@@ -238,7 +240,8 @@ runs add about 940 s of CPU, and each takes about 5 min of wall time. In the CI 
 restarted, slower machine, the three runs took 374 to 398 s of wall time with 8 runs on 8 cores, so ten runs
 sharing them would take about 500 s, past half of the 15-minute time-out first set. The time-out is now
 20 minutes, as for psr, the other deck of that cost. The slowest window run of that CI took 235 s, under half
-of its 15 minutes with ten runs sharing the cores.
+of its 15 minutes with ten runs sharing the cores. In the CI of 4b2c8cb the three columns runs took 351 to 371 s
+of wall time from their decks' writing to their last file.
 
 Two cheaper forms were tried at tt with ngspice alone on the run deck. One column_sampler with m=16 took
 229 s, but loaded each output with one column's charge, because ngspice did not apply m to our subcircuit.
