@@ -288,7 +288,7 @@ through by hand. Findings 25, 26, 28 and 29 belong to the many-column search mod
      - Pair table (layout/pairs.py, bench ``pairs`` and project row core_pair_balance in
        signoff/ramp_core.toml), tables in doc/layout.md. ``make ripple-sweep`` at tt on the extracted core
        (doc/ripple/tt_extracted.csv), ``make ripple-mismatch``, and ``psr`` in CI at the worst phases. The
-       sweeps at ss_cold and for the worst sample were not run (signoff/pending, ripple_sweep_coverage).
+       sweeps at ss_cold and of the worst samples 2, 30 and 12 ran later at 1 ns on the final circuit (doc/ripple.md).
    * - 25
      - A group of 64 columns in 2 pF leaves 31 fF a side a column, whose kT/C is 0.72 LSB rms at 85 C.
        Columns of 194 fF load each output with about 13 pF, and the phase margins fall to about 41 to 54

@@ -40,8 +40,8 @@ top-plate switch edge falls, and every 50 ns elsewhere, 60 phases in all (`bench
 estimates and the self-timed release were added (the core of commit c8225fd with the clock generator of the
 previous landing). Its table is doc/ripple/tt_extracted.csv and its plot doc/ripple/sweep_extracted.png.
 Every phase moves the step by at most 0.013 % (998 ns), against 2.55 % on the first drawing of the core, and
-the four worst phases sit within 14 ns before a CLK edge. The sweeps at ss_cold and for the worst mismatch
-sample were not run (signoff/pending, ripple_sweep_coverage).
+the four worst phases sit within 14 ns before a CLK edge. That sweep was not repeated at ss_cold or for the
+worst mismatch samples; the 1 ns sweeps above did that later, on the final circuit.
 
 ![ripple sweep of the extracted core](ripple/sweep_extracted.png)
 
