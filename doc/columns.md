@@ -70,7 +70,7 @@ The rows are project rows in signoff/ramp.toml, at every corner from +0.4 V:
 
 Every figure below comes from `signoff sim signoff/ramp.toml columns --corner C -j 1` on commit 289858d,
 and the window figures from `signoff sim signoff/ramp.toml window --corner C --at vstart=0.4 --samples 0 -j 1`
-on this branch, whose window run deck is the same as on its base ef6917a. Both simulate the extracted core with the other blocks from their schematics.
+on the same branch (commits from ef6917a to dbe797d, whose window run deck is that of ef6917a). Both simulate the extracted core with the other blocks from their schematics. The CI run of 4b2c8cb printed the same column_settle_uv, step_mean_uv and step_dev_pct at all three corners to the resolution of this table (values.csv of that run).
 
 | Figure, from +0.4 V | tt | ss_cold | ff_hot |
 |---|---|---|---|
