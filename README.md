@@ -117,9 +117,9 @@ samples at tt. The model rows come from the real-number model, and the logic row
 | Phase margin, integrating (deg) | at least 60 | 81.5 | 84.8 | 78.3 | extracted core |
 | Phase margin, auto-zero (deg) | at least 60 | 76.9 | 78.3 | 74.0 | extracted core |
 | Common-mode phase margin (deg) | at least 45 | 101.7 | 101.9 | 101.3 | extracted core |
-| Step shift under 30 mV supply ripple (%) | at most 5 | 0.016 | 0.013 | 0.016 | extracted core |
-| Step shift under ripple across mismatch (%) | at most 5 | 0.32 to 1.84 | | | extracted core |
-| Reversed steps under ripple, also across mismatch | 0 | 0 | 0 | 0 | extracted core |
+| Step shift under supply ripple of 30 mV peak to peak, from 0 V (%) | at most 5 | 0.016 | 0.013 | 0.016 | extracted core |
+| Step shift under ripple across mismatch, from 0 V (%) | at most 5 | 0.32 to 1.84 | | | extracted core |
+| Reversed steps under ripple from 0 V, also across mismatch | 0 | 0 | 0 | 0 | extracted core |
 | Noise stored by each step at 85 C (uV rms), an estimate | at most 30 | 12.3 | 11.0 | 13.1 | extracted core |
 | Ramp INL over 0.8 V, endpoint fit (mV) | at most 1.5 | 0.047 | 0.072 | 0.060 | model |
 | Model mean step against the transistors (%) | at most 3 | 0.18 | 0.19 | 0.23 | model and extracted core |

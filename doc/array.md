@@ -53,10 +53,13 @@ Each monitor holds these registers.
 
 ## Serial ports
 
-The list is shifted in after reset. The tester holds list_load high and gives each code as 10 bits,
-most significant first, one bit per shift_clk rise. The fall of list_load ends the list. A list whose
-bit count is not a multiple of 10, or that holds more than MAX_TARGETS codes, is rejected like an
-unsorted one. An empty list can only reach the controller that way, as a few bits and no whole code.
+The list is shifted in after reset. The shift domain leaves reset through two flops, so the first bit is
+taken at the third shift_clk rise after rst_n rises, at the earliest (the array tester waits four shift
+clocks). A list started sooner loses its first bits and is rejected as cut inside a code. The tester
+holds list_load high and gives each code as 10 bits, most significant first, one bit per shift_clk rise.
+The fall of list_load ends the list. A list whose bit count is not a multiple of 10, or that holds more
+than MAX_TARGETS codes, is rejected like an unsorted one. An empty list can only reach the controller
+that way, as a few bits and no whole code.
 
 A frame holds COLUMNS words of 2 COUNT_BITS + 1 bits (432 bits for 16 columns), column 0 first. Each
 word is the stuck flag, then the up count and the down count, most significant bit first. read_valid
@@ -98,12 +101,15 @@ code 32 and after a column that was marked stuck on the previous target.
 
 ## Special cases
 
-A column that never passes must not hold the others back. A calibration traverse or a move that
-reaches STEP_LIMIT steps ends, and every column that had not passed (or was not below) is marked stuck
-for the rest of the run. In an excursion, once half of the active columns have passed, the ramp
-reverses at most BOUND_STEPS steps later, and the columns that had not passed are marked stuck for
-that target. At the slowest step of the range (138.3 uV down) 96 steps are 17 LSB, more than 8 LSB of
-column spread and a code of 4 LSB.
+A column that never passes is marked stuck and does not hold the others back, except in the calibration.
+A calibration traverse or a move that reaches STEP_LIMIT steps ends, and every column that had not passed
+(or was not below) is marked stuck for the rest of the run. A column stuck below code 992 therefore makes
+the up traverse run all STEP_LIMIT steps, past the span. When the down step is shorter than the up step
+(e > 0), the STEP_LIMIT down steps need not bring the ramp back below code 32, and every column is then
+marked stuck for the run. In an excursion, once half of the active columns have passed, the ramp reverses
+at most BOUND_STEPS steps later, and the columns that had not passed are marked stuck for that target. At
+the slowest step of the range (138.3 uV down) 96 steps are 17 LSB, more than 8 LSB of column spread and a
+code of 4 LSB.
 STEP_LIMIT also ends an excursion in which half the columns never pass.
 
 When the last reversal of a target comes while the previous frame is still being shifted, STEP goes low

@@ -57,7 +57,7 @@ controller that closes the loop through the column ADC's code.
 
 The corners of the sign-off are tt (1.80 V, 27 C, typical resistors and capacitors), ss_cold (slow devices,
 1.71 V, 0 C, resistors and capacitors high) and ff_hot (fast devices, 1.89 V, 85 C, low). The supply is
-assumed to carry up to 30 mV of ripple at the clock rate from the pixel readout logic beside it.
+assumed to carry up to 30 mV peak to peak of ripple at the clock rate from the pixel readout logic beside it.
 
 ## Operation
 
@@ -118,9 +118,9 @@ judges.
 | Phase margin, integrating | differential loop | at least 60 deg | 78.3 deg | ff_hot | extracted | loop |
 | Phase margin, auto-zero | differential loop, C_AZ on the outputs | at least 60 deg | 74.0 deg | ff_hot | extracted | loop |
 | Common-mode phase margin | both CMFB loops | at least 45 deg | 101.3 deg | ff_hot | extracted | loop |
-| Step shift under supply ripple | 30 mV square at 1 MHz, four worst phases | at most 5 % | 0.016 % | ff_hot | extracted | psr |
-| Step shift under ripple, mismatch | six samples | at most 5 % | 1.84 % | tt sample 2 | extracted | psr |
-| Reversed steps under ripple | also across mismatch | 0 | 0 | every run | extracted | psr |
+| Step shift under supply ripple | 30 mV peak to peak, square at 1 MHz, four worst phases, windows from 0 V | at most 5 % | 0.016 % | ff_hot | extracted | psr |
+| Step shift under ripple, mismatch | six samples, windows from 0 V | at most 5 % | 1.84 % | tt sample 2 | extracted | psr |
+| Reversed steps under ripple | also across mismatch, windows from 0 V | 0 | 0 | every run | extracted | psr |
 | Noise stored by each step | 85 C, estimate from .noise and kT/C | at most 30 uV rms | 13.1 uV rms | ff_hot | extracted | noise |
 | Supply power | while stepping | at most 1.0 mW at tt | 0.684 mW (0.736 mW at ff_hot) | tt | extracted | top |
 | Function, typical | controller-driven run, bad steps | 0 | 0 | tt | extracted with ramp_ctrl | top |
@@ -140,7 +140,8 @@ judges.
 
 The release offset spread is the project's own bound. It keeps the part of the step that the summing-node
 offset sets within 0.25 % of a step between starts and refreshes. The rows of the many-column mode (the
-last four) are the project's own as well.
+last four) are the project's own as well. The psr bench runs its windows from 0 V only. The ripple shift
+grows toward the ends of the span, which it does not run.
 
 ## Noise
 
@@ -174,8 +175,8 @@ extracted):
 
 ![loop gain](datasheet/loop.png)
 
-Step shift under 30 mV of supply ripple against the delay of its rising edge after the CLK rise (recorded
-sweep, extracted core; the CI psr bench runs the four worst phases):
+Step shift under 30 mV peak to peak of supply ripple against the delay of its rising edge after the CLK
+rise (recorded sweep, extracted core, windows from 0 V; the CI psr bench runs the four worst phases):
 
 ![ripple shift](datasheet/ripple.png)
 
@@ -206,7 +207,7 @@ phase margin or its power, and needs a stronger output stage, which is a separat
 | column_enable[16] | in | static | Columns taking part. A disabled column is never waited for and reads out as stuck |
 | excursions[7:0], refresh | in | static | Excursions a target (even, not zero) and an auto-zero refresh at each reversal |
 | shift_clk | in | | Tester's shift clock, free-running and unrelated to CLK (constrained to 10 MHz) |
-| list_load, list_in | in | shift_clk | Target list, 10 bits a code, most significant first, while list_load is high |
+| list_load, list_in | in | shift_clk | Target list, 10 bits a code, most significant first, while list_load is high. The first bit is taken at the third shift_clk rise after rst_n rises, at the earliest |
 | read_valid, read_data | out | shift_clk | Readout frames |
 | ramp_rst, ramp_az, ramp_step, ramp_up | out | clk | RST, AZ, STEP and UP of ramp_top |
 | done | out | clk | The last frame has been shifted out |
@@ -232,7 +233,10 @@ The sequence of a run:
 2. Calibration: the ramp moves below code 32 for every column, traverses up until every column has read
    992 and back down below 32. Each monitor counts the steps between its first reads of codes 32 and 992
    in each direction, so the step of each direction and their difference 2e need no calibration. A column
-   that never passes is marked stuck for the whole run, and the traverse ends at 6,400 steps.
+   that never passes is marked stuck for the whole run, and the traverse ends at 6,400 steps. A column
+   stuck below code 992 makes the up traverse run all 6,400 steps past the span, and when the down step is
+   the shorter one the 6,400 down steps need not bring the ramp back below code 32, so every column is then
+   marked stuck for the run.
 3. Each target: a move without counting until every column reads below it, then the excursions, each
    reversed when every column that is not stuck has passed, or 96 steps after half of them have, which marks
    the rest stuck for that target.
@@ -245,7 +249,7 @@ The sequence of a run:
 | Search, steps of 273 uV (the model at tt) | 19,983 | 20 ms |
 | Search, steps of 150 uV, e = +11.7 uV | 33,749 | 34 ms |
 | Search, steps of 400 uV, e = -11.7 uV | 12,608 | 13 ms |
-| Search with a column stuck at code 0 (calibration up ends at the limit) | 23,634 | 24 ms |
+| Search with a column stuck at code 0, steps of 273 uV (the model at tt), calibration up ends at the limit | 23,634 | 24 ms |
 | Search with a column stuck at code 1023 | 26,447 | 26 ms |
 | Search with a column 40 LSB off (marked stuck at each target) | 30,780 | 31 ms |
 

@@ -1,10 +1,11 @@
 # Supply ripple
 
-The psr bench runs 16 steps without ripple and then with 30 mV of 1 MHz square ripple on VDD, present
-through reset and auto-zero, at each of four phases, given as the delay of the rising ripple edge (the
-falling edge follows 500 ns later, and CLK rises at 500 ns). The phases are 999, 499, 998 and 498 ns, the
-worst ones of the 1 ns sweeps below. IBIAS comes from the bench's PMOS mirror on the rippled supply
-(bench/bias_source.inc, below).
+The psr bench runs 16 steps without ripple and then with 30 mV peak to peak of 1 MHz square ripple on
+VDD, present through reset and auto-zero, at each of four phases, given as the delay of the rising ripple
+edge (the falling edge follows 500 ns later, and CLK rises at 500 ns). The phases are 999, 499, 998 and
+498 ns, the worst ones of the 1 ns sweeps below. IBIAS comes from the bench's PMOS mirror on the rippled
+supply (bench/bias_source.inc, below). The bench and every sweep below run their windows from 0 V. The
+shift grows toward the ends of the span, which they do not run.
 
 ## Worst phases of the mismatch samples
 
@@ -82,8 +83,8 @@ deck with the ideal source was run again here only at tt without mismatch.
 
 ## Earlier sweeps
 
-The psr bench runs 16 steps without ripple and then with 30 mV of 1 MHz square ripple on VDD, present
-through reset and auto-zero, at each of four phases. The phases are the union of the worst ones that
+The psr bench runs 16 steps without ripple and then with 30 mV peak to peak of 1 MHz square ripple on VDD,
+present through reset and auto-zero, at each of four phases. The phases are the union of the worst ones that
 `make ripple-sweep` found without mismatch at tt and ss_cold and for mismatch sample 3 at tt, the worst of
 the six CI samples (seed 3). The sweep places the rising ripple edge at 100 delays over the clock period,
 every 2 ns within 20 ns of the CLK, phi1a and phi2a edges and every 25 ns elsewhere. Its tables
