@@ -432,8 +432,8 @@ of the sign-off were run again on a clean clone. Each finding below has the run 
        (doc/runtime.md): 30 min 19 s and 194 CPU minutes for a4a0c88, 30 min 20 s and 197 for 141f31c,
        against 30 min and 180 aimed at (signoff/pending, ci_time, third attempt).
    * - 38
-     - Ripple figures lacked their 0 V start and peak to peak, the earliest first list bit was unstated, and
-       a stuck-low column can mark every column stuck.
+     - Documents omitted the ripple's 0 V start and peak-to-peak amplitude, the earliest first list bit,
+       and that a stuck-low column can mark every column stuck.
      - misleads a user
-     - Datasheet, README, ripple and array documents.
-     - None, documents only.
+     - Documents amended.
+     - Outside CI: psr from +0.4 V (doc/ripple.md), scratch array_case.

@@ -141,7 +141,7 @@ judges.
 The release offset spread is the project's own bound. It keeps the part of the step that the summing-node
 offset sets within 0.25 % of a step between starts and refreshes. The rows of the many-column mode (the
 last four) are the project's own as well. The psr bench runs its windows from 0 V only. The ripple shift
-grows toward the ends of the span, which it does not run.
+grows toward the ends of the span, which it does not run (doc/ripple.md).
 
 ## Noise
 

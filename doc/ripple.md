@@ -5,7 +5,10 @@ VDD, present through reset and auto-zero, at each of four phases, given as the d
 edge (the falling edge follows 500 ns later, and CLK rises at 500 ns). The phases are 999, 499, 998 and
 498 ns, the worst ones of the 1 ns sweeps below. IBIAS comes from the bench's PMOS mirror on the rippled
 supply (bench/bias_source.inc, below). The bench and every sweep below run their windows from 0 V. The
-shift grows toward the ends of the span, which they do not run.
+shift grows toward the ends of the span, which they do not run. At tt without mismatch the psr deck read
+1.12 % from +0.4 V (`signoff sim signoff/ramp.toml psr --corner tt --at vstart=0.4 --samples 0` on commit
+8ece924, extracted core, outside CI), against 0.016 % from 0 V in the CI run of that commit. No other
+start, corner or sample was run from the span's ends.
 
 ## Worst phases of the mismatch samples
 

@@ -35,13 +35,13 @@ Third round:
   0.03 uV at tt and in samples 1 and 2.
 - The Makefile runs signoff/ramp_core.toml beside signoff/ramp.toml and prints its log at the end.
 
-| Run | CI of eee935b | CI of b09466e | CI of a4a0c88 | CI of 141f31c | CI of 7b9757a | CI of 44995c7 | CI of 9eb564e | CI of 4b2c8cb |
-|---|---|---|---|---|---|---|---|---|
-| .ci/run wall time | 57 min 15 s | 34 min 50 s | 30 min 19 s | 30 min 20 s | 35 min 31 s | 29 min 15 s | 35 min 58 s | 34 min 34 s |
-| .ci/run CPU (user and system) | 362 min | 213 min | 193.6 min | 196.8 min | 218.4 min | 197.2 min | 247.5 min | 231.3 min |
-| spec stage of signoff/ramp.toml | 2,780 s | 1,693 s | 1,457 s | 1,511 s | 1,862 s | 1,478 s | 1,855 s | 1,765 s |
-| faults of signoff/ramp.toml | 620 s | 366 s | 345 s | 294 s | 235 s | 254 s | 278 s | 285 s |
-| verdicts | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS |
+| Run | CI of eee935b | CI of b09466e | CI of a4a0c88 | CI of 141f31c | CI of 7b9757a | CI of 44995c7 | CI of 9eb564e | CI of 4b2c8cb | CI of 8ece924 |
+|---|---|---|---|---|---|---|---|---|---|
+| .ci/run wall time | 57 min 15 s | 34 min 50 s | 30 min 19 s | 30 min 20 s | 35 min 31 s | 29 min 15 s | 35 min 58 s | 34 min 34 s | 91 min 48 s |
+| .ci/run CPU (user and system) | 362 min | 213 min | 193.6 min | 196.8 min | 218.4 min | 197.2 min | 247.5 min | 231.3 min | 649.2 min |
+| spec stage of signoff/ramp.toml | 2,780 s | 1,693 s | 1,457 s | 1,511 s | 1,862 s | 1,478 s | 1,855 s | 1,765 s | 4,761 s |
+| faults of signoff/ramp.toml | 620 s | 366 s | 345 s | 294 s | 235 s | 254 s | 278 s | 285 s | 692 s |
+| verdicts | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS |
 
 All four were clean clones with an empty HOME on 8 cores. a4a0c88 has the first two cuts of the third
 round, and 141f31c adds the psr change. The two runs differ by 3 % in CPU, about what the same deck varies
@@ -69,6 +69,13 @@ machine afterwards against 68.5 s outside CI on 0cf5078, so each core of the res
 run timed out. The CI of 4b2c8cb (the columns time-out, below) on the same machine took 34 min 34 s and 231.3 CPU
 minutes, with every row, the array bench and the flow figures as in the CI of 44995c7; the array bench's
 Icarus run took 87.2 s of CPU and the array flow 9 min 28 s of wall time.
+
+8ece924 changes only documents. Its CI took 91 min 48 s and 649.2 CPU minutes (38,757 s user, 199 s system),
+and every row's worst figure in its table reads as the datasheet gives it. The array bench's Icarus run took
+194.6 s of CPU against 87.2 s, so this machine's cores ran about 2.2 times slower than in the CI of 4b2c8cb.
+No run timed out, but several took more than half their time-out with the cores shared: window 688 s of 15
+min, psr 1,034 s of 20 min, columns 864 s of 20 min and top 1,106 s of 30 min (from the first to the last file
+of each run folder).
 
 ### CPU of each bench and fault
 
