@@ -147,8 +147,10 @@ configurations end in SIGNOFF PASS. Every row that 141f31c also ran read the sam
 29 min 15 s and 197 CPU minutes on 8 cores, within the 30 minutes aimed at but over the 180 CPU minutes.
 The CI of 9eb564e (documents and flow settings after it) took 35 min 58 s and 247.5 CPU minutes on the
 restarted machine, whose cores run the same Icarus bench 1.3 to 1.6 times slower (doc/runtime.md). The CI of 4b2c8cb
-(the columns bench's time-out after it) took 34 min 34 s and 231.3 CPU minutes there, with the same figures. The
-open items stand in signoff/pending.
+(the columns bench's time-out after it) took 34 min 34 s and 231.3 CPU minutes there, with the same figures.
+The CI of 8ece924 took 91 min 48 s and 649 CPU minutes on cores that ran the same Icarus bench 2.2 times
+slower, and the benches' time-outs are sized from its longest runs (doc/runtime.md). The open items stand in
+signoff/pending.
 
 ## Layout
 

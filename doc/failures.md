@@ -310,3 +310,15 @@ bound of a search excursion was sized, and the Python model of the search (bench
 5 of 1,440 columns stuck at 150 uV steps. A column samples OUTP and OUTN, so a reference error scales its input
 about mid-scale, and bench/array_adc.sv now applies the gain there, so the spread at the ends is at most
 about 18 LSB (8 of offsets and 10 of gain).
+
+## Time-outs sized on a faster machine
+
+The CI of 246da9c (documents after 8ece924) ended with exit 2 after 6,188 s. The part of its output on record
+is the tail, signoff/ramp_core.toml's SIGNOFF PASS and make's error for the signoff target, so signoff/ramp.toml
+ended with an error, and which of its items failed was not read. On this machine, whose cores ran the
+array bench's Icarus run 2.2 times slower than in the CI of 4b2c8cb, the CI of 8ece924 took 5,508 s with the
+longest psr run at 1,034 s of its 20 min (86 %), window at 688 s of 15 min and columns at 864 s of 20 min;
+the CI of 246da9c took 1.12 times as long in all. The time-outs had been sized for the earlier cores. Every
+bench's time-out is now at least 2.5 times its longest run in the CI of 8ece924 (twice the run with ten
+runs sharing the 8 cores in place of eight): window 30, psr 45, columns 40, top 50, startup 20, model 40 and
+array_flow 60 minutes (signoff/ramp.toml). No deck, corner, sample or tolerance changed.

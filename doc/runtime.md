@@ -77,6 +77,24 @@ No run timed out, but several took more than half their time-out with the cores 
 min, psr 1,034 s of 20 min, columns 864 s of 20 min and top 1,106 s of 30 min (from the first to the last file
 of each run folder).
 
+The CI of 246da9c (documents after 8ece924) ended with signoff/ramp.toml failing after 6,188 s, 1.12
+times the local CI of 8ece924; the output on record does not say which item failed (doc/failures.md). The
+time-outs in signoff/ramp.toml are now at least 2.5 times each bench's longest run in the CI of 8ece924, so
+ten runs sharing the 8 cores stay under half of them:
+
+| Bench | Longest run in the CI of 8ece924 (s) | Time-out before (min) | Time-out now (min) |
+|---|---|---|---|
+| window | 688 | 15 | 30 |
+| psr | 1,034 | 20 | 45 |
+| columns | 864 | 20 | 40 |
+| top | 1,106 | 30 | 50 |
+| startup | 445 | 15 | 20 |
+| model, and its fault ts_wide_with_dummies | 627, 689 | 30 | 40 |
+| array_flow | 1,050 | 45 | 60 |
+| refresh | 232 | 15 | 15 |
+| flow | 253 | 20 | 20 |
+| array (no time-out set, so signoff's 30) | 204 | 30 | 30 |
+
 ### CPU of each bench and fault
 
 The CPU of every ngspice process was read from /proc every 2 s while the runs went on. Before is a
