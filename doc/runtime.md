@@ -35,13 +35,13 @@ Third round:
   0.03 uV at tt and in samples 1 and 2.
 - The Makefile runs signoff/ramp_core.toml beside signoff/ramp.toml and prints its log at the end.
 
-| Run | CI of eee935b | CI of b09466e | CI of a4a0c88 | CI of 141f31c | CI of 7b9757a | CI of 44995c7 | CI of 9eb564e | CI of 4b2c8cb | CI of 8ece924 | CI of cb09265 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| .ci/run wall time | 57 min 15 s | 34 min 50 s | 30 min 19 s | 30 min 20 s | 35 min 31 s | 29 min 15 s | 35 min 58 s | 34 min 34 s | 91 min 48 s | 93 min 27 s |
-| .ci/run CPU (user and system) | 362 min | 213 min | 193.6 min | 196.8 min | 218.4 min | 197.2 min | 247.5 min | 231.3 min | 649.2 min | 660.8 min |
-| spec stage of signoff/ramp.toml | 2,780 s | 1,693 s | 1,457 s | 1,511 s | 1,862 s | 1,478 s | 1,855 s | 1,765 s | 4,761 s | 4,895 s |
-| faults of signoff/ramp.toml | 620 s | 366 s | 345 s | 294 s | 235 s | 254 s | 278 s | 285 s | 692 s | 674 s |
-| verdicts | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS |
+| Run | CI of eee935b | CI of b09466e | CI of a4a0c88 | CI of 141f31c | CI of 7b9757a | CI of 44995c7 | CI of 9eb564e | CI of 4b2c8cb | CI of 8ece924 | CI of cb09265 | CI of 0875efd |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| .ci/run wall time | 57 min 15 s | 34 min 50 s | 30 min 19 s | 30 min 20 s | 35 min 31 s | 29 min 15 s | 35 min 58 s | 34 min 34 s | 91 min 48 s | 93 min 27 s | 103 min 42 s |
+| .ci/run CPU (user and system) | 362 min | 213 min | 193.6 min | 196.8 min | 218.4 min | 197.2 min | 247.5 min | 231.3 min | 649.2 min | 660.8 min | 714.6 min |
+| spec stage of signoff/ramp.toml | 2,780 s | 1,693 s | 1,457 s | 1,511 s | 1,862 s | 1,478 s | 1,855 s | 1,765 s | 4,761 s | 4,895 s | 5,236 s |
+| faults of signoff/ramp.toml | 620 s | 366 s | 345 s | 294 s | 235 s | 254 s | 278 s | 285 s | 692 s | 674 s | 940 s |
+| verdicts | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS |
 
 All four were clean clones with an empty HOME on 8 cores. a4a0c88 has the first two cuts of the third
 round, and 141f31c adds the psr change. The two runs differ by 3 % in CPU, about what the same deck varies
@@ -85,18 +85,25 @@ the array bench's Icarus run at 223.7 s of CPU. Some of its runs were longer sti
 495 s), so the time-outs in signoff/ramp.toml are now at least 2.5 times each bench's longest run in
 either CI, rounded up to 5 minutes, which keeps ten runs sharing the 8 cores under half of them:
 
-| Bench | Longest run in the CI of 8ece924 (s) | In the CI of cb09265 (s) | Time-out of 8ece924 (min) | Time-out now (min) |
-|---|---|---|---|---|
-| window | 688 | 649 | 15 | 30 |
-| psr | 1,034 | 1,138 | 20 | 50 |
-| columns | 864 | 983 | 20 | 45 |
-| top | 1,106 | 1,131 | 30 | 50 |
-| startup | 445 | 495 | 15 | 25 |
-| model, and its fault ts_wide_with_dummies | 627, 689 | 715, 671 | 30 | 40 |
-| array_flow | 1,050 | 1,086 | 45 | 60 |
-| refresh | 232 | 280 | 15 | 15 |
-| flow | 253 | 281 | 20 | 20 |
-| array (no time-out set, so signoff's 30) | 204 | 232 | 30 | 30 |
+| Bench | Longest run in the CI of 8ece924 (s) | In the CI of cb09265 (s) | In the CI of 0875efd (s) | Time-out of 8ece924 (min) | Time-out now (min) |
+|---|---|---|---|---|---|
+| window | 688 | 649 | 709 | 15 | 30 |
+| psr | 1,034 | 1,138 | 1,169 | 20 | 50 |
+| columns | 864 | 983 | 995 | 20 | 45 |
+| top | 1,106 | 1,131 | 1,159 | 30 | 50 |
+| startup | 445 | 495 | 451 | 15 | 25 |
+| model, and its fault ts_wide_with_dummies | 627, 689 | 715, 671 | 687, 935 | 30 | 40 |
+| array_flow | 1,050 | 1,086 | 1,129 | 45 | 60 |
+| refresh | 232 | 280 | 262 | 15 | 15 |
+| flow | 253 | 281 | 255 | 20 | 20 |
+| array (no time-out set, so signoff's 30) | 204 | 232 | 256 | 30 | 30 |
+
+0875efd has these time-outs, and its CI took 103 min 42 s and 714.6 CPU minutes (42,677 s user, 197 s
+system) with both configurations passing and the array bench's Icarus run at 240.3 s of CPU, 2.8 times
+that of the CI of 4b2c8cb. Every run of it stays under half its time-out with ten runs sharing the cores, but
+with little to spare: at ten runs for eight, window would reach 98 % of half its time-out, and psr, top and
+the fault ts_wide_with_dummies 97 %. A run times out only past the whole time-out, which the longest run
+of that CI (psr, 1,169 s) stays 2.6 times under.
 
 ### CPU of each bench and fault
 
