@@ -150,8 +150,7 @@ restarted machine, whose cores run the same Icarus bench 1.3 to 1.6 times slower
 (the columns bench's time-out after it) took 34 min 34 s and 231.3 CPU minutes there, with the same figures.
 The CIs of 8ece924 and cb09265 took 91 min 48 s and 93 min 27 s, and 649 and 661 CPU minutes, on cores that
 ran the same Icarus bench 2.2 to 2.6 times slower, and the benches' time-outs are sized from their longest runs
-(doc/runtime.md). The open items stand in
-signoff/pending.
+(doc/runtime.md). The open items stand in signoff/pending.
 
 ## Layout
 

@@ -318,7 +318,8 @@ is the tail, signoff/ramp_core.toml's SIGNOFF PASS and make's error for the sign
 ended with an error, and which of its items failed was not read. On this machine, whose cores ran the
 array bench's Icarus run 2.2 times slower than in the CI of 4b2c8cb, the CI of 8ece924 took 5,508 s with the
 longest psr run at 1,034 s of its 20 min (86 %), window at 688 s of 15 min and columns at 864 s of 20 min;
-the CI of 246da9c took 1.12 times as long in all. The time-outs had been sized for the earlier cores. Every
+the CI of 246da9c took 1.12 times as long in all. A time-out is the likely cause, inferred from these figures
+and not read from that CI's runs; the time-outs had been sized for the earlier cores. Every
 bench's time-out is now at least 2.5 times its longest run in the CIs of 8ece924 and cb09265 (twice the run
 with ten runs sharing the 8 cores in place of eight): window 30, psr 50, columns 45, top 50, startup 25, model
 40 and array_flow 60 minutes (signoff/ramp.toml, doc/runtime.md). No deck, corner, sample or tolerance changed.

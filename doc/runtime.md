@@ -77,9 +77,10 @@ No run timed out, but several took more than half their time-out with the cores 
 min, psr 1,034 s of 20 min, columns 864 s of 20 min and top 1,106 s of 30 min (from the first to the last file
 of each run folder).
 
-The CI of 246da9c (documents after 8ece924) ended with signoff/ramp.toml failing after 6,188 s, 1.12
-times the local CI of 8ece924; the output on record does not say which item failed (doc/failures.md).
-cb09265 raised the time-outs to 2.5 times each bench's longest run in the CI of 8ece924, and its own CI
+The project's CI of 246da9c (documents after 8ece924, not run on this machine) ended with signoff/ramp.toml
+failing after 6,188 s, 1.12 times the local CI of 8ece924; the output on record does not say which item
+failed (doc/failures.md). cb09265 raised the time-outs to 2.5 times each bench's longest run in the CI of
+8ece924, and its own CI (a clean clone with an empty HOME on this machine's 8 cores, as for 0875efd below)
 took 93 min 27 s and 660.8 CPU minutes (39,448 s user, 199 s system) with both configurations passing and
 the array bench's Icarus run at 223.7 s of CPU. Some of its runs were longer still (psr 1,138 s, startup
 495 s), so the time-outs in signoff/ramp.toml are now at least 2.5 times each bench's longest run in
@@ -102,8 +103,8 @@ either CI, rounded up to 5 minutes, which keeps ten runs sharing the 8 cores und
 system) with both configurations passing and the array bench's Icarus run at 240.3 s of CPU, 2.8 times
 that of the CI of 4b2c8cb. Every run of it stays under half its time-out with ten runs sharing the cores, but
 with little to spare: at ten runs for eight, window would reach 98 % of half its time-out, and psr, top and
-the fault ts_wide_with_dummies 97 %. A run times out only past the whole time-out, which the longest run
-of that CI (psr, 1,169 s) stays 2.6 times under.
+the fault ts_wide_with_dummies 97 %. A run times out only past the whole time-out, and every run of that
+CI stays at least 2.5 times under it (window 709 s of 30 min, psr 1,169 s of 50 min).
 
 ### CPU of each bench and fault
 
